@@ -1,0 +1,68 @@
+skitra idle: static input states and supply orders
+.param rp=0 rn=0 enable=1 trimmode=0 pa_first=0
+.param t_dd={1n+pa_first*3n}
+.param t_pa={4n-pa_first*3n}
+
+.include spice/skitra.spice
+
+xdut rfin_p rfin_n en tmode trim0 trim1 trim2 trim3 rfout vdet vdet_ref vdd vdd_pa 0 skitra
+
+* supplies ramp in 1 ns, in either order
+vdd_src vdd_s 0 pwl(0 0 {t_dd} 0 {t_dd+1n} {vdd})
+rdd_src vdd_s vdd 0.2
+vpa_src vpa_s 0 pwl(0 0 {t_pa} 0 {t_pa+1n} {vdd_pa})
+rpa_src vpa_s vpa_m 0.2
+vmpa vpa_m vdd_pa 0
+
+* static inputs, present before the supplies
+vrp rp_s 0 {rp*vdd}
+vrn rn_s 0 {rn*vdd}
+ven en_s 0 {enable*vdd}
+vtm tm_s 0 {trimmode*vdd}
+rrp rp_s rfin_p 50
+rrn rn_s rfin_n 50
+ren en_s en 1k
+rtm tm_s tmode 1k
+
+* code 7
+vb1 b1 0 {vdd}
+rb0 b1 trim0 1k
+rb1 b1 trim1 1k
+rb2 b1 trim2 1k
+rb3 0 trim3 1k
+
+rload rfout 0 50
+cdet vdet 0 10p
+cref vdet_ref 0 10p
+
+.tran 5p 12n 0 10p uic
+.control
+save i(vmpa) v(xdut.dp) v(xdut.dn)
+let worst_ma = 0
+let worst_peak = 0
+foreach order 0 1
+  foreach state 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let s = $state
+    let b_rp = s - 2*floor(s/2)
+    let b_rn = floor(s/2) - 2*floor(s/4)
+    let b_en = floor(s/4) - 2*floor(s/8)
+    let b_tm = floor(s/8)
+    alterparam rp = $&b_rp
+    alterparam rn = $&b_rn
+    alterparam enable = $&b_en
+    alterparam trimmode = $&b_tm
+    alterparam pa_first = $order
+    reset
+    run
+    meas tran idle_a avg i(vmpa) from=10n to=12n
+    let idle_ma = 1e3*idle_a
+    let vd = vecmax(v(xdut.dp)) > vecmax(v(xdut.dn)) ? vecmax(v(xdut.dp)) : vecmax(v(xdut.dn))
+    echo "state rp=$&b_rp rn=$&b_rn en=$&b_en tmode=$&b_tm pa_first=$order idle_ma=$&idle_ma vd_peak_v=$&vd"
+    let const.worst_ma = abs(idle_ma) > const.worst_ma ? abs(idle_ma) : const.worst_ma
+    let const.worst_peak = vd > const.worst_peak ? vd : const.worst_peak
+  end
+end
+echo "idle_worst_ma = $&const.worst_ma"
+echo "idle_vd_peak_v = $&const.worst_peak"
+.endc
+.end

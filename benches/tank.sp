@@ -1,0 +1,75 @@
+* tank: impedance at the drains with the pair and the injector off
+.param code=7
+.include spice/skitra.spice
+
+xdut rfin_p rfin_n en tmode trim0 trim1 trim2 trim3 rfout vdet vdet_ref vdd vdd_pa 0 skitra
+
+* supplies
+vdd vdd 0 {vdd}
+vpa pa 0 {vdd_pa}
+rpa pa vdd_pa 0.1
+
+* carrier, enable and trim mode held low
+vlow low 0 0
+rrfp low rfin_p 1k
+rrfn low rfin_n 1k
+ren low en 1k
+rtmode low tmode 1k
+
+* code bits
+vtrim0 bit0 0 {vdd*(floor(code) - 2*floor(code/2))}
+vtrim1 bit1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+vtrim2 bit2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+vtrim3 bit3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+rtrim0 bit0 trim0 1k
+rtrim1 bit1 trim1 1k
+rtrim2 bit2 trim2 1k
+rtrim3 bit3 trim3 1k
+
+* loads
+rload rfout 0 50
+rvdet vdet 0 1meg
+rvdet_ref vdet_ref 0 1meg
+
+* drain drives: differential, then both drains against vss
+idiff xdut.dn xdut.dp dc 0 ac 1
+icmp 0 xdut.dp dc 0 ac 0
+icmn 0 xdut.dn dc 0 ac 0
+
+.control
+save xdut.dp xdut.dn
+
+ac lin 2001 1.0e9 3.0e9
+let zdiff = v(xdut.dp) - v(xdut.dn)
+let phase = ph(zdiff)
+let zmag = mag(zdiff)
+let fres = 0
+meas ac fres when phase=0 fall=1
+if fres > 0
+  meas ac zres find zmag at=$&fres
+  let fres_ghz = fres/1e9
+  let fres_err_pct = 100*(fres/1.8e9 - 1)
+  let zmag_ohm = zres
+  echo fres_ghz = $&fres_ghz
+  echo fres_err_pct = $&fres_err_pct
+  echo zmag_ohm = $&zmag_ohm
+else
+  echo tank: no zero-phase crossing of the differential impedance
+end
+
+alter idiff acmag = 0
+alter icmp acmag = 1
+alter icmn acmag = 1
+ac lin 2001 2.0e9 6.0e9
+let zcm = mag(v(xdut.dp))
+let slope = deriv(zcm)
+let fcm = 0
+meas ac fcm when slope=0 fall=1
+if fcm > 0
+  let fcm_ghz = fcm/1e9
+  echo fcm_ghz = $&fcm_ghz
+else
+  echo tank: no common-mode peak
+end
+.endc
+.end

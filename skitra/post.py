@@ -1,0 +1,108 @@
+"""Figures of the benches, from the waveforms each deck writes into its run folder.
+
+Run after a deck as: python3 -m skitra.post BENCH (reads $SIGNOFF_DIR).
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from skitra import measure
+
+F0 = 1.8e9
+RLOAD = 50.0
+CYCLES = 10
+
+DRIVER_SIGNALS = ["rfout", "i_pa", "i_dd", "dp", "dn", "vdet", "vdet_ref", "msb_p", "msb_n"]
+
+
+def read_times(folder):
+    text = (folder / "times.txt").read_text().split()
+    if len(text) != 5:
+        raise measure.MeasureError("times.txt: expected five times")
+    return dict(zip(["start", "en_fall", "en_rise", "stop", "end"], (float(x) for x in text)))
+
+
+def idle_current(t, i_pa, times):
+    """Larger vdd_pa current of the idle stretches before the first burst and after the last."""
+    before = measure.average(t, i_pa, 0.5 * times["start"], times["start"] - 0.1e-9)
+    end = min(times["end"], t[-1])
+    settle = times["stop"] + 0.5 * (end - times["stop"])
+    after = measure.average(t, i_pa, settle, end)
+    return max(before, after, key=abs)
+
+
+def driver_figures(folder):
+    t, w = measure.read_wrdata(folder / "driver.txt", DRIVER_SIGNALS)
+    times = read_times(folder)
+    period = 1 / F0
+    t_end = times["start"] + round((times["en_fall"] - times["start"]) / period - 0.5) * period
+    t_begin = t_end - CYCLES * period
+
+    a1 = measure.harmonic(t, w["rfout"], F0, 1, t_end, CYCLES)
+    a3 = measure.harmonic(t, w["rfout"], F0, 3, t_end, CYCLES)
+    p_out = measure.load_power(a1, RLOAD)
+    i_pa = measure.average(t, w["i_pa"], t_begin, t_end)
+    v_pa = float(os.environ.get("SIGNOFF_VDD_PA", "nan"))
+    v_dd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not (np.isfinite(v_pa) and np.isfinite(v_dd)):
+        raise measure.MeasureError("SIGNOFF_VDD and SIGNOFF_VDD_PA must be set")
+    p_drain = v_pa * i_pa
+    p_logic = v_dd * measure.average(t, w["i_dd"], t_begin, t_end)
+    drains = np.maximum(w["dp"], w["dn"])
+    en_window = (times["en_fall"], times["en_rise"] + 3e-9)
+
+    return {
+        "pout_dbm": measure.dbm(p_out),
+        "drain_eff_pct": measure.drain_efficiency(p_out, p_drain),
+        "h3_dbc": measure.dbc(a3, a1),
+        "vd_peak_v": measure.peak(t, drains),
+        "vd_peak_en_v": measure.peak(t, drains, *en_window),
+        "supply_mw": 1e3 * (p_drain + p_logic),
+        "drain_mw": 1e3 * p_drain,
+        "predrv_mw": 1e3 * p_logic,
+        "idle_pa_ma": 1e3 * idle_current(t, w["i_pa"], times),
+        "vdet_v": measure.average(t, w["vdet"], t_begin, t_end),
+        "vdet_ref_v": measure.average(t, w["vdet_ref"], t_begin, t_end),
+        "msb_min_v": min(measure.trough(t, w["msb_p"]), measure.trough(t, w["msb_n"])),
+        "msb_max_v": max(measure.peak(t, w["msb_p"]), measure.peak(t, w["msb_n"])),
+    }
+
+
+TRIM_SIGNALS = ["rfout", "vdet", "vdet_ref", "gp", "gn", "i_pa"]
+
+
+def trimmode_figures(folder):
+    t, w = measure.read_wrdata(folder / "trimmode.txt", TRIM_SIGNALS)
+    t_end = float((folder / "times.txt").read_text().split()[0])
+    t_begin = t_end - CYCLES / F0
+    a1 = measure.harmonic(t, w["rfout"], F0, 1, t_end, CYCLES)
+    return {
+        "rfout_mv": 1e3 * abs(a1),
+        "rfout_dbm": measure.dbm(measure.load_power(a1, RLOAD)),
+        "vdet_v": measure.average(t, w["vdet"], t_begin, t_end),
+        "vdet_ref_v": measure.average(t, w["vdet_ref"], t_begin, t_end),
+        "gate_peak_v": max(measure.peak(t, w["gp"]), measure.peak(t, w["gn"])),
+        "i_pa_ma": 1e3 * measure.average(t, w["i_pa"], t_begin, t_end),
+    }
+
+
+BENCHES = {"driver": driver_figures, "trimmode": trimmode_figures}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        sys.exit(f"usage: python3 -m skitra.post {{{','.join(BENCHES)}}}")
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = BENCHES[argv[1]](folder)
+    except (measure.MeasureError, OSError, KeyError) as error:
+        sys.exit(f"{argv[1]}: {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,0 +1,17 @@
+* skitra: transformer-coupled inverse class-d transmit driver
+.subckt skitra rfin_p rfin_n en tmode trim0 trim1 trim2 trim3 rfout vdet vdet_ref vdd vdd_pa vss
+xpredrv rfin_p rfin_n en tmode gp gn ip in vdd vss skitra_predrv
+xpair dp dn gp gn vss skitra_pair
+xbank dp dn trim0 trim1 trim2 trim3 vdd vss skitra_bank
+xinj dp dn ip in tmode vdd vss skitra_inj
+xxfmr dp dn vdd_pa rfout vss skitra_xfmr
+xdet rfout vdet vdet_ref vdd vss skitra_det
+xwires gp gn dp dn vdd_pa rfout vss skitra_wires
+
+* fixed tank across the primary, the rest of 0.89 pF after the bank halves
+xcacross dp dn sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1
+
+* vdd_pa decoupling, 20 pF against the 2f0 centre-tap current
+xcpa1 vdd_pa vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xcpa2 vdd_pa vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+.ends skitra

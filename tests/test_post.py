@@ -1,0 +1,91 @@
+import math
+
+import numpy as np
+import pytest
+
+from skitra import measure, post
+
+F0 = 1.8e9
+PERIOD = 1 / F0
+TIMES = {"start": 6 * PERIOD, "en_fall": 42.37 * PERIOD, "en_rise": 51.61 * PERIOD,
+         "stop": 60 * PERIOD, "end": 68 * PERIOD}
+
+
+def write_record(folder, idle_before=0.1e-3, idle_after=0.3e-3, peak_p=3.4, peak_n=3.9):
+    t = np.linspace(0, TIMES["end"], 68 * 400 + 1)
+    burst = (t >= TIMES["start"]) & (t < TIMES["stop"])
+    rfout = np.where(burst, 1.2 * np.sin(2 * math.pi * F0 * t) + 0.03 * np.sin(6 * math.pi * F0 * t), 0.0)
+    i_pa = np.where(burst, 0.020, np.where(t < TIMES["start"], idle_before, idle_after))
+    i_dd = np.where(burst, 0.015, 0.0)
+    dp = 1.2 + np.where(burst, 1.0, 0.0)
+    dn = 1.2 + np.where(burst, 1.0, 0.0)
+    dp[len(t) // 3] = peak_p
+    dn[len(t) // 2] = peak_n
+    vdet = np.where(t > TIMES["start"], 0.9, 0.5)
+    ref = np.full(t.shape, 0.5)
+    msb_p = np.where(burst, 2.0 + np.sin(2 * math.pi * F0 * t), 1.8)
+    msb_n = msb_p - 0.5
+    columns = [rfout, i_pa, i_dd, dp, dn, vdet, ref, msb_p, msb_n]
+    data = np.column_stack([x for c in columns for x in (t, c)])
+    np.savetxt(folder / "driver.txt", data)
+    (folder / "times.txt").write_text(" ".join(str(TIMES[k]) for k in ["start", "en_fall", "en_rise", "stop", "end"]))
+
+
+@pytest.fixture
+def supplies(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_VDD_PA", "1.2")
+
+
+def test_driver_figures(tmp_path, supplies):
+    write_record(tmp_path)
+    f = post.driver_figures(tmp_path)
+    p_out = 1.2**2 / 100
+    assert f["pout_dbm"] == pytest.approx(10 * math.log10(p_out / 1e-3), abs=0.01)
+    assert f["drain_eff_pct"] == pytest.approx(100 * p_out / (1.2 * 0.020), rel=2e-3)
+    assert f["h3_dbc"] == pytest.approx(20 * math.log10(0.03 / 1.2), abs=0.05)
+    assert f["supply_mw"] == pytest.approx(1.2 * 20 + 1.8 * 15, rel=2e-3)
+    assert f["vdet_v"] == pytest.approx(0.9)
+    assert f["msb_min_v"] == pytest.approx(0.5, abs=0.01)
+    assert f["msb_max_v"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_drain_peak_either_side(tmp_path, supplies):
+    write_record(tmp_path, peak_p=3.4, peak_n=3.9)
+    assert post.driver_figures(tmp_path)["vd_peak_v"] == pytest.approx(3.9)
+    write_record(tmp_path, peak_p=3.9, peak_n=3.4)
+    assert post.driver_figures(tmp_path)["vd_peak_v"] == pytest.approx(3.9)
+
+
+def test_idle_current_takes_larger_stretch(tmp_path, supplies):
+    write_record(tmp_path, idle_before=0.1e-3, idle_after=0.3e-3)
+    assert post.driver_figures(tmp_path)["idle_pa_ma"] == pytest.approx(0.3, rel=1e-3)
+    write_record(tmp_path, idle_before=0.3e-3, idle_after=0.1e-3)
+    assert post.driver_figures(tmp_path)["idle_pa_ma"] == pytest.approx(0.3, rel=1e-3)
+
+
+def test_missing_record_fails(tmp_path, supplies):
+    with pytest.raises(measure.MeasureError):
+        post.driver_figures(tmp_path)
+
+
+def test_missing_supply_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD_PA", raising=False)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    write_record(tmp_path)
+    with pytest.raises(measure.MeasureError):
+        post.driver_figures(tmp_path)
+
+
+def test_garbled_times_fail(tmp_path, supplies):
+    write_record(tmp_path)
+    (tmp_path / "times.txt").write_text("1e-9 2e-9")
+    with pytest.raises(measure.MeasureError):
+        post.driver_figures(tmp_path)
+
+
+def test_main_exits_on_failure(tmp_path, monkeypatch, supplies):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit) as stop:
+        post.main(["post", "driver"])
+    assert stop.value.code != 0
