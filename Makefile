@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: test pytest signoff pending driver tables idle-states trim-sweep tank-reach
+.PHONY: test pytest signoff pending driver tables idle-states trim-sweep tank-reach driver-codes bench-corners
 
 test: pytest signoff pending
 
@@ -25,3 +25,33 @@ driver:
 
 tables:
 	$(PYTHON) -m skitra.tables
+
+# recorded runs, outside CI; each writes its printout under doc/runs/
+RUNS := doc/runs
+CODES := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
+
+$(RUNS):
+	mkdir -p $@
+
+idle-states: | $(RUNS)
+	signoff sim signoff/skitra.toml idle --corner tt --samples 0 > $(RUNS)/idle_states_tt.txt
+	grep '^state' build/signoff/skitra.sim.idle/spec/idle/tt/run.log >> $(RUNS)/idle_states_tt.txt
+	cat $(RUNS)/idle_states_tt.txt
+
+trim-sweep: | $(RUNS)
+	signoff sim signoff/skitra.toml trimmode --corner tt --at code=$(CODES) -j 8 > $(RUNS)/trim_sweep_tt.txt
+	signoff sim signoff/skitra.toml tank --corner tt --at code=$(CODES) -j 8 >> $(RUNS)/trim_sweep_tt.txt
+	$(PYTHON) -m skitra.sweep $(RUNS)/trim_sweep_tt.txt | tee -a $(RUNS)/trim_sweep_tt.txt
+
+tank-reach: | $(RUNS)
+	signoff sim signoff/skitra.toml tank --corner tt,ss_hot,ss_cold,ff_cold --at code=0,2,7,13,15 -j 8 > $(RUNS)/tank_reach.txt
+	cat $(RUNS)/tank_reach.txt
+
+driver-codes: | $(RUNS)
+	signoff sim signoff/skitra.toml driver --corner tt --samples 0 --at code=0,7,15 -j 3 > $(RUNS)/driver_codes_tt.txt
+	cat $(RUNS)/driver_codes_tt.txt
+
+bench-corners: | $(RUNS)
+	signoff sim signoff/skitra.toml predrv --corner tt,ss_hot,ss_cold,ff_cold -j 4 > $(RUNS)/predrv_corners.txt
+	signoff sim signoff/skitra.toml detector --corner tt,ss_hot,ss_cold,ff_cold -j 4 > $(RUNS)/detector_corners.txt
+	cat $(RUNS)/predrv_corners.txt $(RUNS)/detector_corners.txt

@@ -38,7 +38,7 @@ cref vdet_ref 0 10p
 .tran 5p 12n 0 10p uic
 .control
 save i(vmpa) v(xdut.dp) v(xdut.dn)
-let worst_ma = 0
+let legal_ma = 0
 let worst_peak = 0
 foreach order 0 1
   foreach state 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -54,15 +54,26 @@ foreach order 0 1
     alterparam pa_first = $order
     reset
     run
-    meas tran idle_a avg i(vmpa) from=10n to=12n
-    let idle_ma = 1e3*idle_a
-    let vd = vecmax(v(xdut.dp)) > vecmax(v(xdut.dn)) ? vecmax(v(xdut.dp)) : vecmax(v(xdut.dn))
+    meas tran idle_amp avg i(vmpa) from=10n to=12n
+    let idle_ma = 1e3*idle_amp
+    let vd = vecmax(v(xdut.dp))
+    if vecmax(v(xdut.dn)) > vd
+      let vd = vecmax(v(xdut.dn))
+    end
     echo "state rp=$&b_rp rn=$&b_rn en=$&b_en tmode=$&b_tm pa_first=$order idle_ma=$&idle_ma vd_peak_v=$&vd"
-    let const.worst_ma = abs(idle_ma) > const.worst_ma ? abs(idle_ma) : const.worst_ma
-    let const.worst_peak = vd > const.worst_peak ? vd : const.worst_peak
+    let legal = (b_en = 0) | (b_rp + b_rn = 0)
+    let mag = abs(idle_ma)
+    if legal
+      if mag > const.legal_ma
+        let const.legal_ma = mag
+      end
+    end
+    if vd > const.worst_peak
+      let const.worst_peak = vd
+    end
   end
 end
-echo "idle_worst_ma = $&const.worst_ma"
+echo "idle_legal_ma = $&const.legal_ma"
 echo "idle_vd_peak_v = $&const.worst_peak"
 .endc
 .end

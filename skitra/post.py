@@ -63,7 +63,7 @@ def driver_figures(folder):
         "supply_mw": 1e3 * (p_drain + p_logic),
         "drain_mw": 1e3 * p_drain,
         "predrv_mw": 1e3 * p_logic,
-        "idle_pa_ma": 1e3 * idle_current(t, w["i_pa"], times),
+        "idle_pa_ma": 1e3 * abs(idle_current(t, w["i_pa"], times)),
         "vdet_v": measure.average(t, w["vdet"], t_begin, t_end),
         "vdet_ref_v": measure.average(t, w["vdet_ref"], t_begin, t_end),
         "msb_min_v": min(measure.trough(t, w["msb_p"]), measure.trough(t, w["msb_n"])),
@@ -84,6 +84,7 @@ def trimmode_figures(folder):
         "rfout_dbm": measure.dbm(measure.load_power(a1, RLOAD)),
         "vdet_v": measure.average(t, w["vdet"], t_begin, t_end),
         "vdet_ref_v": measure.average(t, w["vdet_ref"], t_begin, t_end),
+        "reading_mv": 1e3 * measure.average(t, w["vdet"] - w["vdet_ref"], t_begin, t_end),
         "gate_peak_v": max(measure.peak(t, w["gp"]), measure.peak(t, w["gn"])),
         "i_pa_ma": 1e3 * measure.average(t, w["i_pa"], t_begin, t_end),
     }

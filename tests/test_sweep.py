@@ -1,0 +1,37 @@
+import pytest
+
+from skitra import sweep
+from skitra.trim import TrimError
+
+
+def write(path, peak_code=6, zero_code=7, codes=range(16)):
+    lines = []
+    for code in codes:
+        rfout = 170 - 0.5 * (code - peak_code) ** 2
+        lines.append(f"trimmode tt code={code}.0: rfout_mv={rfout}, vdet_v=0.43, vdet_ref_v=0.39")
+    for code in codes:
+        lines.append(f"tank tt code={code}.0: fres_ghz=1.8, fres_err_pct={1.5 * (zero_code - code)}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_summary_reports_both_codes(tmp_path):
+    path = tmp_path / "s.txt"
+    write(path, peak_code=6, zero_code=7)
+    text = "\n".join(sweep.summary(sweep.read(path)))
+    assert "zero_phase_code = 7" in text
+    assert "fit_code = 6" in text
+
+
+def test_summary_other_order(tmp_path):
+    path = tmp_path / "s.txt"
+    write(path, peak_code=9, zero_code=4, codes=range(15, -1, -1))
+    text = "\n".join(sweep.summary(sweep.read(path)))
+    assert "zero_phase_code = 4" in text
+    assert "fit_code = 9" in text
+
+
+def test_too_few_codes_fail(tmp_path):
+    path = tmp_path / "s.txt"
+    write(path, codes=range(3))
+    with pytest.raises(TrimError):
+        sweep.summary(sweep.read(path))
