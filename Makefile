@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: test pytest signoff pending driver tables idle-states trim-sweep tank-reach driver-codes bench-corners
+.PHONY: test pytest signoff pending driver tables idle-states trim-sweep tank-reach driver-codes bench-corners detector-curve
 
 test: pytest signoff pending
 
@@ -55,3 +55,9 @@ bench-corners: | $(RUNS)
 	signoff sim signoff/skitra.toml predrv --corner tt,ss_hot,ss_cold,ff_cold -j 4 > $(RUNS)/predrv_corners.txt
 	signoff sim signoff/skitra.toml detector --corner tt,ss_hot,ss_cold,ff_cold -j 4 > $(RUNS)/detector_corners.txt
 	cat $(RUNS)/predrv_corners.txt $(RUNS)/detector_corners.txt
+
+# detector conversion curve, a generated table
+detector-curve:
+	signoff sim signoff/skitra.toml detector --corner tt --at temp=25 || true
+	$(PYTHON) -m skitra.detector curve build/signoff/skitra.sim.detector/spec/detector/tt_temp_25.0/readings.txt
+	cat skitra/tables/detector_curve.csv

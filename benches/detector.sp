@@ -39,13 +39,17 @@ let rfout_loss_db = 20*log10(mag(v(rfout_bare))/mag(v(rfout)))
 print rfout_loss_db
 
 * level sweep
+shell rm -f readings.txt
 foreach name $names
   let level = levels[k]
   alterparam pdbm = $&level
   reset
   tran 5p 40n 0 5p
   meas tran vdet_avg avg v(vdet) from=35n to=40n
+  meas tran vref_now avg v(vdet_ref) from=35n to=40n
+  meas tran rfout_pp pp v(rfout) from=35n to=40n
   echo "vdet_{$name}dbm = $&vdet_avg"
+  echo "$&vdet_avg $&vref_now $&rfout_pp" >> readings.txt
   if k = 4
     let vdet_at4 = vdet_avg
   end

@@ -1,4 +1,4 @@
-* tank: impedance at the drains with the pair and the injector off
+skitra tank: impedance at the drains with the pair and the injector off
 .param code=7
 .include spice/skitra.spice
 
@@ -41,35 +41,16 @@ save xdut.dp xdut.dn
 
 ac lin 2001 1.0e9 3.0e9
 let zdiff = v(xdut.dp) - v(xdut.dn)
-let phase = ph(zdiff)
-let zmag = mag(zdiff)
-let fres = 0
-meas ac fres when phase=0 fall=1
-if fres > 0
-  meas ac zres find zmag at=$&fres
-  let fres_ghz = fres/1e9
-  let fres_err_pct = 100*(fres/1.8e9 - 1)
-  let zmag_ohm = zres
-  echo fres_ghz = $&fres_ghz
-  echo fres_err_pct = $&fres_err_pct
-  echo zmag_ohm = $&zmag_ohm
-else
-  echo tank: no zero-phase crossing of the differential impedance
-end
+let zre = real(zdiff)
+let zim = imag(zdiff)
+wrdata tank_diff.txt zre zim
 
 alter idiff acmag = 0
 alter icmp acmag = 1
 alter icmn acmag = 1
 ac lin 2001 2.0e9 6.0e9
-let zcm = mag(v(xdut.dp))
-let slope = deriv(zcm)
-let fcm = 0
-meas ac fcm when slope=0 fall=1
-if fcm > 0
-  let fcm_ghz = fcm/1e9
-  echo fcm_ghz = $&fcm_ghz
-else
-  echo tank: no common-mode peak
-end
+let zcmre = real(v(xdut.dp))
+let zcmim = imag(v(xdut.dp))
+wrdata tank_cm.txt zcmre zcmim
 .endc
 .end

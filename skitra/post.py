@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from skitra import measure
+from skitra import detector, measure
 
 F0 = 1.8e9
 RLOAD = 50.0
@@ -90,7 +90,30 @@ def trimmode_figures(folder):
     }
 
 
-BENCHES = {"driver": driver_figures, "trimmode": trimmode_figures}
+def impedance(path):
+    f, w = measure.read_wrdata(path, ["re", "im"])
+    return f, w["re"] + 1j * w["im"]
+
+
+def tank_figures(folder):
+    f, z = impedance(folder / "tank_diff.txt")
+    f_res = measure.zero_phase(f, z, near=F0)
+    f_cm, z_cm = impedance(folder / "tank_cm.txt")
+    return {
+        "fres_ghz": f_res / 1e9,
+        "fres_err_pct": 100 * (f_res / F0 - 1),
+        "zmag_ohm": float(np.interp(f_res, f, np.abs(z))),
+        "fcm_ghz": measure.magnitude_peak(f_cm, z_cm) / 1e9,
+    }
+
+
+def detector_figures(folder):
+    reading, power = detector.read_readings(folder / "readings.txt")
+    return {"err_db": detector.error_db(detector.load_curve(), reading, power)}
+
+
+BENCHES = {"driver": driver_figures, "trimmode": trimmode_figures, "tank": tank_figures,
+           "detector": detector_figures}
 
 
 def main(argv):
@@ -99,7 +122,7 @@ def main(argv):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         figures = BENCHES[argv[1]](folder)
-    except (measure.MeasureError, OSError, KeyError) as error:
+    except (measure.MeasureError, detector.DetectorError, OSError, KeyError) as error:
         sys.exit(f"{argv[1]}: {error}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

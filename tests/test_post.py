@@ -89,3 +89,58 @@ def test_main_exits_on_failure(tmp_path, monkeypatch, supplies):
     with pytest.raises(SystemExit) as stop:
         post.main(["post", "driver"])
     assert stop.value.code != 0
+
+
+def write_impedance(path, f, z):
+    np.savetxt(path, np.column_stack([f, z.real, f, z.imag]))
+
+
+def parallel_tank(f, f_res, r, c=1e-12):
+    l = 1 / ((2 * math.pi * f_res) ** 2 * c)
+    return 1 / (1 / r + 1 / (2j * math.pi * f * l) + 2j * math.pi * f * c)
+
+
+def test_tank_figures(tmp_path):
+    f = np.linspace(1e9, 3e9, 2001)
+    write_impedance(tmp_path / "tank_diff.txt", f, parallel_tank(f, 1.75e9, 250.0))
+    f_cm = np.linspace(2e9, 6e9, 2001)
+    write_impedance(tmp_path / "tank_cm.txt", f_cm, parallel_tank(f_cm, 3.3e9, 100.0))
+    figures = post.tank_figures(tmp_path)
+    assert figures["fres_ghz"] == pytest.approx(1.75, abs=1e-3)
+    assert figures["fres_err_pct"] == pytest.approx(100 * (1.75 / 1.8 - 1), abs=0.05)
+    assert figures["zmag_ohm"] == pytest.approx(250.0, rel=1e-3)
+    assert figures["fcm_ghz"] == pytest.approx(3.3, abs=1e-3)
+
+
+def test_tank_figures_above_and_below(tmp_path):
+    f = np.linspace(1e9, 3e9, 2001)
+    f_cm = np.linspace(2e9, 6e9, 2001)
+    write_impedance(tmp_path / "tank_cm.txt", f_cm, parallel_tank(f_cm, 3.3e9, 100.0))
+    for f_res in (1.7e9, 1.9e9):
+        write_impedance(tmp_path / "tank_diff.txt", f, parallel_tank(f, f_res, 250.0))
+        expected = 100 * (f_res / 1.8e9 - 1)
+        assert post.tank_figures(tmp_path)["fres_err_pct"] == pytest.approx(expected, abs=0.05)
+
+
+def test_tank_missing_common_mode_fails(tmp_path):
+    f = np.linspace(1e9, 3e9, 2001)
+    write_impedance(tmp_path / "tank_diff.txt", f, parallel_tank(f, 1.8e9, 250.0))
+    with pytest.raises(measure.MeasureError):
+        post.tank_figures(tmp_path)
+
+
+def test_trimmode_figures(tmp_path):
+    t = np.linspace(0, 54 * PERIOD, 54 * 200 + 1)
+    rfout = 0.17 * np.sin(2 * math.pi * F0 * t)
+    vdet = np.full(t.shape, 0.43)
+    ref = np.full(t.shape, 0.39)
+    gates = np.where(t > 10 * PERIOD, 0.004, 0.0)
+    i_pa = np.full(t.shape, 2.8e-3)
+    columns = [rfout, vdet, ref, gates, gates, i_pa]
+    np.savetxt(tmp_path / "trimmode.txt", np.column_stack([x for c in columns for x in (t, c)]))
+    (tmp_path / "times.txt").write_text(str(54 * PERIOD))
+    figures = post.trimmode_figures(tmp_path)
+    assert figures["rfout_mv"] == pytest.approx(170, rel=2e-3)
+    assert figures["reading_mv"] == pytest.approx(40, rel=1e-6)
+    assert figures["gate_peak_v"] == pytest.approx(0.004)
+    assert figures["i_pa_ma"] == pytest.approx(2.8)
