@@ -7,7 +7,10 @@ written by `make trim-sweep`. Run: python3 -m skitra.sweep FILE
 import re
 import sys
 
-from skitra.trim import TrimError, fit_vertex, pick
+import numpy as np
+
+from skitra import detector
+from skitra.trim import CODES, TrimError, fit_vertex, pick
 
 LINE = re.compile(r"^(trimmode|tank) (\S+) code=([0-9.]+): (.*)$")
 
@@ -31,8 +34,8 @@ def summary(readings):
         trim = readings.get(("trimmode", corner), {})
         tank = readings.get(("tank", corner), {})
         codes = sorted(set(trim) & set(tank))
-        if len(codes) < 4:
-            raise TrimError(f"{corner}: too few codes with both benches")
+        if codes != list(range(CODES)):
+            raise TrimError(f"{corner}: readings of both benches are needed at every code, found {codes}")
         lines.append(f"corner {corner}")
         lines.append("code  rfout_mv  vdet_minus_ref_mv  fres_err_pct")
         for code in codes:
@@ -45,7 +48,22 @@ def summary(readings):
         lines.append(f"fit_vertex = {vertex:.2f}")
         lines.append(f"fit_code = {chosen}")
         lines.append(f"fit_code_fres_err_pct = {tank[chosen]['fres_err_pct']:.3f}")
+        lines += detector_fit(trim, tank, codes)
     return lines
+
+
+def detector_fit(trim, tank, codes):
+    """The same fit on the detector readings, converted through the curve taken at tt."""
+    reading = np.array([trim[c]["vdet_v"] - trim[c]["vdet_ref_v"] for c in codes])
+    try:
+        power = detector.to_dbm(detector.load_curve(), reading)
+        amplitude = np.sqrt(2 * 50 * 1e-3 * 10 ** (power / 10))
+        vertex = fit_vertex(codes, amplitude)
+        chosen = pick(vertex)
+    except (detector.DetectorError, TrimError) as error:
+        return [f"detector_fit: not made, {error}"]
+    return [f"detector_fit_vertex = {vertex:.2f}", f"detector_fit_code = {chosen}",
+            f"detector_fit_code_fres_err_pct = {tank[chosen]['fres_err_pct']:.3f}"]
 
 
 def main(argv):

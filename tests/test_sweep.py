@@ -35,3 +35,20 @@ def test_too_few_codes_fail(tmp_path):
     write(path, codes=range(3))
     with pytest.raises(TrimError):
         sweep.summary(sweep.read(path))
+
+
+def test_detector_fit_through_curve():
+    import numpy as np
+    from skitra import detector
+
+    levels, powers = detector.load_curve()
+    codes = list(range(16))
+    amplitude = 0.17 / np.sqrt(1 + (2 * 2.7 * 0.013 * (np.arange(16) - 9.0)) ** 2)
+    power = 10 * np.log10(amplitude**2 / 100 / 1e-3)
+    reading = np.interp(power, powers, levels)
+    trim = {c: {"vdet_v": 0.4 + reading[c], "vdet_ref_v": 0.4} for c in codes}
+    tank = {c: {"fres_err_pct": 1.5 * (9 - c)} for c in codes}
+    lines = sweep.detector_fit(trim, tank, codes)
+    assert "detector_fit_code = 9" in lines
+    trim = {c: {"vdet_v": 0.4 + 2.0, "vdet_ref_v": 0.4} for c in codes}
+    assert sweep.detector_fit(trim, tank, codes)[0].startswith("detector_fit: not made")

@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan was reviewed for faults in ordinary operation, at limits, in mode changes and against its budgets, by hand calculation before any circuit work, and twice. The table keeps each finding in the project's terms with the test or run that covers it. "CI" means a row of signoff/skitra.toml that every landing runs; "recorded" means a make target whose printout is in doc/runs/.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and status
+   * - R1
+     - A carrier stopped or parked with one input high, or a power-up with inputs parked, holds one switch on. vdd_pa then drives about 94 mA through half a winding, and the next edge releases it as a 7 to 9 V drain spike.
+     - breaks vd_peak and idle
+     - en with an internal pull-down gates both gates low, the chains have an even inversion count, the gates have pull-downs, and the carrier starts and stops with both inputs low.
+     - CI: driver bench starts idle, runs the carrier, stops and restarts it with en, stops it with both inputs low; rows idle_current (0.015 mA at tt) and vd_peak_mismatch over the whole run. Recorded: every static input state in both supply orders (idle_states_tt), 0.02 mA in every legal idle state and 94 mA with one input parked high and en high.
+   * - R2
+     - Trim by weak drive of the main pair loads the drains through the gate-drain capacitance and moves the apparent resonance by up to 6 %.
+     - breaks the trim
+     - The pair is held off in trim mode and a small steering pair injects a fixed tail current.
+     - CI: rows trim_gates_low and trim_reading at codes 0, 7 and 15 at every corner. Recorded: all 16 codes at tt, ss cold and ff cold (trim_sweep_*). The 1/V² fit on the rfout amplitude picks one code below the code nearest 1.8 GHz at each (6 for 7, 2 for 3, 12 for 13), leaving +1.6 %, +1.8 % and +0.9 %. On the detector readings converted through the typical curve it picks 6, 1 and 12, and code 1 at ss cold leaves +3.8 %, outside the ±3 % limit. Open, listed in signoff/pending: the correction of the pick and the conversion at each corner belong in the model and the tester, which are not built.
+   * - R3
+     - The bank is too short at ff cold when an off bit keeps a third of its capacitance.
+     - breaks fres_error
+     - Bits are sized by their step. The LSB step is 26 fF differential and the nominal code 7.
+     - CI: rows reach_high (code 2 above 1.8 GHz) and reach_low (code 13 below) at every corner. Recorded: tank at codes 0, 2, 7, 13 and 15 at every corner (tank_reach).
+   * - R4
+     - The tank's magnitude peak lies 1.7 % above its zero-phase frequency, so a peak-reading bench shows a correct pick as off.
+     - breaks fres_error
+     - The resonance is the zero crossing of the phase of the differential impedance, in the tank bench's figures and the trim fit.
+     - CI: measurement test on the lumped tank with zero phase at 1.800 GHz and magnitude peak at 1.830 GHz (tests/test_measure.py).
+   * - R5
+     - A differential bank passes the drains' common-mode half-sines to its switch nodes, which fall to about −0.65 V.
+     - costs margin, substrate current
+     - Single-ended bank halves, each bit's MIM returned to vss through its own switch.
+     - CI: row msb_node at codes 0 and 15 at every corner (lowest −0.15 V, at ss hot and code 15).
+   * - R6
+     - The switch's drain capacitance is larger than planned, which lowers the common-mode resonance and detunes the trim.
+     - costs margin
+     - The single-ended capacitance is budgeted as a whole, with a fixed MIM only as the remainder.
+     - Tank bench prints the common-mode resonance. Open: the drains carry 1.5 pF each and it lies at 2.95 GHz at tt, code 7 (doc/design_failures.rst), listed in signoff/pending.
+   * - R7
+     - A parabola fitted in dB to a low-Q record is pulled toward the range ends and can wrap into a wrong 4-bit code.
+     - breaks the trim
+     - Readings are converted to amplitude and 1/V² is fitted against code, the pick is clamped to 0 to 15, and a vertex more than one step outside, a flat, a convex or a garbled record fails the die.
+     - CI: the fit is tested on records with vertices at −1, 0.3, 1.4, 8, 14.6 and 16.8 in both orders, and on convex, flat and garbled records (tests/test_trim.py). The tester script around it is not built.
+   * - R8
+     - A symmetric last stage crosses at vdd/2, below the pair's threshold at ss, so both switches are off around each crossing.
+     - costs margin, model agreement
+     - The last stage is skewed to cross at 1.1 V or more.
+     - CI: row gate_crossing at every corner (1.31 V at ss hot, 1.41 V at tt, 1.58 V at ff cold).
+   * - R9
+     - rfout spans 0.50 to 1.26 V peak from 4 to 12 dBm, so a 1.8 V detector device can see about 2.5 V at ff cold.
+     - breaks the pin range, device rating
+     - A capacitive divider ahead of the rectifier. vdet must rise at least 0.3 V from 4 to 12 dBm.
+     - CI: rows detector_gate_source, detector_gate_drain, detector_drain_source (at most 1.49 V, ss cold) and detector_rise (at least 0.385 V, ss hot) at every corner, at 13 dBm.
+   * - C1
+     - Using en to start or stop the carrier with an input parked high builds current in half the winding before the first edge, a 7 to 9 V spike.
+     - breaks vd_peak
+     - en may change only while the carrier runs or both inputs are low, and must fall before the carrier parks (README, Operation).
+     - CI: the driver bench drops en and raises it again while the carrier runs, inside the vd_peak run; 3.71 V around those edges at tt.
+   * - C2
+     - Trim mode was never simulated on transistors, and its signal lies below the detector's tested range, so a dead injector or a detector blind below 0 dBm would pass every row.
+     - breaks the trim
+     - A transistor trim-mode bench with injector, tank and detector, and a detector curve down to −12 dBm.
+     - CI: trimmode bench rows at every corner (reading 10.8 to 81 mV), detector bench from −12 to 13 dBm. The comparison with the model comes with the model and is listed in signoff/pending.

@@ -1,0 +1,88 @@
+# skitra
+
+skitra is a hard-macro transmit driver on SKY130 for the cellular link of a wearable health monitor. It delivers at least 10 dBm into 50 Ω at 1.8 GHz from a transformer-coupled inverse class-D (class-D⁻¹) stage. Two thick-oxide switches drive the ends of a centre-tapped primary in antiphase, the centre tap takes the drain supply, and the primary with the drain capacitance and the reflected load forms a parallel tank at 1.8 GHz. A 4-bit MIM bank at the drains trims the tank once at test, from the reading of an on-chip peak detector on the secondary, and the code is fused.
+
+```
+ rfin_p ──┐  ┌───────────┐ gp ┌──────┐ dp ──┬──────┬─────┬──────┐
+          ├──┤  predrv   ├────┤ pair │      │ bank │ inj │ xfmr ├── rfout ──┬── 50 Ω
+ rfin_n ──┘  │ en, tmode ├────┤      │ dn ──┴──────┴─────┴──┬───┘           │
+             └─────┬─────┘ gn └──────┘    trim[3:0]          ct = vdd_pa     det ── vdet, vdet_ref
+                   └── ip, in (trim mode) ──► inj
+```
+
+In trim mode the pair's gates are held low and a small current-steering pair (inj) switches a fixed tail current between the drains, so the secondary voltage follows the tank impedance at 1.8 GHz. The reading peaks near the zero-phase resonance, and the tester fits 1/V² against code to pick the code.
+
+## Results at typical
+
+Whole driver and block benches on the schematic (transistors, the kit's models, junction areas and estimated wire loads) at tt, 25 °C, vdd 1.8 V, vdd_pa 1.2 V, code 7. Each figure comes from the run named beside it; the runs' printouts are in doc/runs/.
+
+| bench | figure | value | design target | run |
+|---|---|---|---|---|
+| driver | output power into 50 Ω | 11.76 dBm | at least 11.5 dBm | `make driver-codes` |
+| driver | drain efficiency | 47.6 % | at least 45 % | `make driver-codes` |
+| driver | third harmonic at the load | −26.8 dBc | at most −27 dBc (missed) | `make driver-codes` |
+| driver | peak drain voltage, whole run with carrier and en start and stop | 3.82 V | at most 4.4 V | `make driver-codes` |
+| driver | peak drain voltage around the en stop and start | 3.71 V | | `make driver-codes` |
+| driver | supply power (vdd_pa 31.5 mW, vdd 45.4 mW) | 76.9 mW | at most 75 mW (missed) | `make driver-codes` |
+| driver | idle vdd_pa current, before and after the bursts | 0.015 mA | under 1 mA | `make driver-codes` |
+| driver | vdet, vdet_ref while transmitting | 0.955 V, 0.381 V | | `make driver-codes` |
+| driver | MSB switch node, code 0 (bit off) | 1.09 to 3.62 V | above −0.3 V | `make driver-codes` |
+| driver | MSB switch node, code 15 (bit on) | −0.14 to 0.10 V | above −0.3 V | `make driver-codes` |
+| tank | zero-phase resonance, code 7 | 1.7997 GHz (−0.02 %) | | `make tank-reach` |
+| tank | zero-phase resonance, codes 0 and 15 | 2.032 GHz (+12.9 %), 1.611 GHz (−10.5 %) | | `make tank-reach` |
+| tank | common-mode resonance, code 7 | 2.95 GHz | near 3.6 GHz (missed) | `make tank-reach` |
+| tank | impedance at resonance, code 7 | 244 Ω | | `make tank-reach` |
+| predrv | gate crossing voltage | 1.41 V | at least 1.1 V | `make bench-corners` |
+| predrv | gate rise and fall, 20 to 80 % | 42 ps, 35 ps | within 60 ps at ss | `make bench-corners` |
+| predrv | power, pair drains on resistors | 41.1 mW | at most 45 mW | `make bench-corners` |
+| detector | vdet at 4 and 12 dBm, vdet_ref | 0.588 V, 0.993 V, 0.387 V | rise at least 0.3 V | `make bench-corners` |
+| detector | attack, −12 to 12 dBm | 3.1 ns | under 5 ns | `make bench-corners` |
+| detector | loading of rfout | 0.047 dB | under 0.1 dB | `make bench-corners` |
+| detector | largest 1.8 V device voltage at 13 dBm (gate-source, gate-drain, drain-source) | 1.07 V, 0.75 V, 1.43 V | at most 1.8 V | `make bench-corners` |
+| detector | conversion error, 4 to 12 dBm, −20 to 85 °C | 0.41 dB | at most 1.5 dB (stretch) | `make bench-corners` |
+| trim mode | rfout and reading at code 7 | 172 mV, 45 mV | | `make trim-sweep` |
+| trim mode | code picked by the 1/V² fit, code nearest 1.8 GHz | 6 (+1.56 %), 7 | within one code | `make trim-sweep` |
+
+The rows of the specification that hold after trim come from the trim bench, which is not built yet, so they stand in signoff/pending. The design failures met so far, with their causes and fixes, are in doc/design_failures.rst, and the review findings with the runs that cover them in doc/design_review.rst.
+
+## Operation
+
+Normal mode has en high and tmode low. The complementary carrier comes in on rfin_p and rfin_n, and the pre-driver drives the pair's gates rail to rail with a crossing above the switch threshold. Idle has both inputs low, or en low, and then no current flows from vdd_pa. The carrier must start and stop with both inputs low. en may change only while the carrier runs or while both inputs are low, and it must fall before the carrier parks. A carrier parked with one input high and en high holds one switch on, and vdd_pa then drives 94 mA through half a winding (doc/runs/idle_states_tt.txt), which the next edge would release as a drain spike.
+
+Trim mode has en and tmode high with the carrier running. The pair stays off and the injector draws about 2.8 mA from the tank at tt.
+
+## Ports
+
+| pin | direction | level | use |
+|---|---|---|---|
+| rfin_p, rfin_n | input | 0 to vdd, 1.8 GHz | complementary carrier, both low when idle |
+| en | input | static, vdd | enable, pulled down inside |
+| tmode | input | static, vdd | trim mode, pulled down inside |
+| trim0 to trim3 | input | static, vdd | tuning code, trim0 the least significant bit |
+| rfout | output | RF | hot end of the secondary, into 50 Ω |
+| vdet, vdet_ref | output | DC | detector reading and its replica |
+| vdd | supply | 1.62 to 1.98 V | pre-driver, bank control, injector, detector |
+| vdd_pa | supply | 1.14 to 1.26 V | drain supply through the centre tap |
+| vss | ground | | |
+
+## Use
+
+The project needs ngspice, the SKY130 kit under `$PDK_ROOT` (sky130A), Python 3 with the packages in requirements.txt, and `signoff`, the project's sign-off command, which runs the benches at the corners of the locked limits and judges every row. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending.
+
+| command | what it does |
+|---|---|
+| `make driver` | runs the whole driver at typical, code 7, and the tank, pre-driver and detector benches, and prints their figures |
+| `make test` | the test command: pytest, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
+| `make tables` | regenerates the sizing tables in skitra/tables/ (gm/ID, current density, Ron·W, Cgg/W, Cdd/W, inverter delay against fanout) |
+| `make driver-codes`, `tank-reach`, `trim-sweep`, `idle-states`, `bench-corners`, `detector-curve` | recorded runs outside CI, written to doc/runs/ |
+
+## Repository
+
+| folder | holds |
+|---|---|
+| spice/ | one subcircuit a file: skitra_predrv, skitra_pair, skitra_bank, skitra_inj, skitra_det, skitra_xfmr (the lumped transformer, the only ideal elements), skitra_wires (estimated wire loads) and the top level skitra |
+| benches/ | ngspice decks: driver, tank, predrv, detector, trimmode, idle |
+| skitra/ | Python: transformer calculator, measurements, bench figures, detector curve, trim fit, sizing tables |
+| signoff/ | the configuration, the locked limits and the pending list |
+| tests/ | pytest; tests/faults/ holds the planted faults |
+| doc/ | design review, design failures, recorded runs |
