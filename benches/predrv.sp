@@ -1,4 +1,4 @@
-* predrv: pre-driver into the switching pair, 1.8 GHz
+skitra predrv: pre-driver into the switching pair, 1.8 GHz
 .param freq=1.8e9
 .param tmode_level=0
 .param en_level=1

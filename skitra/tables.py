@@ -47,7 +47,6 @@ def run_ngspice(deck):
 def device_deck(model, length, polarity, process, temp, vdd):
     sign = 1 if polarity == "n" else -1
     area = WIDTH * 0.5
-    bulk = "0" if polarity == "n" else "vb"
     internal = f"m.x1.m{model}"
     lines = [
         "sizing sweep",
@@ -55,8 +54,7 @@ def device_deck(model, length, polarity, process, temp, vdd):
         f".temp {temp}",
         f"vd d 0 dc {sign * vdd / 2} ac 0",
         "vg g 0 dc 0 ac 1",
-        f"vb vb 0 {sign * vdd if polarity == 'p' else 0}",
-        f"x1 d g 0 {bulk} {model} w={WIDTH} l={length} ad={area} as={area} pd={2 * WIDTH + 1} ps={2 * WIDTH + 1}",
+        f"x1 d g 0 0 {model} w={WIDTH} l={length} ad={area} as={area} pd={2 * WIDTH + 1} ps={2 * WIDTH + 1}",
         ".control",
     ]
     # capacitances from the reactive current at 1 GHz, gate then drain driven
