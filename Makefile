@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: test pytest signoff pending driver tables idle-states trim-sweep tank-reach driver-codes bench-corners detector-curve
+.PHONY: test pytest signoff pending driver tables idle-states trim-sweep tank-reach driver-codes bench-corners detector-curve plots
 
 test: pytest signoff pending
 
@@ -72,3 +72,6 @@ detector-curve:
 	signoff sim signoff/skitra.toml detector --corner tt --at temp=25 || true
 	$(PYTHON) -m skitra.detector curve build/signoff/skitra.sim.detector/spec/detector/tt_temp_25.0/readings.txt
 	cat skitra/tables/detector_curve.csv
+
+plots:
+	$(PYTHON) -m skitra.plots

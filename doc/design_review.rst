@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed for faults in ordinary operation, at limits, in mode changes and against its budgets, by hand calculation before any circuit work, and twice. The table keeps each finding in the project's terms with the test or run that covers it. "CI" means a row of signoff/skitra.toml that every landing runs; "recorded" means a make target whose printout is in doc/runs/.
+The plan was reviewed for faults in ordinary operation, at limits, in mode changes and against its budgets, by hand calculation before any circuit work, and twice. The table keeps each finding in the project's terms with the test or run that covers it. "CI" means a row of signoff/skitra.toml that every landing runs; "recorded" means a make target whose printout is in doc/runs/. Every figure is from the schematic.
 
 .. list-table::
    :header-rows: 1

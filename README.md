@@ -12,6 +12,8 @@ skitra is a hard-macro transmit driver on SKY130 for the cellular link of a wear
 
 In trim mode the pair's gates are held low and a small current-steering pair (inj) switches a fixed tail current between the drains, so the secondary voltage follows the tank impedance at 1.8 GHz. The reading peaks near the zero-phase resonance, and the tester fits 1/V² against code to pick the code.
 
+![Trim-mode amplitude and zero-phase resonance against code at three corners](doc/trim_sweep.png)
+
 ## Results at typical
 
 Whole driver and block benches on the schematic (transistors, the kit's models, junction areas and estimated wire loads) at tt, 25 °C, vdd 1.8 V, vdd_pa 1.2 V, code 7. Each figure comes from the run named beside it; the runs' printouts are in doc/runs/.
@@ -75,6 +77,7 @@ The project needs ngspice, the SKY130 kit under `$PDK_ROOT` (sky130A), Python 3 
 | `make test` | the test command: pytest, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 | `make tables` | regenerates the sizing tables in skitra/tables/ (gm/ID, current density, Ron·W, Cgg/W, Cdd/W, inverter delay against fanout) |
 | `make driver-codes`, `tank-reach`, `trim-sweep`, `idle-states`, `bench-corners`, `detector-curve` | recorded runs outside CI, written to doc/runs/ |
+| `make plots` | redraws doc/trim_sweep.png from the recorded trim sweep |
 
 ## Repository
 
@@ -82,7 +85,7 @@ The project needs ngspice, the SKY130 kit under `$PDK_ROOT` (sky130A), Python 3 
 |---|---|
 | spice/ | one subcircuit a file: skitra_predrv, skitra_pair, skitra_bank, skitra_inj, skitra_det, skitra_xfmr (the lumped transformer, the only ideal elements), skitra_wires (estimated wire loads) and the top level skitra |
 | benches/ | ngspice decks: driver, tank, predrv, detector, trimmode, idle |
-| skitra/ | Python: transformer calculator, measurements, bench figures, detector curve, trim fit, sizing tables |
+| skitra/ | Python: transformer calculator, measurements, bench figures, detector curve, trim fit, sizing tables, plots |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | pytest; tests/faults/ holds the planted faults |
 | doc/ | design review, design failures, recorded runs |
