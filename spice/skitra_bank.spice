@@ -26,6 +26,7 @@ xrn0 swn0 trim0_b vss sky130_fd_pr__res_high_po w=0.35 l=50
 * bit 1, step 104 ff a half
 xcp1 dp swp1 sky130_fd_pr__cap_mim_m3_1 w=9.13 l=9.13
 xcn1 dn swn1 sky130_fd_pr__cap_mim_m3_1 w=9.13 l=9.13
+* switch twice bit 0, same q
 xmp1 swp1 trim1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=220 l=0.5 nf=20 ad=88 as=96.8 pd=236 ps=259.6
 xmn1 swn1 trim1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=220 l=0.5 nf=20 ad=88 as=96.8 pd=236 ps=259.6
 xrp1 swp1 trim1_b vss sky130_fd_pr__res_high_po w=0.35 l=50
@@ -34,6 +35,7 @@ xrn1 swn1 trim1_b vss sky130_fd_pr__res_high_po w=0.35 l=50
 * bit 2, step 208 ff a half
 xcp2 dp swp2 sky130_fd_pr__cap_mim_m3_1 w=12.98 l=12.98
 xcn2 dn swn2 sky130_fd_pr__cap_mim_m3_1 w=12.98 l=12.98
+* switch four times bit 0, same q
 xmp2 swp2 trim2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=440 l=0.5 nf=40 ad=176 as=184.8 pd=472 ps=495.6
 xmn2 swn2 trim2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=440 l=0.5 nf=40 ad=176 as=184.8 pd=472 ps=495.6
 xrp2 swp2 trim2_b vss sky130_fd_pr__res_high_po w=0.35 l=50
@@ -42,6 +44,7 @@ xrn2 swn2 trim2_b vss sky130_fd_pr__res_high_po w=0.35 l=50
 * bit 3, step 416 ff a half
 xcp3 dp swp3 sky130_fd_pr__cap_mim_m3_1 w=18.42 l=18.42
 xcn3 dn swn3 sky130_fd_pr__cap_mim_m3_1 w=18.42 l=18.42
+* switch eight times bit 0, same q
 xmp3 swp3 trim3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=880 l=0.5 nf=80 ad=352 as=360.8 pd=944 ps=967.6
 xmn3 swn3 trim3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=880 l=0.5 nf=80 ad=352 as=360.8 pd=944 ps=967.6
 xrp3 swp3 trim3_b vss sky130_fd_pr__res_high_po w=0.35 l=50
