@@ -19,6 +19,7 @@ xmbleed hold bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 p
 * output follower
 * 200 uA into the 10 pF pin for a 5 ns attack, wide to stay near weak inversion
 xmfollow vdd hold vdet vss sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.28
+* tail: ten times the bias diode, l 1 for output resistance
 xmtail vdet bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=1 nf=50 ad=29 as=30.16 pd=214.5 ps=223.08
 
 * replica without rf
@@ -34,6 +35,8 @@ xmtailref vdet_ref bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=1 nf=50 ad=
 * bias reference
 * 41 kohm, about 20 uA at tt
 xrbias vdd bias vss sky130_fd_pr__res_high_po w=0.35 l=40
+* diode, w 20 at l 1: near threshold at 20 ua, mirrors into the bleeds and tails
 xmbias bias bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
+* 0.45 pf holds the bias against rf coupled through the tails
 xcbias bias vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 .ends skitra_det
