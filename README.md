@@ -49,9 +49,9 @@ The rows of the specification that hold after trim come from the trim bench, whi
 
 ## Operation
 
-Normal mode has en high and tmode low. The complementary carrier comes in on rfin_p and rfin_n, and the pre-driver drives the pair's gates rail to rail with a crossing above the switch threshold. Idle has both inputs low, or en low, and then no current flows from vdd_pa. The carrier must start and stop with both inputs low. en may change only while the carrier runs or while both inputs are low, and it must fall before the carrier parks. A carrier parked with one input high and en high holds one switch on, and vdd_pa then drives 94 mA through half a winding (doc/runs/idle_states_tt.txt), which the next edge would release as a drain spike.
+Normal mode has en high and tmode low. The complementary carrier comes in on rfin_p and rfin_n, and the pre-driver drives the pair's gates rail to rail with a crossing above the switch threshold. Idle has both inputs low, or en low, and then no current flows from vdd_pa. The carrier must start and stop with both inputs low. en may change only while the carrier runs or while both inputs are low, and it must fall before the carrier parks. A carrier parked with one input high and en high holds one switch on, and vdd_pa then drives 94 mA through half a winding (doc/runs/idle_states_tt.txt), which the next edge would release as a drain spike (schematic).
 
-Trim mode has en and tmode high with the carrier running. The pair stays off and the injector draws about 2.8 mA from the tank at tt.
+Trim mode has en and tmode high with the carrier running. The pair stays off and the injector draws about 2.8 mA from the tank at tt (schematic, doc/runs/trim_sweep_tt.txt).
 
 ## Ports
 
