@@ -1,5 +1,6 @@
 skitra driver: whole driver in normal mode, carrier and en bursts
 .param code=7
+.param kh=0.55
 .param period={1/1.8e9}
 .param edge=40p
 .param t_start={6*period}
@@ -10,7 +11,7 @@ skitra driver: whole driver in normal mode, carrier and en bursts
 
 .include spice/skitra.spice
 
-xdut rfin_p rfin_n en tmode trim0 trim1 trim2 trim3 rfout vdet vdet_ref vdd vdd_pa 0 skitra
+xdut rfin_p rfin_n en tmode trim0 trim1 trim2 trim3 rfout vdet vdet_ref vdd vdd_pa 0 skitra kh={kh}
 
 * supplies through their source resistance
 vdd_src vdd_s 0 {vdd}

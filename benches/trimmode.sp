@@ -1,6 +1,7 @@
 skitra trimmode: whole driver in trim mode, injector driving the tank, detector reading
 .param code=7
-.param period={1/1.8e9}
+.param freq=1.8e9
+.param period={1/freq}
 .param edge=40p
 .param t_end={54*period}
 
@@ -38,11 +39,12 @@ cdet vdet 0 10p
 cref vdet_ref 0 10p
 
 .csparam t_end={t_end}
+.csparam freq={freq}
 .tran 2p {t_end} 0 5p
 .control
 save v(rfout) v(vdet) v(vdet_ref) v(xdut.gp) v(xdut.gn) i(vmpa)
 run
 wrdata trimmode.txt v(rfout) v(vdet) v(vdet_ref) v(xdut.gp) v(xdut.gn) i(vmpa)
-echo "$&t_end" > times.txt
+echo "$&t_end $&freq" > times.txt
 .endc
 .end

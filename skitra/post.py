@@ -18,11 +18,19 @@ CYCLES = 10
 DRIVER_SIGNALS = ["rfout", "i_pa", "i_dd", "dp", "dn", "vdet", "vdet_ref", "msb_p", "msb_n"]
 
 
+def read_run_times(path, count):
+    text = path.read_text().split()
+    if len(text) != count:
+        raise measure.MeasureError(f"{path.name}: expected {count} numbers")
+    values = [float(x) for x in text]
+    if not all(np.isfinite(values)):
+        raise measure.MeasureError(f"{path.name}: non-finite number")
+    return values
+
+
 def read_times(folder):
-    text = (folder / "times.txt").read_text().split()
-    if len(text) != 5:
-        raise measure.MeasureError("times.txt: expected five times")
-    return dict(zip(["start", "en_fall", "en_rise", "stop", "end"], (float(x) for x in text)))
+    values = read_run_times(folder / "times.txt", 5)
+    return dict(zip(["start", "en_fall", "en_rise", "stop", "end"], values))
 
 
 def idle_current(t, i_pa, times):
@@ -76,9 +84,9 @@ TRIM_SIGNALS = ["rfout", "vdet", "vdet_ref", "gp", "gn", "i_pa"]
 
 def trimmode_figures(folder):
     t, w = measure.read_wrdata(folder / "trimmode.txt", TRIM_SIGNALS)
-    t_end = float((folder / "times.txt").read_text().split()[0])
-    t_begin = t_end - CYCLES / F0
-    a1 = measure.harmonic(t, w["rfout"], F0, 1, t_end, CYCLES)
+    t_end, freq = read_run_times(folder / "times.txt", 2)
+    t_begin = t_end - CYCLES / freq
+    a1 = measure.harmonic(t, w["rfout"], freq, 1, t_end, CYCLES)
     return {
         "rfout_mv": 1e3 * abs(a1),
         "rfout_dbm": measure.dbm(measure.load_power(a1, RLOAD)),

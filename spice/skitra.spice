@@ -1,10 +1,10 @@
 * skitra: transformer-coupled inverse class-d transmit driver
-.subckt skitra rfin_p rfin_n en tmode trim0 trim1 trim2 trim3 rfout vdet vdet_ref vdd vdd_pa vss
+.subckt skitra rfin_p rfin_n en tmode trim0 trim1 trim2 trim3 rfout vdet vdet_ref vdd vdd_pa vss kh=0.55
 xpredrv rfin_p rfin_n en tmode gp gn ip in vdd vss skitra_predrv
 xpair dp dn gp gn vss skitra_pair
 xbank dp dn trim0 trim1 trim2 trim3 vdd vss skitra_bank
 xinj dp dn ip in tmode vdd vss skitra_inj
-xxfmr dp dn vdd_pa rfout vss skitra_xfmr
+xxfmr dp dn vdd_pa rfout vss skitra_xfmr kh={kh}
 xdet rfout vdet vdet_ref vdd vss skitra_det
 xwires gp gn dp dn vdd_pa rfout vss skitra_wires
 

@@ -1,17 +1,18 @@
 * skitra_xfmr: lumped centre-tapped step-down transformer
-.subckt skitra_xfmr dp dn ct rfout vss
-* primary halves, 9.0 nH differential with kh 0.4
-lpa dp pa {3.214n*lscale}
+.subckt skitra_xfmr dp dn ct rfout vss kh=0.55
+* primary halves, 9.0 nH differential for any kh: 2 lh (1 + kh)
+* kh 0.55 leaves lh (1 - kh) = 1.31 nH per drain to the tap, common-mode resonance near 2f0 with 1.5 pF a drain
+lpa dp pa {4.5n/(1+kh)*lscale}
 rpa pa ct {3.635*lscale}
-lpb ct pb {3.214n*lscale}
+lpb ct pb {4.5n/(1+kh)*lscale}
 rpb pb dn {3.635*lscale}
 
 * secondary 2.6 nH, hot end at rfout
 ls rfout sa {2.6n*lscale}
 rs sa vss {2.10*lscale}
 
-* k 0.756 primary to secondary, split as 0.633 per half
-kh lpa lpb 0.4
-kpa lpa ls 0.633
-kpb lpb ls 0.633
+* k 0.756 primary to secondary: 1.8285 nH of mutual inductance a half, 0.6655 at kh 0.55
+kh lpa lpb {kh}
+kpa lpa ls {1.8285/sqrt(4.5/(1+kh)*2.6)}
+kpb lpb ls {1.8285/sqrt(4.5/(1+kh)*2.6)}
 .ends skitra_xfmr

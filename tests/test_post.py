@@ -129,18 +129,29 @@ def test_tank_missing_common_mode_fails(tmp_path):
         post.tank_figures(tmp_path)
 
 
-def test_trimmode_figures(tmp_path):
-    t = np.linspace(0, 54 * PERIOD, 54 * 200 + 1)
-    rfout = 0.17 * np.sin(2 * math.pi * F0 * t)
+@pytest.mark.parametrize("freq", [1.71e9, 1.8e9, 1.89e9])
+def test_trimmode_figures(tmp_path, freq):
+    period = 1 / freq
+    t = np.linspace(0, 54 * period, 54 * 200 + 1)
+    rfout = 0.17 * np.sin(2 * math.pi * freq * t)
     vdet = np.full(t.shape, 0.43)
     ref = np.full(t.shape, 0.39)
-    gates = np.where(t > 10 * PERIOD, 0.004, 0.0)
+    gates = np.where(t > 10 * period, 0.004, 0.0)
     i_pa = np.full(t.shape, 2.8e-3)
     columns = [rfout, vdet, ref, gates, gates, i_pa]
     np.savetxt(tmp_path / "trimmode.txt", np.column_stack([x for c in columns for x in (t, c)]))
-    (tmp_path / "times.txt").write_text(str(54 * PERIOD))
+    (tmp_path / "times.txt").write_text(f"{54 * period} {freq}")
     figures = post.trimmode_figures(tmp_path)
     assert figures["rfout_mv"] == pytest.approx(170, rel=2e-3)
     assert figures["reading_mv"] == pytest.approx(40, rel=1e-6)
     assert figures["gate_peak_v"] == pytest.approx(0.004)
     assert figures["i_pa_ma"] == pytest.approx(2.8)
+
+
+def test_trimmode_missing_frequency_fails(tmp_path):
+    t = np.linspace(0, 54 * PERIOD, 54 * 200 + 1)
+    columns = [np.sin(2 * math.pi * F0 * t)] + [np.zeros(t.shape)] * 5
+    np.savetxt(tmp_path / "trimmode.txt", np.column_stack([x for c in columns for x in (t, c)]))
+    (tmp_path / "times.txt").write_text(str(54 * PERIOD))
+    with pytest.raises(measure.MeasureError):
+        post.trimmode_figures(tmp_path)
