@@ -25,8 +25,9 @@ rloadbare rfout_bare 0 50
 + v(xdet.sense) v(xdet.hold) v(xdet.sense_ref) v(xdet.hold_ref)
 
 .control
-set names = ( m12 m8 m4 0 4 6 8 10 12 13 )
-compose levels values (-12) (-8) (-4) 0 4 6 8 10 12 13
+* -18 dBm last, below the weakest trim-mode reading at the slow corners
+set names = ( m12 m8 m4 0 4 6 8 10 12 13 m18 )
+compose levels values (-12) (-8) (-4) 0 4 6 8 10 12 13 (-18)
 let k = 0
 let vref_v = 0
 let idd_ua = 0

@@ -37,13 +37,16 @@ icmp 0 xdut.dp dc 0 ac 0
 icmn 0 xdut.dn dc 0 ac 0
 
 .control
-save xdut.dp xdut.dn
+save xdut.dp xdut.dn rfout
 
 ac lin 2001 1.0e9 3.0e9
 let zdiff = v(xdut.dp) - v(xdut.dn)
 let zre = real(zdiff)
 let zim = imag(zdiff)
 wrdata tank_diff.txt zre zim
+let tre = real(v(rfout))
+let tim = imag(v(rfout))
+wrdata tank_rfout.txt tre tim
 
 alter idiff acmag = 0
 alter icmp acmag = 1

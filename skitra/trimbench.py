@@ -1,0 +1,226 @@
+"""Trim bench: block runs give the model its trim-mode part, the model gives the
+die's record, the tester picks the code, and the transistors confirm it.
+
+Run by signoff as a command bench at each corner and sample:
+python3 -m skitra.trimbench (works in $SIGNOFF_DIR). Also
+python3 -m skitra.trimbench template LOG writes the tester's typical template
+from the printout of the trim bench at tt.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from skitra import detector, measure, model, post
+
+ROOT = Path(__file__).resolve().parent.parent
+BLOCKS = ["skitra_predrv", "skitra_pair", "skitra_bank", "skitra_inj", "skitra_det", "skitra_xfmr",
+          "skitra_wires"]
+NOMINAL_CODE = 7
+TEMPLATE = ROOT / "skitra" / "tables" / "trim_template.csv"
+SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
+ERROR_LINE = re.compile(r"^\s*(error\b|.*\berror:)", re.IGNORECASE)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+class Simulator:
+    """Runs the project's decks at this corner through signoff's header and netlist."""
+
+    def __init__(self, folder, header, netlist):
+        self.folder = Path(folder)
+        self.header = Path(header)
+        self.netlist = Path(netlist)
+        defined = set(re.findall(r"^\.subckt\s+(\S+)", self.netlist.read_text(), re.MULTILINE | re.IGNORECASE))
+        self.schematics = [ROOT / "spice" / f"{block}.spice" for block in BLOCKS if block not in defined]
+
+    def deck(self, bench, params):
+        lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
+        title, body = lines[0], lines[1:]
+        for name, value in params.items():
+            pattern = re.compile(rf"^\.param\s+{name}\s*=")
+            hits = [i for i, line in enumerate(body) if pattern.match(line)]
+            if len(hits) != 1:
+                raise BenchError(f"{bench}: parameter {name} is not set once in the deck")
+            body[hits[0]] = f".param {name}={value:.10g}"
+        includes = [self.header, self.netlist, *self.schematics, ROOT / "spice" / "skitra.spice"]
+        body = [line for line in body if not line.startswith(".include spice/")]
+        return "\n".join([title] + [f'.include "{path}"' for path in includes] + body) + "\n"
+
+    def run(self, name, bench, **params):
+        folder = self.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+        (folder / "run.sp").write_text(self.deck(bench, params))
+        with open(folder / "run.log", "w") as log:
+            status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL).returncode
+        errors = [line for line in (folder / "run.log").read_text().splitlines() if ERROR_LINE.match(line)]
+        if status != 0 or errors:
+            raise BenchError(f"{name}: ngspice failed ({status}): {errors[:3]}")
+        return folder
+
+
+def tank_sweep(simulator):
+    """Every code's AC run: figures and the rfout transimpedance."""
+    figures, transimpedance = {}, {}
+    for code in range(model.CODES):
+        folder = simulator.run(f"tank_code{code}", "tank", code=code)
+        figures[code] = post.tank_figures(folder)
+        transimpedance[code] = post.impedance(folder / "tank_rfout.txt")
+    return figures, transimpedance
+
+
+def detector_curve(simulator):
+    folder = simulator.run("detector", "detector")
+    data = np.loadtxt(folder / "readings.txt", ndmin=2)
+    reading, power = detector.read_readings(folder / "readings.txt")
+    return detector.make_curve(reading, power), float(data[0, 1])
+
+
+def trim_readings(simulator, codes):
+    """Transistor trim-mode readings, reading[code][freq] in volts."""
+    readings = {}
+    for code in codes:
+        readings[code] = {}
+        for freq in model.TRIM_FREQUENCIES:
+            folder = simulator.run(f"trimmode_code{code}_{freq / 1e9:.2f}", "trimmode", code=code, freq=freq)
+            figures = post.trimmode_figures(folder)
+            readings[code][freq] = figures["vdet_v"] - figures["vdet_ref_v"]
+    return readings
+
+
+def balance_difference(readings):
+    low, high = model.TRIM_FREQUENCIES
+    codes = sorted(readings)
+    return np.array(codes, float), np.array([readings[c][low] - readings[c][high] for c in codes])
+
+
+def crossing(codes, difference):
+    """Code where the difference rises through zero, by a straight line near it."""
+    rising = np.nonzero((difference[:-1] < 0) & (difference[1:] >= 0))[0]
+    if rising.size:
+        i = rising[0]
+        return float(codes[i] - difference[i] * (codes[i + 1] - codes[i]) / (difference[i + 1] - difference[i]))
+    slope, offset = np.polyfit(codes, difference, 1)
+    if not slope > 0:
+        raise BenchError("the balance difference does not rise with code")
+    return float(-offset / slope)
+
+
+def neighbours(code):
+    low = min(max(code - 1, 0), model.CODES - 3)
+    return [low, low + 1, low + 2]
+
+
+def run_tester(record):
+    result = subprocess.run([sys.executable, "-m", "skitra.tester", str(record)], cwd=ROOT,
+                            capture_output=True, text=True)
+    match = re.fullmatch(r"code = (\d+)", result.stdout.strip().splitlines()[-1]) if result.stdout.strip() else None
+    if result.returncode != 0 or not match:
+        raise BenchError(f"tester failed the die: {result.stdout.strip()} {result.stderr.strip()}")
+    return int(match.group(1))
+
+
+def read_template(path=TEMPLATE):
+    try:
+        rows = dict(line.split(",") for line in path.read_text().splitlines()[2:] if line.strip())
+        return {name: float(value) for name, value in rows.items()}
+    except (OSError, ValueError) as error:
+        raise BenchError(f"cannot read {path}: {error}") from None
+
+
+def trim_bench(folder, header, netlist):
+    simulator = Simulator(folder, header, netlist)
+
+    # model's trim-mode part from block runs at this corner
+    tank, transimpedance = tank_sweep(simulator)
+    codes = list(range(model.CODES))
+    fres = [tank[c]["fres_ghz"] * 1e9 for c in codes]
+    tail = post.trimmode_figures(simulator.run("injector", "trimmode", code=NOMINAL_CODE))["i_pa_ma"] * 1e-3
+    curve, vdet_ref = detector_curve(simulator)
+    record = model.trim_record(transimpedance, tail, curve, vdet_ref)
+    record_path = Path(folder) / "record.csv"
+    model.write_record(record, record_path)
+
+    # the pick, as at test
+    code = run_tester(record_path)
+    model_readings = {c: {} for c in codes}
+    for c, freq, vdet, ref in record:
+        model_readings[c][freq] = vdet - ref
+    model_crossing = crossing(*balance_difference(model_readings))
+    zero_phase = model.zero_phase_code(codes, fres)
+
+    # transistors at the picked code
+    confirm = trim_readings(simulator, neighbours(code))
+    transistor_codes, transistor_difference = balance_difference(confirm)
+    transistor_crossing = crossing(transistor_codes, transistor_difference)
+    driver = post.driver_figures(simulator.run("driver", "driver", code=code))
+    template = read_template()
+    offset = model_crossing - zero_phase
+
+    low, high = model.TRIM_FREQUENCIES
+    return {
+        "code": code,
+        "zero_phase_code": zero_phase,
+        "crossing_model": model_crossing,
+        "crossing_transistors": transistor_crossing,
+        "crossing_diff_codes": abs(transistor_crossing - model_crossing),
+        "offset_codes": offset,
+        "step_inv_f2": model.step_inv_f2(codes, fres),
+        "template_drift_codes": abs(offset - template["offset_codes"]),
+        "diff_slope_mv": 1e3 * np.polyfit(transistor_codes, transistor_difference, 1)[0],
+        "tail_ma": 1e3 * tail,
+        "reading_low_mv": 1e3 * confirm[code][low],
+        "reading_high_mv": 1e3 * confirm[code][high],
+        "model_reading_low_mv": 1e3 * model_readings[code][low],
+        "model_reading_high_mv": 1e3 * model_readings[code][high],
+        "fres_code7_ghz": tank[NOMINAL_CODE]["fres_ghz"],
+        "fres_spread_pct": tank[NOMINAL_CODE]["fres_err_pct"],
+        "fres_err_signed_pct": tank[code]["fres_err_pct"],
+        "fres_err_pct": abs(tank[code]["fres_err_pct"]),
+        "fcm_ghz": tank[code]["fcm_ghz"],
+        **{name: driver[name] for name in ["pout_dbm", "drain_eff_pct", "h3_dbc", "vd_peak_v", "supply_mw",
+                                             "drain_mw", "predrv_mw", "msb_min_v"]},
+    }
+
+
+def write_template(log_path, path=TEMPLATE):
+    """Typical offset and step from a trim bench printout at tt."""
+    figures = {}
+    for line in Path(log_path).read_text().splitlines():
+        match = re.fullmatch(r"(offset_codes|step_inv_f2) = (\S+)", line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    if set(figures) != {"offset_codes", "step_inv_f2"} or not all(np.isfinite(list(figures.values()))):
+        raise BenchError(f"{log_path}: offset_codes and step_inv_f2 must be printed once each")
+    path.write_text("# generated by python3 -m skitra.trimbench template from the trim bench at tt; do not edit\n"
+                    "name,value\n"
+                    f"offset_codes,{figures['offset_codes']:.4f}\n"
+                    f"step_inv_f2,{figures['step_inv_f2']:.5f}\n")
+
+
+def main(argv):
+    if len(argv) == 3 and argv[1] == "template":
+        write_template(argv[2])
+        return
+    if len(argv) != 1:
+        sys.exit("usage: python3 -m skitra.trimbench [template LOG]")
+    try:
+        figures = trim_bench(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    except KeyError as error:
+        sys.exit(f"trim: {error} is not set")
+    except (BenchError, model.ModelError, measure.MeasureError, detector.DetectorError, OSError) as error:
+        sys.exit(f"trim: {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)
