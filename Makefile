@@ -20,11 +20,16 @@ pending:
 	@cat signoff/pending
 
 # whole driver and the block benches at typical
+# a sim exits non-zero when a row is judged at another code, so the table checks instead that every bench printed
+TYPICAL := build/typical
+
 driver:
-	-signoff sim signoff/skitra.toml driver --corner tt --samples 0 --at code=7
-	-signoff sim signoff/skitra.toml tank --corner tt --at code=7
-	-signoff sim signoff/skitra.toml predrv --corner tt
-	-signoff sim signoff/skitra.toml detector --corner tt --at temp=25
+	mkdir -p $(TYPICAL)
+	signoff sim signoff/skitra.toml driver --corner tt --samples 0 --at code=7 > $(TYPICAL)/driver.log || true
+	signoff sim signoff/skitra.toml tank --corner tt --at code=7 > $(TYPICAL)/tank.log || true
+	signoff sim signoff/skitra.toml predrv --corner tt > $(TYPICAL)/predrv.log || true
+	signoff sim signoff/skitra.toml detector --corner tt --at temp=25 > $(TYPICAL)/detector.log || true
+	$(PYTHON) -m skitra.typical $(TYPICAL)/driver.log $(TYPICAL)/tank.log $(TYPICAL)/predrv.log $(TYPICAL)/detector.log
 
 tables:
 	$(PYTHON) -m skitra.tables

@@ -1,15 +1,17 @@
 detector bench: skitra_det on rfout, 1.8 GHz into 50 ohm
 .param pdbm=-12
+.param freq=1.8e9
 .param vpk={sqrt(2*50*1e-3*pow(10, pdbm/10))}
 .param vpk_low={sqrt(2*50*1e-3*pow(10, -12/10))}
 .param vpk_high={sqrt(2*50*1e-3*pow(10, 12/10))}
 .param step_on=0
+.csparam freq={freq}
 
 * source, load and detector
 vsupply vdd 0 {vdd}
-vsource source_low 0 dc 0 ac 1 sin(0 {2*vpk} 1.8g)
-* the step starts after exactly 36 periods, in phase with vsource
-vstep source source_low sin(0 {2*(vpk_high-vpk_low)*step_on} 1.8g 20n)
+vsource source_low 0 dc 0 ac 1 sin(0 {2*vpk} {freq})
+* the step starts after exactly 36 periods, in phase with vsource, at 20 ns for 1.8 GHz
+vstep source source_low sin(0 {2*(vpk_high-vpk_low)*step_on} {freq} 20n)
 rsource source rfout 50
 rload rfout 0 50
 xdet rfout vdet vdet_ref vdd 0 skitra_det
@@ -17,7 +19,7 @@ cpin vdet 0 10p
 cpinref vdet_ref 0 10p
 
 * same source and load without the detector
-vbare source_bare 0 dc 0 ac 1 sin(0 {2*vpk} 1.8g)
+vbare source_bare 0 dc 0 ac 1 sin(0 {2*vpk} {freq})
 rsourcebare source_bare rfout_bare 50
 rloadbare rfout_bare 0 50
 
@@ -35,7 +37,7 @@ let vdet_at4 = 0
 let vdet_at12 = 0
 
 * rfout loading
-ac lin 1 1.8g 1.8g
+ac lin 1 $&freq $&freq
 let rfout_loss_db = 20*log10(mag(v(rfout_bare))/mag(v(rfout)))
 print rfout_loss_db
 
