@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: test pytest signoff pending driver tables idle-states trim-sweep tank-reach driver-codes bench-corners detector-curve plots
+.PHONY: test pytest signoff pending driver tables idle-states trim-records lumped-records tank-reach driver-codes bench-corners detector-curve plots
 
 test: pytest signoff pending
 
@@ -42,17 +42,22 @@ idle-states: | $(RUNS)
 	grep '^state' build/signoff/skitra.sim.idle/spec/idle/tt/run.log >> $(RUNS)/idle_states_tt.txt
 	cat $(RUNS)/idle_states_tt.txt
 
-SWEEP_CORNERS := tt ss_cold ff_cold
+RECORD_CORNERS := tt ss_hot ss_cold ff_cold
 
-trim-sweep: | $(RUNS)
-	# sim exits non-zero for rows judged at other codes; the summary checks that every code ran
-	for corner in $(SWEEP_CORNERS); do \
-	    out=$(RUNS)/trim_sweep_$$corner.txt; \
-	    signoff sim signoff/skitra.toml trimmode --corner $$corner --samples 0 --at code=$(CODES) -j 8 > $$out; \
-	    signoff sim signoff/skitra.toml tank --corner $$corner --samples 0 --at code=$(CODES) -j 8 >> $$out; \
-	    $(PYTHON) -m skitra.sweep $$out > $$out.summary || exit 1; \
-	    cat $$out.summary >> $$out; rm $$out.summary; \
-	done
+# every code read at 1.71 and 1.89 GHz, and the tank's zero phase for the best code;
+# the generator checks that every code and frequency ran
+trim-records: | $(RUNS)
+	for corner in $(RECORD_CORNERS); do \
+	    out=$(RUNS)/trim_records_$$corner.txt; \
+	    signoff sim signoff/skitra.toml trimmode --corner $$corner --samples 0 --at code=$(CODES) --at freq=1.71e9,1.89e9 -j 2 > $$out; \
+	    signoff sim signoff/skitra.toml tank --corner $$corner --at code=$(CODES) -j 2 >> $$out; \
+	done; true
+	$(PYTHON) -m skitra.sweep $(addprefix $(RUNS)/trim_records_,$(addsuffix .txt,$(RECORD_CORNERS))) > $(RUNS)/trim_records_summary.txt
+	cat $(RUNS)/trim_records_summary.txt
+
+# lumped trim records with known zero-phase codes, for the tester's tests
+lumped-records:
+	$(PYTHON) -m skitra.lumped
 
 tank-reach: | $(RUNS)
 	-signoff sim signoff/skitra.toml tank --corner tt,ss_hot,ss_cold,ff_cold --at code=0,2,7,13,15 -j 8 > $(RUNS)/tank_reach.txt

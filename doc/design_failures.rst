@@ -29,7 +29,7 @@ Small mirror devices went into triode at ss with the tail node at 0.18 V. The mi
 
 Trim pick from detector readings at ss cold
 -------------------------------------------
-The trim sweep at ss cold (doc/runs/trim_sweep_ss_cold.txt) peaks in rfout amplitude near code 2, one code below the code nearest 1.8 GHz (code 3), as at tt and ff cold. Through the detector, with each reading converted by the curve taken at tt, the fitted vertex moves to 0.98 and the pick to code 1, whose resonance lies 3.8 % above 1.8 GHz. The readings there are 14 to 26 mV, where the detector's curve bends between square-law and linear differently from tt. The fix belongs in the tester and the model (conversion at the corner, or a fit that tolerates the detector's gain law, and the one-code offset), which are not built.
+The trim sweep at ss cold (doc/runs/trim_sweep_ss_cold.txt) peaks in rfout amplitude near code 2, one code below the code nearest 1.8 GHz (code 3), as at tt and ff cold. Through the detector, with each reading converted by the curve taken at tt, the fitted vertex moves to 0.98 and the pick to code 1, whose resonance lies 3.8 % above 1.8 GHz. The readings there are 14 to 26 mV, where the detector's curve bends between square-law and linear differently from tt. The tester now trims by the balance of two frequencies, in which the detector's law cancels, and fuses code 3 at ss cold (doc/runs/trim_records_summary.txt).
 
 Poly resistor sheet value
 -------------------------

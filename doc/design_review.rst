@@ -21,7 +21,7 @@ The plan was reviewed for faults in ordinary operation, at limits, in mode chang
      - Trim by weak drive of the main pair loads the drains through the gate-drain capacitance and moves the apparent resonance by up to 6 %.
      - breaks the trim
      - The pair is held off in trim mode and a small steering pair injects a fixed tail current.
-     - CI: rows trim_gates_low and trim_reading at codes 0, 7 and 15 at every corner. Recorded: all 16 codes at tt, ss cold and ff cold (trim_sweep_*). The 1/V² fit on the rfout amplitude picks one code below the code nearest 1.8 GHz at each (6 for 7, 2 for 3, 12 for 13), leaving +1.6 %, +1.8 % and +0.9 %. On the detector readings converted through the typical curve it picks 6, 1 and 12, and code 1 at ss cold leaves +3.8 %, outside the ±3 % limit. Open, listed in signoff/pending: the correction of the pick and the conversion at each corner belong in the model and the tester, which are not built.
+     - CI: rows trim_gates_low and trim_reading at codes 0, 7 and 15 at every corner. Recorded on the first circuit: all 16 codes at 1.8 GHz at tt, ss cold and ff cold (trim_sweep_*), where a 1/V² fit picked one code low and, through the detector, code 1 at ss cold (+3.8 %), which led to V1. Recorded on the present circuit: all 16 codes at 1.71 and 1.89 GHz at tt, ss hot, ss cold and ff cold (trim_records_*), where the tester fuses the code nearest 1.8 GHz at each (7, 3, 3, 13).
    * - R3
      - The bank is too short at ff cold when an off bit keeps a third of its capacitance.
      - breaks fres_error
@@ -45,8 +45,8 @@ The plan was reviewed for faults in ordinary operation, at limits, in mode chang
    * - R7
      - A parabola fitted in dB to a low-Q record is pulled toward the range ends and can wrap into a wrong 4-bit code.
      - breaks the trim
-     - Readings are converted to amplitude and 1/V² is fitted against code, the pick is clamped to 0 to 15, and a vertex more than one step outside, a flat, a convex or a garbled record fails the die.
-     - CI: the fit is tested on records with vertices at −1, 0.3, 1.4, 8, 14.6 and 16.8 in both orders, and on convex, flat and garbled records (tests/test_trim.py). The tester script around it is not built.
+     - Readings were to be converted to amplitude with 1/V² fitted against code. The fit was replaced by the two-frequency balance of V1, which fits no curve.
+     - See V1 and V3.
    * - R8
      - A symmetric last stage crosses at vdd/2, below the pair's threshold at ss, so both switches are off around each crossing.
      - costs margin, model agreement
@@ -67,3 +67,13 @@ The plan was reviewed for faults in ordinary operation, at limits, in mode chang
      - breaks the trim
      - A transistor trim-mode bench with injector, tank and detector, and a detector curve down to −12 dBm.
      - CI: trimmode bench rows at every corner (reading 10.8 to 81 mV), detector bench from −12 to 13 dBm. The comparison with the model comes with the model and is listed in signoff/pending.
+   * - V1
+     - A pick fitted to the typical single-frequency curve lands one to two codes low at the slow corners, where the amplitude peak lies below zero phase and neighbouring codes differ by less than 0.4 mV.
+     - breaks fres_error
+     - Two-frequency balance trim. Each code is read at 1.71 and 1.89 GHz and the code is fused where the difference of the readings crosses zero, less the typical offset between crossing and zero-phase code.
+     - CI: tester on the transistor records of tt, ss hot, ss cold and ff cold in three row orders, and with 0.2 mV rms reading noise (10 seeds) and ±5 mV offset on vdet, within one code (tests/test_tester.py). Recorded: trim_records_*, crossing 0.24 to 0.34 codes above the zero-phase code.
+   * - V3
+     - A range rule on the amplitude vertex fails a die whose zero phase is just below code 0 although code 0 suits it.
+     - breaks the trim at the low end
+     - The range rule applies to the zero-phase code from the crossing, extrapolated from the end codes, and fails a die only where the end code would leave more than 2 %.
+     - CI: lumped-network records with zero phase at 0.0, 3.3, 7, 12.8 and 15.0 fuse 0, 3, 7, 13 and 15, and at −1.5 and 16.5 fail (tests/test_tester.py).

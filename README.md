@@ -10,9 +10,9 @@ skitra is a hard-macro transmit driver on SKY130 for the cellular link of a wear
                    └── ip, in (trim mode) ──► inj
 ```
 
-In trim mode the pair's gates are held low and a small current-steering pair (inj) switches a fixed tail current between the drains, so the secondary voltage follows the tank impedance at 1.8 GHz. The reading peaks near the zero-phase resonance, and the tester fits 1/V² against code to pick the code.
+In trim mode the pair's gates are held low and a small current-steering pair (inj) switches a fixed tail current between the drains, so the secondary voltage follows the tank impedance at the carrier frequency. The tester reads every code at 1.71 GHz and at 1.89 GHz and fuses the code where the two readings balance (see Trim at test).
 
-![Trim-mode amplitude and zero-phase resonance against code at three corners](doc/trim_sweep.png)
+![Difference of the trim-mode readings at 1.71 and 1.89 GHz, and zero-phase resonance error, against code at four corners](doc/trim_balance.png)
 
 ## Results at typical
 
@@ -42,8 +42,8 @@ Whole driver and block benches on the schematic (transistors, the kit's models, 
 | detector | loading of rfout | 0.047 dB | under 0.1 dB | `make bench-corners` |
 | detector | largest 1.8 V device voltage at 13 dBm (gate-source, gate-drain, drain-source) | 1.07 V, 0.75 V, 1.43 V | at most 1.8 V | `make bench-corners` |
 | detector | conversion error, 4 to 12 dBm, −20 to 85 °C | 0.41 dB | at most 1.5 dB (stretch) | `make bench-corners` |
-| trim mode | rfout and reading at code 7 | 172 mV, 45 mV | | `make trim-sweep` |
-| trim mode | code picked by the 1/V² fit, code nearest 1.8 GHz | 6 (+1.56 %), 7 | within one code | `make trim-sweep` |
+| trim mode | rfout and reading at code 7, at 1.71 and 1.89 GHz | 166 mV and 43.0 mV, 169 mV and 43.7 mV | | `make trim-records` |
+| trim mode | code fused by the tester, code nearest 1.8 GHz | 7 (−0.02 %), 7 | within one code | `make trim-records` |
 
 The rows of the specification that hold after trim come from the trim bench, which is not built yet, so they stand in signoff/pending. The design failures met so far, with their causes and fixes, are in doc/design_failures.rst, and the review findings with the runs that cover them in doc/design_review.rst.
 
@@ -51,7 +51,33 @@ The rows of the specification that hold after trim come from the trim bench, whi
 
 Normal mode has en high and tmode low. The complementary carrier comes in on rfin_p and rfin_n, and the pre-driver drives the pair's gates rail to rail with a crossing above the switch threshold. Idle has both inputs low, or en low, and then no current flows from vdd_pa. The carrier must start and stop with both inputs low. en may change only while the carrier runs or while both inputs are low, and it must fall before the carrier parks. A carrier parked with one input high and en high holds one switch on, and vdd_pa then drives 94 mA through half a winding (doc/runs/idle_states_tt.txt), which the next edge would release as a drain spike (schematic).
 
-Trim mode has en and tmode high with the carrier running. The pair stays off and the injector draws about 2.8 mA from the tank at tt (schematic, doc/runs/trim_sweep_tt.txt).
+Trim mode has en and tmode high with the carrier running. The pair stays off and the injector draws about 2.8 mA from the tank at tt (schematic, doc/runs/trim_records_tt.txt).
+
+## Trim at test
+
+The tank is trimmed once at test, in trim mode. Every code from 0 to 15 is read twice, with the carrier at 1.71 GHz and at 1.89 GHz (1.8 GHz ± 5 %), and each reading is vdet − vdet_ref. The difference of the two readings (1.71 GHz minus 1.89 GHz) rises through zero with code, because the low codes resonate high and read more at 1.89 GHz. The tester interpolates the difference against code to its zero crossing, subtracts the typical offset between the crossing and the zero-phase code, and fuses the nearest code. An offset of vdet against vdet_ref and the detector's gain and law cancel in the balance, since the detector is monotonic.
+
+    python3 -m skitra.tester RECORD [--template FILE]
+
+The tester prints `code = N` and exits 0, or prints its reason and exits non-zero. The record is a CSV file with the header `code,freq_hz,vdet_v,vdet_ref_v` and one row for each code at each of the two frequencies, in any order. Lines starting with `#` may precede the header. The template (skitra/tables/trim_template.csv) gives the offset in codes and the step s by which (1.8 GHz/f)² of the zero-phase resonance grows a code near 1.8 GHz. The committed template is provisional and comes from the tt record of `make trim-records` (offset 0.336 codes, s 0.0308).
+
+A die fails when:
+
+- the difference crosses zero more than once, or falls through zero,
+- the readings at both frequencies span less than 1 mV over the codes (injector dead),
+- the zero-phase code z lies below −0.5 or above 15.5 (with no sign change the crossing is extrapolated from the two end codes) and the end code e would resonate more than 2 % away from 1.8 GHz, at f = 1.8 GHz · (1 + (e − z)·s)^−1/2,
+- the record or the template is missing or garbled.
+
+A zero-phase code beyond the range but within 2 % fuses the end code. The transistor records of `make trim-records` give these picks (schematic, doc/runs/trim_records_summary.txt):
+
+| corner | zero-phase code | crossing | code fused | its resonance error | code nearest 1.8 GHz |
+|---|---|---|---|---|---|
+| tt | 6.99 | 7.33 | 7 | −0.02 % | 7 |
+| ss hot | 2.69 | 3.00 | 3 | −0.59 % | 3 |
+| ss cold | 2.91 | 3.21 | 3 | −0.17 % | 3 |
+| ff cold | 12.72 | 12.96 | 13 | −0.34 % | 13 |
+
+The crossing lies 0.24 to 0.34 codes above the zero-phase code at these corners. At ff cold the difference is not monotonic far from its crossing (it dips by 0.55 mV over codes 0 to 2).
 
 ## Ports
 
@@ -76,8 +102,10 @@ The project needs ngspice, the SKY130 kit under `$PDK_ROOT` (sky130A), Python 3 
 | `make driver` | runs the whole driver at typical, code 7, and the tank, pre-driver and detector benches, and prints their figures |
 | `make test` | the test command: pytest, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 | `make tables` | regenerates the sizing tables in skitra/tables/ (gm/ID, current density, Ron·W, Cgg/W, Cdd/W, inverter delay against fanout) |
-| `make driver-codes`, `tank-reach`, `trim-sweep`, `idle-states`, `bench-corners`, `detector-curve` | recorded runs outside CI, written to doc/runs/ |
-| `make plots` | redraws doc/trim_sweep.png from the recorded trim sweep |
+| `make driver-codes`, `tank-reach`, `trim-records`, `idle-states`, `bench-corners`, `detector-curve` | recorded runs outside CI, written to doc/runs/ (`trim-records` also writes the transistor trim records in tests/cases/ and the provisional tester template) |
+| `make lumped-records` | regenerates the lumped-network trim records in tests/cases/ |
+| `python3 -m skitra.tester RECORD` | trims one die from its record (see Trim at test) |
+| `make plots` | redraws doc/trim_balance.png from the recorded trim runs |
 
 ## Repository
 
@@ -85,7 +113,7 @@ The project needs ngspice, the SKY130 kit under `$PDK_ROOT` (sky130A), Python 3 
 |---|---|
 | spice/ | one subcircuit a file: skitra_predrv, skitra_pair, skitra_bank, skitra_inj, skitra_det, skitra_xfmr (the lumped transformer, the only ideal elements), skitra_wires (estimated wire loads) and the top level skitra |
 | benches/ | ngspice decks: driver, tank, predrv, detector, trimmode, idle |
-| skitra/ | Python: transformer calculator, measurements, bench figures, detector curve, trim fit, sizing tables, plots |
+| skitra/ | Python: transformer calculator, measurements, bench figures, detector curve, trim tester and its records, sizing tables, plots |
 | signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | pytest; tests/faults/ holds the planted faults |
+| tests/ | pytest; tests/cases/ holds the trim records, tests/faults/ the planted faults |
 | doc/ | design review, design failures, recorded runs |
