@@ -48,6 +48,12 @@ let tre = real(v(rfout))
 let tim = imag(v(rfout))
 wrdata tank_rfout.txt tre tim
 
+* transfer to rfout up to the fifth harmonic of the trim carrier
+ac lin 901 1.0e9 10.0e9
+let tre = real(v(rfout))
+let tim = imag(v(rfout))
+wrdata tank_rfout_wide.txt tre tim
+
 alter idiff acmag = 0
 alter icmp acmag = 1
 alter icmn acmag = 1

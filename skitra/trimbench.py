@@ -15,13 +15,12 @@ from pathlib import Path
 
 import numpy as np
 
-from skitra import detector, measure, model, post
+from skitra import detector, measure, model, post, tester
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ["skitra_predrv", "skitra_pair", "skitra_bank", "skitra_inj", "skitra_det", "skitra_xfmr",
           "skitra_wires"]
 NOMINAL_CODE = 7
-TEMPLATE = ROOT / "skitra" / "tables" / "trim_template.csv"
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
 ERROR_LINE = re.compile(r"^\s*(error\b|.*\berror:)", re.IGNORECASE)
 
@@ -67,21 +66,31 @@ class Simulator:
         return folder
 
 
+def transimpedance(folder):
+    """rfout per ampere of drain drive: the fine sweep, then the wide one above it."""
+    f, zt = post.impedance(folder / "tank_rfout.txt")
+    f_wide, zt_wide = post.impedance(folder / "tank_rfout_wide.txt")
+    above = f_wide > f[-1]
+    return np.concatenate([f, f_wide[above]]), np.concatenate([zt, zt_wide[above]])
+
+
 def tank_sweep(simulator):
-    """Every code's AC run: figures and the rfout transimpedance."""
-    figures, transimpedance = {}, {}
+    """Every code's AC runs: figures and the rfout transimpedance."""
+    figures, transfer = {}, {}
     for code in range(model.CODES):
         folder = simulator.run(f"tank_code{code}", "tank", code=code)
         figures[code] = post.tank_figures(folder)
-        transimpedance[code] = post.impedance(folder / "tank_rfout.txt")
-    return figures, transimpedance
+        transfer[code] = transimpedance(folder)
+    return figures, transfer
 
 
-def detector_curve(simulator):
+def detector_law(simulator):
+    """Rectifier law fitted to the detector's curve at this corner, and vdet_ref."""
     folder = simulator.run("detector", "detector")
-    data = np.loadtxt(folder / "readings.txt", ndmin=2)
     reading, power = detector.read_readings(folder / "readings.txt")
-    return detector.make_curve(reading, power), float(data[0, 1])
+    amplitude = np.sqrt(2 * model.RLOAD * 1e-3 * 10 ** (power / 10))
+    vdet_ref = np.loadtxt(folder / "readings.txt", ndmin=2)[:, 1]
+    return model.fit_rectifier(amplitude, reading), float(np.mean(vdet_ref))
 
 
 def trim_readings(simulator, codes):
@@ -103,7 +112,7 @@ def balance_difference(readings):
 
 
 def crossing(codes, difference):
-    """Code where the difference rises through zero, by a straight line near it."""
+    """Code where a few codes' difference rises through zero, by a straight line near it."""
     rising = np.nonzero((difference[:-1] < 0) & (difference[1:] >= 0))[0]
     if rising.size:
         i = rising[0]
@@ -119,64 +128,50 @@ def neighbours(code):
     return [low, low + 1, low + 2]
 
 
-def run_tester(record):
-    result = subprocess.run([sys.executable, "-m", "skitra.tester", str(record)], cwd=ROOT,
-                            capture_output=True, text=True)
-    match = re.fullmatch(r"code = (\d+)", result.stdout.strip().splitlines()[-1]) if result.stdout.strip() else None
-    if result.returncode != 0 or not match:
-        raise BenchError(f"tester failed the die: {result.stdout.strip()} {result.stderr.strip()}")
-    return int(match.group(1))
-
-
-def read_template(path=TEMPLATE):
-    try:
-        rows = dict(line.split(",") for line in path.read_text().splitlines()[2:] if line.strip())
-        return {name: float(value) for name, value in rows.items()}
-    except (OSError, ValueError) as error:
-        raise BenchError(f"cannot read {path}: {error}") from None
-
-
 def trim_bench(folder, header, netlist):
     simulator = Simulator(folder, header, netlist)
 
     # model's trim-mode part from block runs at this corner
-    tank, transimpedance = tank_sweep(simulator)
+    tank, transfer = tank_sweep(simulator)
     codes = list(range(model.CODES))
     fres = [tank[c]["fres_ghz"] * 1e9 for c in codes]
     tail = post.trimmode_figures(simulator.run("injector", "trimmode", code=NOMINAL_CODE))["i_pa_ma"] * 1e-3
-    curve, vdet_ref = detector_curve(simulator)
-    record = model.trim_record(transimpedance, tail, curve, vdet_ref)
+    rectifier, vdet_ref = detector_law(simulator)
+    record = model.trim_record(transfer, tail, rectifier, vdet_ref)
     record_path = Path(folder) / "record.csv"
     model.write_record(record, record_path)
 
     # the pick, as at test
-    code = run_tester(record_path)
+    try:
+        pick = tester.trim_file(record_path)
+    except tester.TesterError as error:
+        raise BenchError(f"the tester fails the die: {error}") from None
+    code = pick.code
     model_readings = {c: {} for c in codes}
     for c, freq, vdet, ref in record:
         model_readings[c][freq] = vdet - ref
-    model_crossing = crossing(*balance_difference(model_readings))
     zero_phase = model.zero_phase_code(codes, fres)
+    offset = pick.crossing - zero_phase
 
     # transistors at the picked code
     confirm = trim_readings(simulator, neighbours(code))
     transistor_codes, transistor_difference = balance_difference(confirm)
     transistor_crossing = crossing(transistor_codes, transistor_difference)
     driver = post.driver_figures(simulator.run("driver", "driver", code=code))
-    template = read_template()
-    offset = model_crossing - zero_phase
 
     low, high = model.TRIM_FREQUENCIES
     return {
         "code": code,
         "zero_phase_code": zero_phase,
-        "crossing_model": model_crossing,
+        "crossing_model": pick.crossing,
         "crossing_transistors": transistor_crossing,
-        "crossing_diff_codes": abs(transistor_crossing - model_crossing),
+        "crossing_diff_codes": abs(transistor_crossing - pick.crossing),
         "offset_codes": offset,
         "step_inv_f2": model.step_inv_f2(codes, fres),
-        "template_drift_codes": abs(offset - template["offset_codes"]),
+        "template_drift_codes": abs(offset - tester.read_template()["offset_codes"]),
         "diff_slope_mv": 1e3 * np.polyfit(transistor_codes, transistor_difference, 1)[0],
         "tail_ma": 1e3 * tail,
+        "detector_vx_mv": 1e3 * rectifier.vx_v,
         "reading_low_mv": 1e3 * confirm[code][low],
         "reading_high_mv": 1e3 * confirm[code][high],
         "model_reading_low_mv": 1e3 * model_readings[code][low],
@@ -191,7 +186,7 @@ def trim_bench(folder, header, netlist):
     }
 
 
-def write_template(log_path, path=TEMPLATE):
+def write_template(log_path, path=tester.TEMPLATE):
     """Typical offset and step from a trim bench printout at tt."""
     figures = {}
     for line in Path(log_path).read_text().splitlines():
@@ -208,7 +203,10 @@ def write_template(log_path, path=TEMPLATE):
 
 def main(argv):
     if len(argv) == 3 and argv[1] == "template":
-        write_template(argv[2])
+        try:
+            write_template(argv[2])
+        except (BenchError, OSError) as error:
+            sys.exit(f"trim: {error}")
         return
     if len(argv) != 1:
         sys.exit("usage: python3 -m skitra.trimbench [template LOG]")
@@ -216,7 +214,8 @@ def main(argv):
         figures = trim_bench(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
     except KeyError as error:
         sys.exit(f"trim: {error} is not set")
-    except (BenchError, model.ModelError, measure.MeasureError, detector.DetectorError, OSError) as error:
+    except (BenchError, model.ModelError, measure.MeasureError, detector.DetectorError, tester.TesterError,
+            OSError) as error:
         sys.exit(f"trim: {error}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
