@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: test pytest signoff pending driver tables idle-states trim-sweep tank-reach driver-codes bench-corners detector-curve plots
+.PHONY: test pytest signoff pending driver tables idle-states trim-sweep tank-reach driver-codes bench-corners detector-curve plots kh-window crossings
 
 test: pytest signoff pending
 
@@ -66,6 +66,44 @@ bench-corners: | $(RUNS)
 	-signoff sim signoff/skitra.toml predrv --corner tt,ss_hot,ss_cold,ff_cold -j 4 > $(RUNS)/predrv_corners.txt
 	-signoff sim signoff/skitra.toml detector --corner tt,ss_hot,ss_cold,ff_cold -j 4 > $(RUNS)/detector_corners.txt
 	cat $(RUNS)/predrv_corners.txt $(RUNS)/detector_corners.txt
+
+# transformer window: driver and common-mode resonance against kh at the tuned code
+KH := 0.4,0.45,0.5,0.55,0.58,0.62,0.7
+KH_CORNERS := tt ss_hot ff_cold
+LOCKED_CORNERS := tt,ss_hot,ss_cold,ff_cold
+
+kh-window: | $(RUNS)
+	out=$(RUNS)/kh_window.txt; \
+	echo "# recorded by make kh-window: signoff sim printouts, then the summary of python3 -m skitra.runs window" > $$out; \
+	signoff sim signoff/skitra.toml tank --corner $(LOCKED_CORNERS) --samples 0 --at code=$(CODES) --at kh=0.55 -j 2 >> $$out; \
+	for corner in $(KH_CORNERS); do \
+	    code=$$($(PYTHON) -m skitra.runs tuned $$out $$corner) || exit 1; \
+	    signoff sim signoff/skitra.toml driver --corner $$corner --samples 0 --at code=$$code --at kh=$(KH) -j 2 >> $$out; \
+	    signoff sim signoff/skitra.toml tank --corner $$corner --samples 0 --at code=$$code --at kh=$(KH) -j 2 >> $$out; \
+	done; \
+	$(PYTHON) -m skitra.runs window $$out --corners $$(echo $(KH_CORNERS) | tr ' ' ,) --kh $(KH) \
+	    --cm-corners $(LOCKED_CORNERS) > $$out.summary || exit 1; \
+	cat $$out.summary >> $$out; cat $$out.summary; rm $$out.summary
+
+# crossings of the specification's ranges, from a configuration outside signoff/ so CI does not run them
+CROSSINGS := benches/crossings.toml
+CROSS_CORNERS := ff_hot_low,ss_passive_low,ff_passive_high
+ALL_CORNERS := tt ss_hot ss_cold ff_cold ff_hot_low ss_passive_low ff_passive_high
+
+crossings: | $(RUNS)
+	out=$(RUNS)/crossings.txt; \
+	echo "# recorded by make crossings: signoff sim printouts, then the summary of python3 -m skitra.runs crossings" > $$out; \
+	signoff sim $(CROSSINGS) predrv --corner $(CROSS_CORNERS) --samples 0 -j 2 >> $$out; \
+	signoff sim $(CROSSINGS) detector --corner $(CROSS_CORNERS) --samples 0 -j 2 >> $$out; \
+	signoff sim $(CROSSINGS) trimmode --corner $(CROSS_CORNERS) --samples 0 --at code=0,7,15 -j 2 >> $$out; \
+	signoff sim $(CROSSINGS) tank --corner $$(echo $(ALL_CORNERS) | tr ' ' ,) --samples 0 --at code=$(CODES) -j 2 >> $$out; \
+	for corner in $(ALL_CORNERS); do \
+	    codes=$$($(PYTHON) -m skitra.runs tuned $$out $$corner --neighbours) || exit 1; \
+	    signoff sim $(CROSSINGS) driver --corner $$corner --samples 0 --at code=$$codes -j 2 >> $$out; \
+	done; \
+	$(PYTHON) -m skitra.runs crossings $$out --corners $$(echo $(ALL_CORNERS) | tr ' ' ,) \
+	    --short-corners $(CROSS_CORNERS) > $$out.summary || exit 1; \
+	cat $$out.summary >> $$out; cat $$out.summary; rm $$out.summary
 
 # detector conversion curve, a generated table
 detector-curve:

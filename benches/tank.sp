@@ -1,8 +1,9 @@
 skitra tank: impedance at the drains with the pair and the injector off
 .param code=7
+.param kh=0.55
 .include spice/skitra.spice
 
-xdut rfin_p rfin_n en tmode trim0 trim1 trim2 trim3 rfout vdet vdet_ref vdd vdd_pa 0 skitra
+xdut rfin_p rfin_n en tmode trim0 trim1 trim2 trim3 rfout vdet vdet_ref vdd vdd_pa 0 skitra kh={kh}
 
 * supplies
 vdd vdd 0 {vdd}

@@ -93,3 +93,11 @@ def tank_impedance(t, c_tank, f, rl=RLOAD):
     """Differential impedance at the drains with c_tank across them."""
     y = 1 / primary_impedance(t, f, rl) + 2j * math.pi * f * c_tank
     return 1 / y
+
+
+def half_leakage(kh, lp=9.0e-9):
+    """Lh (1 - kh): inductance from each drain to the centre tap in common mode, at a fixed differential lp."""
+    if not 0 <= kh < 1:
+        raise ValueError(f"kh {kh} outside 0 to 1")
+    lh = lp / 2 / (1 + kh)
+    return lh * (1 - kh)

@@ -77,6 +77,8 @@ The project needs ngspice, the SKY130 kit under `$PDK_ROOT` (sky130A), Python 3 
 | `make test` | the test command: pytest, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 | `make tables` | regenerates the sizing tables in skitra/tables/ (gm/ID, current density, Ron·W, Cgg/W, Cdd/W, inverter delay against fanout) |
 | `make driver-codes`, `tank-reach`, `trim-sweep`, `idle-states`, `bench-corners`, `detector-curve` | recorded runs outside CI, written to doc/runs/ |
+| `make kh-window` | driver and common-mode resonance against the transformer's kh at the tuned code of tt, ss hot and ff cold (doc/transformer.rst) |
+| `make crossings` | the block benches at the crossings of the specification's ranges, from benches/crossings.toml outside CI (doc/crossings.rst) |
 | `make plots` | redraws doc/trim_sweep.png from the recorded trim sweep |
 
 ## Repository
@@ -88,4 +90,4 @@ The project needs ngspice, the SKY130 kit under `$PDK_ROOT` (sky130A), Python 3 
 | skitra/ | Python: transformer calculator, measurements, bench figures, detector curve, trim fit, sizing tables, plots |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | pytest; tests/faults/ holds the planted faults |
-| doc/ | design review, design failures, recorded runs |
+| doc/ | design review, design failures, transformer window, crossing runs, recorded runs |
