@@ -8,8 +8,10 @@ xxfmr dp dn vdd_pa rfout vss skitra_xfmr kh={kh}
 xdet rfout vdet vdet_ref vdd vss skitra_det
 xwires gp gn dp dn vdd_pa rfout vss skitra_wires
 
-* fixed tank across the primary, the rest of 0.89 pF after the bank halves
-xcacross dp dn sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1
+* fixed tank from each drain to vss, 0.2 pF each, the rest of 0.89 pF after the bank halves
+* single-ended rather than across, so the common-mode resonance sits near 3.35 GHz, where h3 is lowest
+xcsep dp vss sky130_fd_pr__cap_mim_m3_1 w=10.1 l=10.1
+xcsen dn vss sky130_fd_pr__cap_mim_m3_1 w=10.1 l=10.1
 
 * vdd_pa decoupling, 20 pF against the 2f0 centre-tap current
 xcpa1 vdd_pa vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
