@@ -20,7 +20,7 @@ pending:
 	@cat signoff/pending
 
 # whole driver and the block benches at typical
-# a sim exits non-zero when a row is judged at another code, so the table checks instead that every bench printed
+# a sim exits non-zero when a row is judged at another code, so the table checks instead that every figure was printed
 TYPICAL := build/typical
 
 driver:
@@ -29,7 +29,7 @@ driver:
 	signoff sim signoff/skitra.toml tank --corner tt --at code=7 > $(TYPICAL)/tank.log || true
 	signoff sim signoff/skitra.toml predrv --corner tt > $(TYPICAL)/predrv.log || true
 	signoff sim signoff/skitra.toml detector --corner tt --at temp=25 > $(TYPICAL)/detector.log || true
-	$(PYTHON) -m skitra.typical $(TYPICAL)/driver.log $(TYPICAL)/tank.log $(TYPICAL)/predrv.log $(TYPICAL)/detector.log
+	$(PYTHON) -m skitra.typical build/signoff
 
 tables:
 	$(PYTHON) -m skitra.tables

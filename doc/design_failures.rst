@@ -9,15 +9,15 @@ With the planned last stage of Wn 100 µm and Wp 300 µm the gate rise was 65 ps
 
 Supply power over its design target
 -----------------------------------
-The whole driver draws 76.9 mW at tt against the 75 mW design target (the specification's limit is 90 mW), 45.4 mW of it from vdd (driver_codes_tt). Scaling the last two pre-driver stages to 0.85 brought the total to 73.2 mW (`signoff sim` of the driver and predrv benches on that variant, not kept), but the slower edges worsened the third harmonic from −26.8 to −25.8 dBc and the gate rise at ss to 57 ps, so the full-size stage was kept. The third harmonic has the thinner margin to its limit.
+The whole driver draws 76.9 mW at tt against the 75 mW design target (the specification's limit is 90 mW), 45.4 mW of it from vdd (driver_codes_tt). Scaling the last two pre-driver stages to 0.85 brought the total to 73.2 mW (`signoff sim` of the driver and predrv benches on that variant, not kept), but the slower edges worsened the third harmonic from −26.8 to −25.8 dBc and the gate rise at ss to 57 ps, so the full-size stage was kept. The third harmonic had the thinner margin to its limit then. After trim the driver draws 76.3 mW at tt (trim bench in CI). With the third harmonic now at −31.8 dBc the smaller stage could be reconsidered, but it would also lower the output power at ss hot, which is under its own target.
 
 Third harmonic over its design target
 -------------------------------------
-The driver gives −26.8 dBc at tt and code 7 (driver_codes_tt) against the −27 dBc design target (the limit is −25 dBc). The common-mode resonance sits at 2.95 GHz instead of near 3.6 GHz (see the next entry), so the drains' even-harmonic half-sines see less common-mode impedance than planned. The fix is tied to the common-mode resonance and is still open.
+The first circuit gave −26.8 dBc at tt and code 7 (driver_codes_tt, first circuit) against the −27 dBc design target, and −25.7 dBc at ss hot and code 3 (scratch runs, not kept). The common-mode resonance sat at 2.95 GHz, so the drains' even-harmonic half-sines saw less common-mode impedance than planned. The primary halves are now coupled at kh 0.55, which gives −28.8 dBc at tt (kh_window, first version). The fixed tank capacitance then moved from across the primary to each drain (see the entry on the neighbouring code), and the trim bench now gives −31.8 dBc at tt and −28.9 to −29.6 dBc at the slow corners after trim (CI, trim rows).
 
 Single-ended capacitance above its budget
 -----------------------------------------
-The budget was about 1.0 pF a drain. A bank half needs 7 steps of 48 fF at code 7 even with ideal switches, and a thick-oxide switch adds about 0.53 fF/µm when off, so a bit's Q of at least 15 at ss hot leaves about 0.5 pF a half at code 0. Each drain carries 1.5 pF at tt (pair, wires, injector and bank half), and accepting a bit Q of 15 would save only about 0.07 pF (scratch AC runs of the bank, not kept). The common-mode resonance falls to 2.95 GHz at code 7 (tank_reach). The fixed MIM across the primary was cut from 0.38 pF to 0.105 pF (7.1 µm square) so that code 7 resonates at 1.8 GHz, and there is no fixed single-ended MIM. A transformer with kh near 0.55 at the same 9.0 nH would put the common-mode resonance near 3.6 GHz with 1.5 pF (hand estimate from 1/(2π√(Lh(1 − kh)C)), not simulated). That changes the transformer design and is not done.
+The budget was about 1.0 pF a drain. A bank half needs 7 steps of 48 fF at code 7 even with ideal switches, and a thick-oxide switch adds about 0.53 fF/µm when off, so a bit's Q of at least 15 at ss hot leaves about 0.5 pF a half at code 0. Each drain carries 1.5 pF at tt (pair, wires, injector and bank half), and accepting a bit Q of 15 would save only about 0.07 pF (scratch AC runs of the bank, not kept). With kh 0.4 the common-mode resonance fell to 2.95 GHz at code 7 (tank_reach, first circuit). The transformer's halves are now coupled at kh 0.55 with the same 9.0 nH differential, which moves it to 3.58 GHz with the fixed MIM across the primary (doc/transformer.rst).
 
 Bank reach short at ff cold
 ---------------------------
@@ -62,3 +62,23 @@ The first idle deck took its worst current and peak with ngspice's conditional e
 Sizing tables biased the pfet's body wrongly
 --------------------------------------------
 The first table script tied the pfet's body to −vdd with its source at 0 V, which forward-biases the well junction. The body now sits on the source for every device, and the pfet tables were regenerated (`make tables`).
+
+Third harmonic one code off the tuned code
+------------------------------------------
+At the crossing of fast transistors with high passives (ff_passive_high in benches/crossings.toml), the code one step above the tuned one gave −24.9 dBc, outside the −25 dBc limit, although its resonance lay only 1.1 % away and so within the trim's reach (`make crossings`, with the fixed MIM across the primary). A code lower removes bank capacitance and lifted the common-mode resonance to 3.70 GHz, and every recorded run showed the third harmonic worse than −27 dBc only with that resonance above 3.6 GHz or below 3.0 GHz. The fixed tank capacitance (0.105 pF across the primary) was replaced by a 10.1 µm square MIM from each drain to vss, which keeps the differential tuning and places the common-mode resonance near 3.35 GHz. At tt and code 7 the third harmonic improved from −28.8 to −31.8 dBc for 1.5 points of drain efficiency (`signoff sim` of the driver bench, and the trim rows in CI). The crossing runs after the change are in doc/crossings.rst.
+
+Output power under its design target at ss hot
+----------------------------------------------
+After trim, ss hot gives 10.78 dBm against the 11 dBm design target (the limit is 10 dBm), from the trim bench in CI. The budget's ideal figure there is 11.2 dBm (1.14 V, effective on-resistance 8.1 Ω, network 74 %), and switching loss on the slow edges takes the rest. A wider pair or a stronger last pre-driver stage would recover some of it but raises the pre-driver power, which is already over its target at tt (see the supply power entry), and a smaller primary would move the reflected load that the transformer's requirements fix. No change was kept. The move of the fixed MIM cost 0.07 dB here.
+
+Trim-mode model off by a third of a code
+----------------------------------------
+The first trim-mode model drove the tank's transimpedance with the injector's fundamental alone and read it through the detector's curve at 1.8 GHz. Its balance crossing lay 0.29 codes (tt) to 0.68 codes (ff cold) above the transistors' (`signoff sim` of the trim bench at four corners, not kept). The injector's square-wave current puts a third harmonic of about 5 % on rfout, with a phase that differs at 1.71 and 1.89 GHz, and the detector's diode near threshold weighs the waveform's peaks. The model now sums the odd harmonics up to the fifth through the tank's AC runs up to 10 GHz, and reads the waveform through the exponential rectifier law K·ln mean(exp(v/Vx)) fitted to the detector's curve at the corner. The crossing agrees within 0.07 codes at every corner (row trim_crossing in CI).
+
+Detector law fitted under mismatch
+----------------------------------
+Without an offset term, the fit of the rectifier law ran to the edge of its Vx grid in mismatch samples (Vx from 33 to 300 mV), because the offset of vdet against vdet_ref enters every reading. The model's crossing then spread from 6.90 to 7.58 codes over 10 samples at tt (`signoff sim` of the trim bench with 10 samples, not kept). The fit now carries an offset term, and the spread is 7.27 to 7.29 codes.
+
+Detector curve too short for trim mode
+--------------------------------------
+At ss hot the model put the weakest trim-mode reading at −12.04 dBm, just below the detector curve's lowest level of −12 dBm, so the trim bench failed. The detector bench now ends with a level at −18 dBm.

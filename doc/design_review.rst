@@ -40,8 +40,8 @@ The plan was reviewed for faults in ordinary operation, at limits, in mode chang
    * - R6
      - The switch's drain capacitance is larger than planned, which lowers the common-mode resonance and detunes the trim.
      - costs margin
-     - The single-ended capacitance is budgeted as a whole, with a fixed MIM only as the remainder.
-     - Tank bench prints the common-mode resonance. Open: the drains carry 1.5 pF each and it lies at 2.95 GHz at tt, code 7 (doc/design_failures.rst), listed in signoff/pending.
+     - The single-ended capacitance is budgeted as a whole. It came to 1.5 pF a drain, so the transformer's halves are coupled at kh 0.55 and the fixed tank MIM sits from each drain to vss.
+     - CI: the trim bench prints the common-mode resonance at the picked code of every corner (3.33 to 3.36 GHz at kh 0.55). Recorded: doc/transformer.rst (kh_window) and doc/crossings.rst (crossings). Closed.
    * - R7
      - A parabola fitted in dB to a low-Q record is pulled toward the range ends and can wrap into a wrong 4-bit code.
      - breaks the trim
@@ -71,7 +71,12 @@ The plan was reviewed for faults in ordinary operation, at limits, in mode chang
      - A pick fitted to the typical single-frequency curve lands one to two codes low at the slow corners, where the amplitude peak lies below zero phase and neighbouring codes differ by less than 0.4 mV.
      - breaks fres_error
      - Two-frequency balance trim. Each code is read at 1.71 and 1.89 GHz and the code is fused where the difference of the readings crosses zero, less the typical offset between crossing and zero-phase code.
-     - CI: tester on the transistor records of tt, ss hot, ss cold and ff cold in three row orders, and with 0.2 mV rms reading noise (10 seeds) and ±5 mV offset on vdet, within one code (tests/test_tester.py). Recorded: trim_records_*, crossing 0.24 to 0.34 codes above the zero-phase code.
+     - CI: tester on the transistor records of tt, ss hot, ss cold and ff cold in three row orders, and with 0.2 mV rms reading noise (10 seeds) and ±5 mV offset on vdet, within one code (tests/test_tester.py). The trim bench picks the code on the model's record at every corner and over 10 mismatch samples at tt, and the transistors confirm it (rows fres_error, fres_error_mismatch and trim_crossing). Recorded: trim_records_*. Closed.
+   * - V2
+     - A transformer with kh up to 0.7 meets a lower bound on kh, yet its common-mode resonance lies far above 2f0 and leaves less impedance there than kh 0.4 did.
+     - costs h3 margin
+     - The transformer's requirement is a window, Lh·(1 − kh) from 1.2 to 1.5 nH (kh 0.50 to 0.58 at 9.0 nH).
+     - Recorded: driver and tank at the tuned code of tt, ss hot and ff cold with kh from 0.40 to 0.70 (doc/transformer.rst, kh_window).
    * - V3
      - A range rule on the amplitude vertex fails a die whose zero phase is just below code 0 although code 0 suits it.
      - breaks the trim at the low end

@@ -1,66 +1,72 @@
-"""Figures of `signoff sim` printouts as a plain table.
+"""Figures at typical from the run folders that `make driver` leaves, as a table.
 
-Run: python3 -m skitra.typical LOG [LOG ...] (as `make driver` does).
+Run: python3 -m skitra.typical [BUILD]
 """
 
+import math
 import re
 import sys
+from pathlib import Path
 
-FIGURE_LINE = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+)(?P<at>(?: \w+=\S+)*): (?P<figures>.*)$")
-PAIR = re.compile(r"^(\w+)=(\S+)$")
+FIGURES = {
+    "driver": ["pout_dbm", "drain_eff_pct", "h3_dbc", "vd_peak_v", "vd_peak_en_v", "supply_mw", "drain_mw",
+               "predrv_mw", "idle_pa_ma", "vdet_v", "vdet_ref_v", "msb_min_v", "msb_max_v"],
+    "tank": ["fres_ghz", "fres_err_pct", "zmag_ohm", "fcm_ghz"],
+    "predrv": ["vcross_v", "gp_rise_ps", "gp_fall_ps", "predrv_mw"],
+    "detector": ["vdet_4dbm", "vdet_12dbm", "vref_v", "rise_v", "attack_ns", "rfout_loss_db", "vgs_max_v",
+                 "vgd_max_v", "vds_max_v", "err_db"],
+}
+VALUE_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 
 
-class PrintoutError(ValueError):
+class TypicalError(ValueError):
     pass
 
 
-def read(lines):
-    """Runs of a printout as (bench, corner, at, {figure: value}), in order.
-
-    Lines that are not a run's figure line (rows, notes) are passed over; a
-    run line whose figures do not parse, such as a failed command, fails.
-    """
-    runs = []
-    for line in lines:
-        match = FIGURE_LINE.match(line.strip())
-        if not match or match["bench"] == "row":
+def figures_of(folder):
+    """Last value printed under each name in a run's logs."""
+    values = {}
+    for log in ("run.log", "post.log"):
+        path = folder / log
+        if not path.exists():
             continue
-        figures = {}
-        for item in match["figures"].split(", "):
-            pair = PAIR.match(item)
-            if not pair:
-                raise PrintoutError(f"not a figure line: {line.strip()}")
-            try:
-                figures[pair[1]] = float(pair[2])
-            except ValueError:
-                raise PrintoutError(f"not a number: {item}") from None
-        at = dict(item.split("=", 1) for item in match["at"].split())
-        runs.append((match["bench"], match["corner"], at, figures))
-    return runs
+        for line in path.read_text(errors="replace").splitlines():
+            match = VALUE_LINE.match(line.strip())
+            if match:
+                try:
+                    values[match[1]] = float(match[2])
+                except ValueError:
+                    continue
+    return values
 
 
-def table(runs):
-    lines = [f"{'bench':10s} {'where':18s} {'figure':18s} {'value':>12s}"]
-    for bench, corner, at, figures in runs:
-        where = " ".join([corner] + [f"{name}={value}" for name, value in at.items()])
-        for name, value in figures.items():
-            lines.append(f"{bench:10s} {where:18s} {name:18s} {value:12.5g}")
+def bench_figures(build, bench):
+    runs = sorted((build / f"skitra.sim.{bench}" / "spec" / bench).glob("tt*"))
+    if len(runs) != 1:
+        raise TypicalError(f"{bench}: expected one run at tt, found {len(runs)}")
+    values = figures_of(runs[0])
+    missing = [name for name in FIGURES[bench] if name not in values or not math.isfinite(values[name])]
+    if missing:
+        raise TypicalError(f"{bench}: no figure printed for {', '.join(missing)} in {runs[0]}")
+    return runs[0].name, {name: values[name] for name in FIGURES[bench]}
+
+
+def table(build):
+    lines = [f"{'bench':10s} {'run':14s} {'figure':16s} {'value':>12s}"]
+    for bench in FIGURES:
+        run, values = bench_figures(build, bench)
+        lines += [f"{bench:10s} {run:14s} {name:16s} {value:12.5g}" for name, value in values.items()]
     return lines
 
 
 def main(argv):
-    if len(argv) < 2:
-        sys.exit("usage: python3 -m skitra.typical LOG [LOG ...]")
-    runs = []
+    if len(argv) > 2:
+        sys.exit("usage: python3 -m skitra.typical [BUILD]")
+    build = Path(argv[1] if len(argv) == 2 else "build/signoff")
     try:
-        for path in argv[1:]:
-            found = read(open(path).read().splitlines())
-            if not found:
-                raise PrintoutError(f"{path}: no figures printed")
-            runs += found
-    except (OSError, PrintoutError) as error:
+        print("\n".join(table(build)))
+    except (OSError, TypicalError) as error:
         sys.exit(f"typical: {error}")
-    print("\n".join(table(runs)))
 
 
 if __name__ == "__main__":
