@@ -6,7 +6,7 @@ The transformer is a lumped model (spice/skitra_xfmr.spice) outside the drawn co
 Common-mode window
 ------------------
 
-In common mode each drain sees Lh·(1 − kh) to the centre tap. With the 1.5 pF that each drain carries, this inductance places the common-mode resonance, which must stay near 2f0 so that the drains' even harmonics see a high impedance. The resonance has a Q near 8, so a coupling above the window is as harmful as one below it. The transformer's requirement is therefore a window:
+In common mode each drain sees Lh·(1 − kh) to the centre tap. Together with the capacitance from each drain to vss (switch drain, bank half, injector, wires and the fixed tank MIM), this inductance places the common-mode resonance, which must stay near 2f0 so that the drains' even harmonics see a high impedance. The third harmonic at the load worsens when the resonance moves either way from its best place, so the transformer's requirement is a window:
 
 .. list-table::
    :header-rows: 1
@@ -21,6 +21,8 @@ In common mode each drain sees Lh·(1 − kh) to the centre tap. With the 1.5 pF
      - 0.50 to 0.58
      - 0.55
 
+The fixed tank capacitance is a 10.1 × 10.1 µm MIM from each drain to vss (xcsep and xcsen in spice/skitra.spice). The first version of these notes recorded a 0.105 pF MIM across the primary instead. With it the common-mode resonance lay at 3.58 GHz at tt code 7, and ff_passive_high gave −24.9 dBc at code 4, one code below its tuned code, with the resonance at 3.70 GHz (schematic, `make kh-window` and `make crossings` as recorded in commit 774559b). From each drain to vss the fixed capacitance leaves the differential tank nearly as it was and adds about 0.2 pF to each drain in common mode, which moves the resonance down to 3.36 GHz at tt code 7, where the third harmonic is lowest.
+
 The common-mode resonance at kh 0.55 and the tuned code of each corner (the code whose zero-phase resonance lies nearest 1.8 GHz) is given below. The common-mode resonance is the magnitude peak of the impedance with both drains driven together. The differential tank does not depend on kh.
 
 .. list-table::
@@ -32,20 +34,20 @@ The common-mode resonance at kh 0.55 and the tuned code of each corner (the code
      - common-mode resonance
    * - tt
      - 7
-     - −0.02 %
-     - 3.58 GHz
+     - −0.01 %
+     - 3.36 GHz
    * - ss hot
      - 3
-     - −0.59 %
-     - 3.63 GHz
+     - −0.53 %
+     - 3.35 GHz
    * - ss cold
      - 3
-     - −0.17 %
-     - 3.64 GHz
+     - −0.11 %
+     - 3.36 GHz
    * - ff cold
      - 13
-     - −0.34 %
-     - 3.51 GHz
+     - −0.38 %
+     - 3.33 GHz
 
 Source: schematic, tank bench at every code, `make kh-window` (doc/runs/kh_window.txt).
 
@@ -68,176 +70,178 @@ The driver bench was run at the tuned code of tt, ss hot and ff cold with kh fro
    * - tt, 7
      - 0.40
      - 1.93 nH
-     - 2.95 GHz
-     - 11.76 dBm
-     - 47.6 %
-     - −26.8 dBc
-     - 3.82 V
+     - 2.76 GHz
+     - 11.61 dBm
+     - 44.4 %
+     - −23.6 dBc
+     - 3.75 V
    * -
      - 0.45
      - 1.71 nH
-     - 3.13 GHz
-     - 11.81 dBm
-     - 48.9 %
-     - −29.9 dBc
-     - 3.80 V
+     - 2.93 GHz
+     - 11.67 dBm
+     - 45.9 %
+     - −25.6 dBc
+     - 3.73 V
    * -
      - 0.50
      - 1.50 nH
-     - 3.34 GHz
-     - 11.85 dBm
-     - 50.0 %
-     - −32.8 dBc
-     - 3.78 V
+     - 3.13 GHz
+     - 11.74 dBm
+     - 47.4 %
+     - −28.6 dBc
+     - 3.71 V
    * -
      - 0.55
      - 1.31 nH
-     - 3.58 GHz
-     - 11.86 dBm
-     - 50.0 %
-     - −28.8 dBc
-     - 3.77 V
+     - 3.36 GHz
+     - 11.78 dBm
+     - 48.5 %
+     - −31.8 dBc
+     - 3.69 V
    * -
      - 0.58
      - 1.20 nH
-     - 3.75 GHz
-     - 11.84 dBm
-     - 49.1 %
-     - −25.3 dBc
-     - 3.76 V
+     - 3.51 GHz
+     - 11.79 dBm
+     - 48.6 %
+     - −30.1 dBc
+     - 3.68 V
    * -
      - 0.62
      - 1.06 nH
-     - 3.99 GHz
+     - 3.74 GHz
      - 11.78 dBm
-     - 46.4 %
-     - −21.4 dBc
-     - 3.75 V
+     - 47.4 %
+     - −25.1 dBc
+     - 3.67 V
    * -
      - 0.70
      - 0.79 nH
-     - 4.61 GHz
-     - 11.42 dBm
-     - 36.6 %
-     - −15.8 dBc
-     - 3.70 V
+     - 4.32 GHz
+     - 11.52 dBm
+     - 39.1 %
+     - −17.6 dBc
+     - 3.64 V
    * - ss hot, 3
      - 0.40
      - 1.93 nH
-     - 2.98 GHz
-     - 10.78 dBm
-     - 46.7 %
-     - −25.7 dBc
-     - 3.15 V
+     - 2.75 GHz
+     - 10.59 dBm
+     - 43.4 %
+     - −22.8 dBc
+     - 3.11 V
    * -
      - 0.45
      - 1.71 nH
-     - 3.17 GHz
-     - 10.83 dBm
-     - 47.8 %
-     - −27.9 dBc
-     - 3.15 V
+     - 2.93 GHz
+     - 10.66 dBm
+     - 44.7 %
+     - −24.2 dBc
+     - 3.08 V
    * -
      - 0.50
      - 1.50 nH
-     - 3.38 GHz
-     - 10.87 dBm
-     - 48.6 %
-     - −30.3 dBc
-     - 3.15 V
+     - 3.13 GHz
+     - 10.73 dBm
+     - 46.1 %
+     - −26.3 dBc
+     - 3.08 V
    * -
      - 0.55
      - 1.31 nH
-     - 3.63 GHz
-     - 10.85 dBm
-     - 48.2 %
+     - 3.35 GHz
+     - 10.78 dBm
+     - 47.0 %
      - −28.9 dBc
-     - 3.14 V
+     - 3.09 V
    * -
      - 0.58
      - 1.20 nH
-     - 3.79 GHz
-     - 10.81 dBm
-     - 47.1 %
-     - −26.1 dBc
-     - 3.16 V
+     - 3.51 GHz
+     - 10.79 dBm
+     - 47.0 %
+     - −29.2 dBc
+     - 3.08 V
    * -
      - 0.62
      - 1.06 nH
-     - 4.04 GHz
-     - 10.69 dBm
-     - 44.3 %
-     - −22.5 dBc
-     - 3.16 V
+     - 3.74 GHz
+     - 10.74 dBm
+     - 45.8 %
+     - −26.3 dBc
+     - 3.10 V
    * -
      - 0.70
      - 0.79 nH
-     - 4.67 GHz
-     - 10.21 dBm
-     - 36.0 %
-     - −17.4 dBc
-     - 3.08 V
+     - 4.32 GHz
+     - 10.37 dBm
+     - 38.5 %
+     - −19.3 dBc
+     - 3.07 V
    * - ff cold, 13
      - 0.40
      - 1.93 nH
-     - 2.89 GHz
-     - 12.53 dBm
-     - 45.5 %
-     - −27.7 dBc
-     - 4.39 V
+     - 2.74 GHz
+     - 12.43 dBm
+     - 42.5 %
+     - −24.7 dBc
+     - 4.32 V
    * -
      - 0.45
      - 1.71 nH
-     - 3.07 GHz
-     - 12.59 dBm
-     - 47.2 %
-     - −32.0 dBc
-     - 4.38 V
+     - 2.91 GHz
+     - 12.49 dBm
+     - 44.2 %
+     - −27.2 dBc
+     - 4.31 V
    * -
      - 0.50
      - 1.50 nH
-     - 3.27 GHz
-     - 12.63 dBm
-     - 48.9 %
-     - −47.1 dBc
-     - 4.37 V
+     - 3.11 GHz
+     - 12.55 dBm
+     - 46.1 %
+     - −32.0 dBc
+     - 4.30 V
    * -
      - 0.55
      - 1.31 nH
-     - 3.51 GHz
-     - 12.66 dBm
-     - 50.0 %
-     - −32.7 dBc
-     - 4.36 V
+     - 3.33 GHz
+     - 12.60 dBm
+     - 47.8 %
+     - −52.5 dBc
+     - 4.28 V
    * -
      - 0.58
      - 1.20 nH
-     - 3.67 GHz
-     - 12.67 dBm
-     - 49.8 %
-     - −27.1 dBc
-     - 4.35 V
+     - 3.48 GHz
+     - 12.62 dBm
+     - 48.4 %
+     - −34.5 dBc
+     - 4.27 V
    * -
      - 0.62
      - 1.06 nH
-     - 3.91 GHz
-     - 12.66 dBm
-     - 48.0 %
-     - −22.2 dBc
-     - 4.34 V
+     - 3.70 GHz
+     - 12.63 dBm
+     - 47.9 %
+     - −26.0 dBc
+     - 4.26 V
    * -
      - 0.70
      - 0.79 nH
-     - 4.51 GHz
-     - 12.46 dBm
-     - 37.6 %
-     - −15.7 dBc
-     - 4.30 V
+     - 4.27 GHz
+     - 12.49 dBm
+     - 39.8 %
+     - −17.4 dBc
+     - 4.23 V
 
 Source: schematic, driver and tank benches, `make kh-window` (doc/runs/kh_window.txt). Lh·(1 − kh) is given at lscale 1.
 
-Across the window the output power moves by less than 0.1 dB, the drain efficiency stays between 47.1 and 50.0 %, and the peak drain voltage moves by less than 0.03 V. The third harmonic is the figure that the window protects. It is lowest at kh 0.50, the lower edge of the window, at all three corners, where the common-mode resonance lies at 3.27 to 3.38 GHz, about 7 % below 2f0. The −47.1 dBc at ff cold is a narrow null and should not be read as margin.
+Across the window the output power moves by less than 0.1 dB, the drain efficiency stays between 46.1 and 48.6 %, and the peak drain voltage moves by less than 0.03 V. The third harmonic is the figure that the window protects. At the nominal kh 0.55 it is −31.8 dBc at tt and −28.9 dBc at ss hot. The −52.5 dBc at ff cold is a narrow null and should not be read as margin. At ss hot the lowest third harmonic lies higher in kh (−29.2 dBc at kh 0.58, resonance 3.51 GHz) than at tt and ff cold.
 
-The third harmonic rises steeply once the common-mode resonance passes about 3.6 GHz. At the upper edge of the window (kh 0.58) it reaches −25.3 dBc at tt and −26.1 dBc at ss hot, so that edge leaves 0.3 dB to the −25 dBc limit and misses the −27 dBc design target at both corners. Interpolated linearly between the recorded points, the limit is reached at kh 0.583 at tt and the design target at kh 0.565. A code one step below the tuned one raises the common-mode resonance by 0.05 to 0.09 GHz, about as much as 0.01 to 0.015 more kh, so a trim that lands one code low moves the design toward that edge (doc/crossings.rst).
+The lower edge of the window is now the thinner one. At kh 0.50 the third harmonic is −26.3 dBc at ss hot, 1.3 dB inside the −25 dBc limit and outside the −27 dBc design target, and −28.6 dBc at tt. Interpolated linearly between the recorded points, the limit is reached at kh 0.47 at ss hot and 0.435 at tt, and the design target at kh 0.51 at ss hot. A code one step above the tuned one lowers the common-mode resonance by 0.04 to 0.07 GHz (doc/crossings.rst), about as much as 0.01 less kh, so a trim that lands one code high moves the design toward this edge.
 
-Below the window the cost is smaller. At kh 0.40 the third harmonic is −25.7 dBc at ss hot and −26.8 dBc at tt, and the drain efficiency falls by 1.5 to 4.5 points. Far above it, at kh 0.70, the third harmonic reaches −15.7 to −17.4 dBc, the drain efficiency falls to 36 to 38 %, and the output power at ss hot drops to 10.21 dBm, 0.21 dB above its limit.
+At the upper edge (kh 0.58) the third harmonic is −29.2 to −34.5 dBc. It rises steeply above the window and reaches the limit at kh 0.62 to 0.635 (−25.1 dBc at tt at kh 0.62), and the design target at kh 0.605 to 0.615.
+
+Outside the window both sides cost the third harmonic and the drain efficiency. At kh 0.40 the third harmonic is −22.8 to −24.7 dBc, outside the limit at all three corners, and the drain efficiency falls by 3.6 to 5.3 points from kh 0.55. At kh 0.70 the third harmonic reaches −17.4 to −19.3 dBc, the drain efficiency falls to 38.5 to 39.8 %, and the output power at ss hot drops to 10.37 dBm, 0.37 dB above its limit.

@@ -81,6 +81,13 @@ def figure(run, name):
     return run.figures[name]
 
 
+def detector_rise(run):
+    """vdet rise from 4 to 12 dBm, rebuilt from its two points when the printout cut rise_v off."""
+    if "rise_v" in run.figures:
+        return run.figures["rise_v"]
+    return figure(run, "vdet_12dbm") - figure(run, "vdet_4dbm")
+
+
 def tuned_code(runs, corner):
     """Code whose zero-phase resonance lies nearest 1.8 GHz, from the tank at every code."""
     errors = {}
@@ -147,7 +154,7 @@ def crossings(runs, corners, short_corners):
         trim = [find(runs, "trimmode", corner, code=c) for c in (0, 7, 15)]
         edges = [figure(predrv, f"{gate}_{edge}_ps") for gate in ("gp", "gn") for edge in ("rise", "fall")]
         short_rows.append([corner, f"{figure(predrv, 'vcross_v'):.3f}", f"{max(edges):.1f}",
-                           f"{figure(predrv, 'predrv_mw'):.1f}", f"{figure(detector, 'rise_v'):.3f}",
+                           f"{figure(predrv, 'predrv_mw'):.1f}", f"{detector_rise(detector):.3f}",
                            f"{max(figure(detector, name) for name in ('vgs_max_v', 'vgd_max_v', 'vds_max_v')):.3f}",
                            f"{min(figure(run, 'reading_mv') for run in trim):.1f}",
                            f"{max(figure(run, 'gate_peak_v') for run in trim):.4f}"])

@@ -134,6 +134,17 @@ def test_crossing_fails_without_trim_mode_code():
         runs.crossings(runs.parse(lines), ["ff_hot_low"], ["ff_hot_low"])
 
 
+def test_detector_rise_from_its_points():
+    printed = runs.parse(["detector tt: vdet_4dbm=0.55, vdet_12dbm=0.95, rise_v=0.42"])[0]
+    assert runs.detector_rise(printed) == 0.42
+    cut = runs.parse(["detector tt: vdet_4dbm=0.55, vdet_12dbm=0.95 and 6 more"])[0]
+    assert runs.detector_rise(cut) == pytest.approx(0.40, abs=1e-12)
+    swapped = runs.parse(["detector tt: vdet_4dbm=0.95, vdet_12dbm=0.55"])[0]
+    assert runs.detector_rise(swapped) == pytest.approx(-0.40, abs=1e-12)
+    with pytest.raises(RunsError):
+        runs.detector_rise(runs.parse(["detector tt: vdet_4dbm=0.55 and 7 more"])[0])
+
+
 def test_main_prints_tuned_neighbours(tmp_path, capsys):
     path = tmp_path / "printout.txt"
     path.write_text("\n".join(tank_lines("tt", 0)) + "\n")

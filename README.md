@@ -42,8 +42,8 @@ Whole driver and block benches on the schematic (transistors, the kit's models, 
 | detector | loading of rfout | 0.047 dB | under 0.1 dB | `make bench-corners` |
 | detector | largest 1.8 V device voltage at 13 dBm (gate-source, gate-drain, drain-source) | 1.07 V, 0.75 V, 1.43 V | at most 1.8 V | `make bench-corners` |
 | detector | conversion error, 4 to 12 dBm, −20 to 85 °C | 0.41 dB | at most 1.5 dB (stretch) | `make bench-corners` |
-| trim mode | rfout and reading at code 7, at 1.71 and 1.89 GHz | 166 mV and 43.0 mV, 169 mV and 43.7 mV | | `make trim-records` |
-| trim mode | code fused by the tester, code nearest 1.8 GHz | 7 (−0.02 %), 7 | within one code | `make trim-records` |
+| trim mode | rfout and reading at code 7, at 1.71 and 1.89 GHz | 166 mV and 42.9 mV, 169 mV and 43.6 mV | | `make trim-records` |
+| trim mode | code fused by the tester, code nearest 1.8 GHz | 7 (−0.01 %), 7 | within one code | `make trim-records` |
 
 The rows of the specification that hold after trim come from the trim bench, which is not built yet, so they stand in signoff/pending. The design failures met so far, with their causes and fixes, are in doc/design_failures.rst, and the review findings with the runs that cover them in doc/design_review.rst.
 
@@ -59,7 +59,7 @@ The tank is trimmed once at test, in trim mode. Every code from 0 to 15 is read 
 
     python3 -m skitra.tester RECORD [--template FILE]
 
-The tester prints `code = N` and exits 0, or prints its reason and exits non-zero. The record is a CSV file with the header `code,freq_hz,vdet_v,vdet_ref_v` and one row for each code at each of the two frequencies, in any order. Lines starting with `#` may precede the header. The template (skitra/tables/trim_template.csv) gives the offset in codes and the step s by which (1.8 GHz/f)² of the zero-phase resonance grows a code near 1.8 GHz. The committed template is provisional and comes from the tt record of `make trim-records` (offset 0.336 codes, s 0.0308).
+The tester prints `code = N` and exits 0, or prints its reason and exits non-zero. The record is a CSV file with the header `code,freq_hz,vdet_v,vdet_ref_v` and one row for each code at each of the two frequencies, in any order. Lines starting with `#` may precede the header. The template (skitra/tables/trim_template.csv) gives the offset in codes and the step s by which (1.8 GHz/f)² of the zero-phase resonance grows a code near 1.8 GHz. The committed template is provisional and comes from the trim bench at tt (`python3 -m skitra.trimbench template LOG`, offset 0.286 codes, s 0.0310).
 
 A die fails when:
 
@@ -72,12 +72,12 @@ A zero-phase code beyond the range but within 2 % fuses the end code. The transi
 
 | corner | zero-phase code | crossing | code fused | its resonance error | code nearest 1.8 GHz |
 |---|---|---|---|---|---|
-| tt | 6.99 | 7.33 | 7 | −0.02 % | 7 |
-| ss hot | 2.69 | 3.00 | 3 | −0.59 % | 3 |
-| ss cold | 2.91 | 3.21 | 3 | −0.17 % | 3 |
-| ff cold | 12.72 | 12.96 | 13 | −0.34 % | 13 |
+| tt | 6.99 | 7.34 | 7 | −0.01 % | 7 |
+| ss hot | 2.72 | 3.04 | 3 | −0.53 % | 3 |
+| ss cold | 2.94 | 3.22 | 3 | −0.11 % | 3 |
+| ff cold | 12.69 | 12.95 | 13 | −0.38 % | 13 |
 
-The crossing lies 0.24 to 0.34 codes above the zero-phase code at these corners. At ff cold the difference is not monotonic far from its crossing (it dips by 0.55 mV over codes 0 to 2).
+The crossing lies 0.26 to 0.35 codes above the zero-phase code at these corners. At ff cold the difference is not monotonic far from its crossing (it dips by 0.46 mV over codes 0 to 2).
 
 ## Ports
 
@@ -102,7 +102,7 @@ The project needs ngspice, the SKY130 kit under `$PDK_ROOT` (sky130A), Python 3 
 | `make driver` | runs the whole driver at typical, code 7, and the tank, pre-driver and detector benches, and prints their figures |
 | `make test` | the test command: pytest, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 | `make tables` | regenerates the sizing tables in skitra/tables/ (gm/ID, current density, Ron·W, Cgg/W, Cdd/W, inverter delay against fanout) |
-| `make driver-codes`, `tank-reach`, `trim-records`, `idle-states`, `bench-corners`, `detector-curve` | recorded runs outside CI, written to doc/runs/ (`trim-records` also writes the transistor trim records in tests/cases/ and the provisional tester template) |
+| `make driver-codes`, `tank-reach`, `trim-records`, `idle-states`, `bench-corners`, `detector-curve` | recorded runs outside CI, written to doc/runs/ (`trim-records` also writes the transistor trim records in tests/cases/) |
 | `make kh-window` | driver and common-mode resonance against the transformer's kh at the tuned code of tt, ss hot and ff cold (doc/transformer.rst) |
 | `make crossings` | the block benches at the crossings of the specification's ranges, from benches/crossings.toml outside CI (doc/crossings.rst) |
 | `make lumped-records` | regenerates the lumped-network trim records in tests/cases/ |
