@@ -2,9 +2,13 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: test pytest signoff pending driver tables idle-states trim-sweep tank-reach driver-codes bench-corners detector-curve plots
+.PHONY: test layout layout-plots pytest signoff pending driver tables idle-states trim-sweep tank-reach driver-codes bench-corners detector-curve plots
 
-test: pytest signoff pending
+test: layout pytest signoff pending
+
+# drawn core into build/gds
+layout:
+	$(PYTHON) layout/core.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -75,3 +79,7 @@ detector-curve:
 
 plots:
 	$(PYTHON) -m skitra.plots
+
+# doc/layout_pair.png and doc/layout_bank.png from the drawn core
+layout-plots: layout
+	$(PYTHON) layout/plot.py

@@ -59,9 +59,9 @@ cref vdet_ref 0 10p
 .csparam t_end={t_end}
 .tran 2p {t_end} 0 4p
 .control
-save v(rfout) i(vmpa) i(vmdd) v(xdut.dp) v(xdut.dn) v(vdet) v(vdet_ref) v(xdut.xbank.swp3) v(xdut.xbank.swn3)
+save v(rfout) i(vmpa) i(vmdd) v(xdut.dp) v(xdut.dn) v(vdet) v(vdet_ref) v(xdut.swp3) v(xdut.swn3)
 run
-wrdata driver.txt v(rfout) i(vmpa) i(vmdd) v(xdut.dp) v(xdut.dn) v(vdet) v(vdet_ref) v(xdut.xbank.swp3) v(xdut.xbank.swn3)
+wrdata driver.txt v(rfout) i(vmpa) i(vmdd) v(xdut.dp) v(xdut.dn) v(vdet) v(vdet_ref) v(xdut.swp3) v(xdut.swn3)
 echo "$&t_start $&t_en_fall $&t_en_rise $&t_stop $&t_end" > times.txt
 .endc
 .end

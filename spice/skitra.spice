@@ -2,14 +2,16 @@
 .subckt skitra rfin_p rfin_n en tmode trim0 trim1 trim2 trim3 rfout vdet vdet_ref vdd vdd_pa vss kh=0.55
 xpredrv rfin_p rfin_n en tmode gp gn ip in vdd vss skitra_predrv
 xpair dp dn gp gn vss skitra_pair
-xbank dp dn trim0 trim1 trim2 trim3 vdd vss skitra_bank
+xbank dp dn trim0 trim1 trim2 trim3 swp0 swp1 swp2 swp3 swn0 swn1 swn2 swn3 vss skitra_bank
+xbias trim0 trim1 trim2 trim3 swp0 swp1 swp2 swp3 swn0 swn1 swn2 swn3 vdd vss skitra_bank_bias
 xinj dp dn ip in tmode vdd vss skitra_inj
 xxfmr dp dn vdd_pa rfout vss skitra_xfmr kh={kh}
 xdet rfout vdet vdet_ref vdd vss skitra_det
 xwires gp gn dp dn vdd_pa rfout vss skitra_wires
 
-* fixed tank across the primary, the rest of 0.89 pF after the bank halves
-xcacross dp dn sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1
+* fixed tank across the primary, the rest of 0.89 pF after the bank halves and the core's wiring;
+* 6.05 um puts code 7 at 1.8 GHz
+xcacross dp dn sky130_fd_pr__cap_mim_m3_1 w=6.05 l=6.05
 
 * vdd_pa decoupling, 20 pF against the 2f0 centre-tap current
 xcpa1 vdd_pa vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70

@@ -74,18 +74,21 @@ The project needs ngspice, the SKY130 kit under `$PDK_ROOT` (sky130A), Python 3 
 | command | what it does |
 |---|---|
 | `make driver` | runs the whole driver at typical, code 7, and the tank, pre-driver and detector benches, and prints their figures |
-| `make test` | the test command: pytest, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
+| `make test` | the test command: draws the core, runs pytest, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 | `make tables` | regenerates the sizing tables in skitra/tables/ (gm/ID, current density, Ron·W, Cgg/W, Cdd/W, inverter delay against fanout) |
 | `make driver-codes`, `tank-reach`, `trim-sweep`, `idle-states`, `bench-corners`, `detector-curve` | recorded runs outside CI, written to doc/runs/ |
 | `make plots` | redraws doc/trim_sweep.png from the recorded trim sweep |
+| `make layout` | draws skitra_pair and skitra_bank into build/gds/ (doc/layout.md) |
+| `make layout-plots` | redraws doc/layout_pair.png and doc/layout_bank.png from the drawn cells |
 
 ## Repository
 
 | folder | holds |
 |---|---|
-| spice/ | one subcircuit a file: skitra_predrv, skitra_pair, skitra_bank, skitra_inj, skitra_det, skitra_xfmr (the lumped transformer, the only ideal elements), skitra_wires (estimated wire loads) and the top level skitra |
+| spice/ | one subcircuit a file: skitra_predrv, skitra_pair, skitra_bank, skitra_bank_bias, skitra_inj, skitra_det, skitra_xfmr (the lumped transformer, the only ideal elements), skitra_wires (estimated wire loads) and the top level skitra |
 | benches/ | ngspice decks: driver, tank, predrv, detector, trimmode, idle |
 | skitra/ | Python: transformer calculator, measurements, bench figures, detector curve, trim fit, sizing tables, plots |
-| signoff/ | the configuration, the locked limits and the pending list |
+| layout/ | the gdstk script that draws skitra_pair and skitra_bank, and the script for their pictures |
+| signoff/ | the configurations (skitra for the driver, core for the drawn cells), the locked limits and the pending list |
 | tests/ | pytest; tests/faults/ holds the planted faults |
-| doc/ | design review, design failures, recorded runs |
+| doc/ | design review, design failures, the drawn core, recorded runs |
