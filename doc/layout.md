@@ -61,3 +61,19 @@ The wiring capacitance of the drawn cells, from `signoff extract signoff/core.to
 | skitra_bank | swp0 to swp3, trim0 to trim3 | 5, 9, 19, 37 fF |
 
 Most of the pair's drain capacitance is the sideways coupling between neighbouring drain and source strips and the fringe of the drain strips onto the gate fingers. It grows with the total width, not with the finger count.
+
+## Extracted against schematic
+
+The whole driver simulates the extracted netlists of both cells (their layout keys in signoff/skitra.toml), with the routes outside the core as estimated loads in spice/skitra_wires.spice. The schematic column is the same driver with the core's wiring as estimated loads instead (spice/skitra_wires.spice before the layout keys were set). Both are at tt, code 7, from `signoff sim signoff/skitra.toml driver --corner tt --samples 0 --at code=7` and `signoff sim signoff/skitra.toml tank --corner tt --at code=7`.
+
+| figure | schematic | extracted core |
+|---|---|---|
+| output power | 11.91 dBm | 11.93 dBm |
+| drain efficiency | 52.5 % | 53.4 % |
+| third harmonic at the load | −32.1 dBc | −32.3 dBc |
+| peak drain voltage, whole run | 3.74 V | 3.74 V |
+| zero-phase resonance | 1.7995 GHz | 1.7984 GHz |
+| common-mode resonance | 3.52 GHz | 3.52 GHz |
+| driver bench run time | 6 s | 40 s |
+
+The extracted pair and bank hold every finger as its own device, which makes the driver bench about seven times slower.
