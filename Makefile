@@ -2,9 +2,13 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: test pytest signoff pending driver tables idle-states trim-records lumped-records tank-reach driver-codes bench-corners detector-curve plots kh-window crossings
+.PHONY: test layout layout-plots pytest signoff pending driver tables idle-states trim-records lumped-records tank-reach driver-codes bench-corners detector-curve plots kh-window crossings
 
-test: pytest signoff pending
+test: layout pytest signoff pending
+
+# drawn core into build/gds
+layout:
+	$(PYTHON) layout/core.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -123,3 +127,7 @@ detector-curve:
 
 plots:
 	$(PYTHON) -m skitra.plots
+
+# doc/layout_pair.png and doc/layout_bank.png from the drawn core
+layout-plots: layout
+	$(PYTHON) layout/plot.py

@@ -18,7 +18,7 @@ import numpy as np
 from skitra import detector, measure, model, post, tester
 
 ROOT = Path(__file__).resolve().parent.parent
-BLOCKS = ["skitra_predrv", "skitra_pair", "skitra_bank", "skitra_inj", "skitra_det", "skitra_xfmr",
+BLOCKS = ["skitra_predrv", "skitra_pair", "skitra_bank", "skitra_bank_bias", "skitra_inj", "skitra_det", "skitra_xfmr",
           "skitra_wires"]
 NOMINAL_CODE = 7
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]

@@ -100,7 +100,7 @@ The project needs ngspice, the SKY130 kit under `$PDK_ROOT` (sky130A), Python 3 
 | command | what it does |
 |---|---|
 | `make driver` | runs the whole driver at typical, code 7, and the tank, pre-driver and detector benches, and prints their figures |
-| `make test` | the test command: pytest, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
+| `make test` | the test command: draws the core, runs pytest, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 | `make tables` | regenerates the sizing tables in skitra/tables/ (gm/ID, current density, Ron·W, Cgg/W, Cdd/W, inverter delay against fanout) |
 | `make driver-codes`, `tank-reach`, `trim-records`, `idle-states`, `bench-corners`, `detector-curve` | recorded runs outside CI, written to doc/runs/ (`trim-records` also writes the transistor trim records in tests/cases/) |
 | `make kh-window` | driver and common-mode resonance against the transformer's kh at the tuned code of tt, ss hot and ff cold (doc/transformer.rst) |
@@ -108,14 +108,17 @@ The project needs ngspice, the SKY130 kit under `$PDK_ROOT` (sky130A), Python 3 
 | `make lumped-records` | regenerates the lumped-network trim records in tests/cases/ |
 | `python3 -m skitra.tester RECORD` | trims one die from its record (see Trim at test) |
 | `make plots` | redraws doc/trim_balance.png from the recorded trim runs |
+| `make layout` | draws skitra_pair and skitra_bank into build/gds/ (doc/layout.md) |
+| `make layout-plots` | redraws doc/layout_pair.png and doc/layout_bank.png from the drawn cells |
 
 ## Repository
 
 | folder | holds |
 |---|---|
-| spice/ | one subcircuit a file: skitra_predrv, skitra_pair, skitra_bank, skitra_inj, skitra_det, skitra_xfmr (the lumped transformer, the only ideal elements), skitra_wires (estimated wire loads) and the top level skitra |
+| spice/ | one subcircuit a file: skitra_predrv, skitra_pair, skitra_bank, skitra_bank_bias, skitra_inj, skitra_det, skitra_xfmr (the lumped transformer, the only ideal elements), skitra_wires (estimated wire loads) and the top level skitra |
 | benches/ | ngspice decks: driver, tank, predrv, detector, trimmode, idle |
-| skitra/ | Python: transformer calculator, measurements, bench figures, detector curve, trim tester and its records, sizing tables, plots |
-| signoff/ | the configuration, the locked limits and the pending list |
+| skitra/ | Python: transformer calculator, measurements, bench figures, detector curve, trim-mode model, trim bench, trim tester and its records, sizing tables, plots |
+| layout/ | the gdstk script that draws skitra_pair and skitra_bank, and the script for their pictures |
+| signoff/ | the configurations (skitra for the driver, core for the drawn cells), the locked limits and the pending list |
 | tests/ | pytest; tests/cases/ holds the trim records, tests/faults/ the planted faults |
-| doc/ | design review, design failures, transformer window, crossing runs, recorded runs |
+| doc/ | design review, design failures, transformer window, crossing runs, the drawn core, recorded runs |
