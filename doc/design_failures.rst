@@ -82,3 +82,27 @@ Without an offset term, the fit of the rectifier law ran to the edge of its Vx g
 Detector curve too short for trim mode
 --------------------------------------
 At ss hot the model put the weakest trim-mode reading at −12.04 dBm, just below the detector curve's lowest level of −12 dBm, so the trim bench failed. The detector bench now ends with a level at −18 dBm.
+
+First drawing of the core detuned the tank
+------------------------------------------
+The first drawing of the pair and bank moved the zero-phase resonance at tt and code 7 from 1.800 to 1.663 GHz (−7.6 %) and the common-mode resonance to 3.27 GHz (`signoff sim` of the tank bench on the extracted core, not kept). The pair's wiring added 151 fF to vss and 49 fF to the gate on each drain, mostly the sideways coupling between neighbouring drain and source strips and their fringe onto the gate fingers, and the bank's switch nodes added about 100 fF a drain at code 7. The source and drain strips were narrowed from 0.8 to 0.4 µm with one column of contacts, the top tap moved out from under the drain bus, the solid gate bus over the rail became six straps, and the tank was re-centred with a 6.3 µm unit MIM and a smaller fixed MIM (doc/layout.md). The fixed MIM from each drain to vss is now 8.52 µm square, which puts code 7 at 1.8003 GHz on the extracted core (tank bench, tt).
+
+Unit MIMs lost reach at ff cold
+-------------------------------
+With the bank's bits built of unit MIMs at the sizes of the single plates they replaced, code 13 at ff cold resonated at 1.8014 GHz, above 1.8 GHz, so the row reach_low failed (`signoff sim` of the tank bench at four corners, not kept). The kit's MIM model has a perimeter term, which many small units carry more of than one plate and which shrinks most at the low capacitance corner. The unit was resized to 6.3 µm and the fixed MIM with it (rows reach_high and reach_low in CI).
+
+Narrow strips without the core's wiring
+---------------------------------------
+Between the narrowing of the strips and the setting of the layout keys, the schematic carried neither the old junction areas nor the drawn wiring, and gave −24.8 dBc with the common-mode resonance at 3.83 GHz (`signoff sim` of the driver and tank benches, not kept). The extracted wiring was carried in skitra_wires until the layout keys were set. Now skitra_wires holds only the routes outside the core (10 fF to each gate bus, 20 fF to each drain port).
+
+Contact arrays met at the axis
+------------------------------
+Where the two mirrored halves' tap-ring contact arrays met on the centre axis, KLayout (ct.2) and Magic (mcon.2) found contact spacing errors. Arrays that cross the axis are now drawn once and centred on it (`signoff run signoff/core.toml --only drc,lvs`).
+
+Planted pair fault no longer reached the simulated pair
+-------------------------------------------------------
+Once skitra_pair had its layout key, the planted fault that typed the pair's width as 100 µm in the schematic no longer changed the simulated netlist, and the faults check reported that no item went from pass to fail. The fault now draws the pair's fingers 1 µm wide instead of 10 µm in layout/core.py, which gives 2.9 dBm (`signoff run signoff/skitra.toml`, faults).
+
+Pre-driver power with the drawn gate wiring
+-------------------------------------------
+The drawn gate bus and the fringe of the drain strips onto the gate fingers load each gate with about 150 fF more than the estimate, and the pre-driver's power rose from 45 to 48 mW at tt. The whole driver draws 77.7 mW after trim at tt on the extracted core (trim bench in CI), against the 75 mW design target (the limit is 90 mW). No change was kept, for the reasons under the supply power entry.
