@@ -52,14 +52,15 @@ idle-states: | $(RUNS)
 	cat $(RUNS)/idle_states_tt.txt
 
 RECORD_CORNERS := tt ss_hot ss_cold ff_cold
+JOBS ?= 2
 
 # every code read at 1.71 and 1.89 GHz, and the tank's zero phase for the best code;
 # the generator checks that every code and frequency ran
 trim-records: | $(RUNS)
 	for corner in $(RECORD_CORNERS); do \
 	    out=$(RUNS)/trim_records_$$corner.txt; \
-	    signoff sim signoff/skitra.toml trimmode --corner $$corner --samples 0 --at code=$(CODES) --at freq=1.71e9,1.89e9 -j 2 > $$out; \
-	    signoff sim signoff/skitra.toml tank --corner $$corner --at code=$(CODES) -j 2 >> $$out; \
+	    signoff sim signoff/skitra.toml trimmode --corner $$corner --samples 0 --at code=$(CODES) --at freq=1.71e9,1.89e9 -j $(JOBS) > $$out; \
+	    signoff sim signoff/skitra.toml tank --corner $$corner --at code=$(CODES) -j $(JOBS) >> $$out; \
 	done; true
 	$(PYTHON) -m skitra.sweep $(addprefix $(RUNS)/trim_records_,$(addsuffix .txt,$(RECORD_CORNERS))) > $(RUNS)/trim_records_summary.txt
 	cat $(RUNS)/trim_records_summary.txt
@@ -89,11 +90,11 @@ LOCKED_CORNERS := tt,ss_hot,ss_cold,ff_cold
 kh-window: | $(RUNS)
 	out=$(RUNS)/kh_window.txt; \
 	echo "# recorded by make kh-window: signoff sim printouts, then the summary of python3 -m skitra.runs window" > $$out; \
-	signoff sim signoff/skitra.toml tank --corner $(LOCKED_CORNERS) --samples 0 --at code=$(CODES) --at kh=0.55 -j 2 >> $$out; \
+	signoff sim signoff/skitra.toml tank --corner $(LOCKED_CORNERS) --samples 0 --at code=$(CODES) --at kh=0.55 -j $(JOBS) >> $$out; \
 	for corner in $(KH_CORNERS); do \
 	    code=$$($(PYTHON) -m skitra.runs tuned $$out $$corner) || exit 1; \
-	    signoff sim signoff/skitra.toml driver --corner $$corner --samples 0 --at code=$$code --at kh=$(KH) -j 2 >> $$out; \
-	    signoff sim signoff/skitra.toml tank --corner $$corner --samples 0 --at code=$$code --at kh=$(KH) -j 2 >> $$out; \
+	    signoff sim signoff/skitra.toml driver --corner $$corner --samples 0 --at code=$$code --at kh=$(KH) -j $(JOBS) >> $$out; \
+	    signoff sim signoff/skitra.toml tank --corner $$corner --samples 0 --at code=$$code --at kh=$(KH) -j $(JOBS) >> $$out; \
 	done; \
 	$(PYTHON) -m skitra.runs window $$out --corners $$(echo $(KH_CORNERS) | tr ' ' ,) --kh $(KH) \
 	    --cm-corners $(LOCKED_CORNERS) > $$out.summary || exit 1; \
@@ -107,13 +108,13 @@ ALL_CORNERS := tt ss_hot ss_cold ff_cold ff_hot_low ss_passive_low ff_passive_hi
 crossings: | $(RUNS)
 	out=$(RUNS)/crossings.txt; \
 	echo "# recorded by make crossings: signoff sim printouts, then the summary of python3 -m skitra.runs crossings" > $$out; \
-	signoff sim $(CROSSINGS) predrv --corner $(CROSS_CORNERS) --samples 0 -j 2 >> $$out; \
-	signoff sim $(CROSSINGS) detector --corner $(CROSS_CORNERS) --samples 0 -j 2 >> $$out; \
-	signoff sim $(CROSSINGS) trimmode --corner $(CROSS_CORNERS) --samples 0 --at code=0,7,15 -j 2 >> $$out; \
-	signoff sim $(CROSSINGS) tank --corner $$(echo $(ALL_CORNERS) | tr ' ' ,) --samples 0 --at code=$(CODES) -j 2 >> $$out; \
+	signoff sim $(CROSSINGS) predrv --corner $(CROSS_CORNERS) --samples 0 -j $(JOBS) >> $$out; \
+	signoff sim $(CROSSINGS) detector --corner $(CROSS_CORNERS) --samples 0 -j $(JOBS) >> $$out; \
+	signoff sim $(CROSSINGS) trimmode --corner $(CROSS_CORNERS) --samples 0 --at code=0,7,15 -j $(JOBS) >> $$out; \
+	signoff sim $(CROSSINGS) tank --corner $$(echo $(ALL_CORNERS) | tr ' ' ,) --samples 0 --at code=$(CODES) -j $(JOBS) >> $$out; \
 	for corner in $(ALL_CORNERS); do \
 	    codes=$$($(PYTHON) -m skitra.runs tuned $$out $$corner --neighbours) || exit 1; \
-	    signoff sim $(CROSSINGS) driver --corner $$corner --samples 0 --at code=$$codes -j 2 >> $$out; \
+	    signoff sim $(CROSSINGS) driver --corner $$corner --samples 0 --at code=$$codes -j $(JOBS) >> $$out; \
 	done; \
 	$(PYTHON) -m skitra.runs crossings $$out --corners $$(echo $(ALL_CORNERS) | tr ' ' ,) \
 	    --short-corners $(CROSS_CORNERS) > $$out.summary || exit 1; \
