@@ -1,6 +1,8 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+# parallel ngspice runs of the recorded runs
+JOBS ?= 2
 
 .PHONY: test layout layout-plots pytest signoff pending driver tables idle-states trim-records lumped-records tank-reach driver-codes bench-corners detector-curve plots kh-window crossings
 
@@ -52,7 +54,6 @@ idle-states: | $(RUNS)
 	cat $(RUNS)/idle_states_tt.txt
 
 RECORD_CORNERS := tt ss_hot ss_cold ff_cold
-JOBS ?= 2
 
 # every code read at 1.71 and 1.89 GHz, and the tank's zero phase for the best code;
 # the generator checks that every code and frequency ran
