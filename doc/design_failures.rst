@@ -69,7 +69,7 @@ At the crossing of fast transistors with high passives (ff_passive_high in bench
 
 Output power under its design target at ss hot
 ----------------------------------------------
-After trim, ss hot gives 10.78 dBm against the 11 dBm design target (the limit is 10 dBm), from the trim bench in CI. The budget's ideal figure there is 11.2 dBm (1.14 V, effective on-resistance 8.1 Ω, network 74 %), and switching loss on the slow edges takes the rest. A wider pair or a stronger last pre-driver stage would recover some of it but raises the pre-driver power, which is already over its target at tt (see the supply power entry), and a smaller primary would move the reflected load that the transformer's requirements fix. No change was kept. The move of the fixed MIM cost 0.07 dB here.
+After trim, ss hot gave 10.78 dBm on the schematic against the 11 dBm design target (the limit is 10 dBm), and gives 10.96 dBm with the pair and bank extracted (trim bench in CI, `signoff run signoff/skitra.toml` on commit 7808afa). The budget's ideal figure there is 11.2 dBm (1.14 V, effective on-resistance 8.1 Ω, network 74 %), and switching loss on the slow edges takes the rest. A wider pair or a stronger last pre-driver stage would recover some of it but raises the pre-driver power, which is already over its target at tt (see the supply power entry), and a smaller primary would move the reflected load that the transformer's requirements fix. No change was kept. The move of the fixed MIM cost 0.07 dB here.
 
 Trim-mode model off by a third of a code
 ----------------------------------------
@@ -106,3 +106,7 @@ Once skitra_pair had its layout key, the planted fault that typed the pair's wid
 Pre-driver power with the drawn gate wiring
 -------------------------------------------
 The drawn gate bus and the fringe of the drain strips onto the gate fingers load each gate with about 150 fF more than the estimate, and the pre-driver's power rose from 45 to 48 mW at tt. The whole driver draws 77.7 mW after trim at tt on the extracted core (trim bench in CI), against the 75 mW design target (the limit is 90 mW). No change was kept, for the reasons under the supply power entry.
+
+Third harmonic at ff_hot_low over its design target
+---------------------------------------------------
+With the pair and bank extracted, the crossing ff_hot_low (ff, 85 °C, vdd 1.62 V, vdd_pa 1.14 V, low passives) gives −26.6 dBc at its tuned code 12 and −26.1 dBc at code 13, against the −27 dBc design target (the limit is −25 dBc); on the schematic it gave −27.2 dBc at code 12 (`make crossings`, doc/crossings.rst). At the hot corners the third harmonic is lowest with the common-mode resonance near 3.5 GHz, above the 3.35 GHz that the fixed MIM and kh 0.55 give, which is where tt is best. The transformer window run shows the trade at ss hot and tt: kh 0.58 (resonance 3.51 to 3.55 GHz) gives −30.6 dBc at ss hot against −30.1 dBc at kh 0.55, and −31.6 against −32.6 dBc at tt (`make kh-window`). No change was tried at ff_hot_low itself, and none was kept: the crossing sits outside the locked corners, and raising the resonance for the hot corners costs tt and moves toward the window's upper edge.

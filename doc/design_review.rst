@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed for faults in ordinary operation, at limits, in mode changes and against its budgets, by hand calculation before any circuit work, and twice. The table keeps each finding in the project's terms with the test or run that covers it. "CI" means a row of signoff/skitra.toml that every landing runs; "recorded" means a make target whose printout is in doc/runs/. Every figure is from the schematic.
+The plan was reviewed for faults in ordinary operation, at limits, in mode changes and against its budgets, by hand calculation before any circuit work, and twice. The table keeps each finding in the project's terms with the test or run that covers it. "CI" means a row of signoff/skitra.toml that every landing runs; "recorded" means a make target whose printout is in doc/runs/. Figures marked "pair and bank extracted" come from runs with the drawn pair and bank; the others are from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan was reviewed for faults in ordinary operation, at limits, in mode chang
      - Trim by weak drive of the main pair loads the drains through the gate-drain capacitance and moves the apparent resonance by up to 6 %.
      - breaks the trim
      - The pair is held off in trim mode and a small steering pair injects a fixed tail current.
-     - CI: rows trim_gates_low and trim_reading at codes 0, 7 and 15 at every corner. Recorded on the first circuit: all 16 codes at 1.8 GHz at tt, ss cold and ff cold (trim_sweep_*), where a 1/V² fit picked one code low and, through the detector, code 1 at ss cold (+3.8 %), which led to V1. Recorded on the present circuit: all 16 codes at 1.71 and 1.89 GHz at tt, ss hot, ss cold and ff cold (trim_records_*), where the tester fuses the code nearest 1.8 GHz at each (7, 3, 3, 13).
+     - CI: rows trim_gates_low and trim_reading at codes 0, 7 and 15 at every corner. Recorded on the first circuit: all 16 codes at 1.8 GHz at tt, ss cold and ff cold (trim_sweep_*), where a 1/V² fit picked one code low and, through the detector, code 1 at ss cold (+3.8 %), which led to V1. Recorded on the present circuit: all 16 codes at 1.71 and 1.89 GHz at tt, ss hot, ss cold and ff cold (trim_records_*), where the tester fuses the code nearest 1.8 GHz at each (7, 3, 3, 12, pair and bank extracted).
    * - R3
      - The bank is too short at ff cold when an off bit keeps a third of its capacitance.
      - breaks fres_error
@@ -41,7 +41,7 @@ The plan was reviewed for faults in ordinary operation, at limits, in mode chang
      - The switch's drain capacitance is larger than planned, which lowers the common-mode resonance and detunes the trim.
      - costs margin
      - The single-ended capacitance is budgeted as a whole. It came to 1.5 pF a drain, so the transformer's halves are coupled at kh 0.55 and the fixed tank MIM sits from each drain to vss.
-     - CI: the trim bench prints the common-mode resonance at the picked code of every corner (3.33 to 3.36 GHz at kh 0.55). Recorded: doc/transformer.rst (kh_window) and doc/crossings.rst (crossings). Closed.
+     - CI: the trim bench prints the common-mode resonance at the picked code of every corner (3.35 to 3.39 GHz at kh 0.55, pair and bank extracted). Recorded: doc/transformer.rst (kh_window) and doc/crossings.rst (crossings). Closed.
    * - R7
      - A parabola fitted in dB to a low-Q record is pulled toward the range ends and can wrap into a wrong 4-bit code.
      - breaks the trim
@@ -61,12 +61,12 @@ The plan was reviewed for faults in ordinary operation, at limits, in mode chang
      - Using en to start or stop the carrier with an input parked high builds current in half the winding before the first edge, a 7 to 9 V spike.
      - breaks vd_peak
      - en may change only while the carrier runs or both inputs are low, and must fall before the carrier parks (README, Operation).
-     - CI: the driver bench drops en and raises it again while the carrier runs, inside the vd_peak run; 3.71 V around those edges at tt.
+     - CI: the driver bench drops en and raises it again while the carrier runs, inside the vd_peak run; 3.58 V around those edges at tt (pair and bank extracted).
    * - C2
      - Trim mode was never simulated on transistors, and its signal lies below the detector's tested range, so a dead injector or a detector blind below 0 dBm would pass every row.
      - breaks the trim
      - A transistor trim-mode bench with injector, tank and detector, and a detector curve down to −12 dBm.
-     - CI: trimmode bench rows at every corner (reading 10.8 to 81 mV), detector bench from −12 to 13 dBm. The comparison with the model comes with the model and is listed in signoff/pending.
+     - CI: trimmode bench rows at every corner (reading 11.5 to 84.2 mV, pair and bank extracted), detector bench from −12 to 13 dBm. The comparison with the model comes with the model and is listed in signoff/pending.
    * - V1
      - A pick fitted to the typical single-frequency curve lands one to two codes low at the slow corners, where the amplitude peak lies below zero phase and neighbouring codes differ by less than 0.4 mV.
      - breaks fres_error

@@ -21,7 +21,7 @@ In common mode each drain sees Lh·(1 − kh) to the centre tap. Together with t
      - 0.50 to 0.58
      - 0.55
 
-The fixed tank capacitance is a 10.1 × 10.1 µm MIM from each drain to vss (xcsep and xcsen in spice/skitra.spice). The first version of these notes recorded a 0.105 pF MIM across the primary instead. With it the common-mode resonance lay at 3.58 GHz at tt code 7, and ff_passive_high gave −24.9 dBc at code 4, one code below its tuned code, with the resonance at 3.70 GHz (schematic, `make kh-window` and `make crossings` as recorded in commit 774559b). From each drain to vss the fixed capacitance leaves the differential tank nearly as it was and adds about 0.2 pF to each drain in common mode, which moves the resonance down to 3.36 GHz at tt code 7, where the third harmonic is lowest.
+The fixed tank capacitance is an 8.52 × 8.52 µm MIM from each drain to vss (xcsep and xcsen in spice/skitra.spice), sized on the extracted pair and bank (10.1 µm on the schematic before the core was drawn). The first version of these notes recorded a 0.105 pF MIM across the primary instead. With it the common-mode resonance lay at 3.58 GHz at tt code 7, and ff_passive_high gave −24.9 dBc at code 4, one code below its tuned code, with the resonance at 3.70 GHz (schematic, `make kh-window` and `make crossings` as recorded in commit 774559b). From each drain to vss the fixed capacitance leaves the differential tank nearly as it was and adds about 0.2 pF to each drain in common mode, which moves the resonance down to 3.36 GHz at tt code 7, where the third harmonic is lowest (pair and bank extracted).
 
 The common-mode resonance at kh 0.55 and the tuned code of each corner (the code whose zero-phase resonance lies nearest 1.8 GHz) is given below. The common-mode resonance is the magnitude peak of the impedance with both drains driven together. The differential tank does not depend on kh.
 
@@ -34,22 +34,22 @@ The common-mode resonance at kh 0.55 and the tuned code of each corner (the code
      - common-mode resonance
    * - tt
      - 7
-     - −0.01 %
+     - +0.02 %
      - 3.36 GHz
    * - ss hot
      - 3
-     - −0.53 %
-     - 3.35 GHz
+     - +0.49 %
+     - 3.39 GHz
    * - ss cold
      - 3
-     - −0.11 %
-     - 3.36 GHz
+     - +0.69 %
+     - 3.40 GHz
    * - ff cold
-     - 13
-     - −0.38 %
-     - 3.33 GHz
+     - 12
+     - +0.26 %
+     - 3.35 GHz
 
-Source: schematic, tank bench at every code, `make kh-window` (doc/runs/kh_window.txt).
+Source: tank bench at every code with the pair and bank extracted and the rest schematic, `make kh-window` (doc/runs/kh_window.txt).
 
 Inside and outside the window
 -----------------------------
@@ -70,178 +70,178 @@ The driver bench was run at the tuned code of tt, ss hot and ff cold with kh fro
    * - tt, 7
      - 0.40
      - 1.93 nH
-     - 2.76 GHz
-     - 11.61 dBm
-     - 44.4 %
-     - −23.6 dBc
+     - 2.77 GHz
+     - 11.66 dBm
+     - 46.3 %
+     - −23.1 dBc
      - 3.75 V
    * -
      - 0.45
      - 1.71 nH
-     - 2.93 GHz
-     - 11.67 dBm
-     - 45.9 %
-     - −25.6 dBc
+     - 2.94 GHz
+     - 11.74 dBm
+     - 48.1 %
+     - −25.0 dBc
      - 3.73 V
    * -
      - 0.50
      - 1.50 nH
-     - 3.13 GHz
-     - 11.74 dBm
-     - 47.4 %
-     - −28.6 dBc
-     - 3.71 V
+     - 3.14 GHz
+     - 11.81 dBm
+     - 50.1 %
+     - −28.1 dBc
+     - 3.70 V
    * -
      - 0.55
      - 1.31 nH
      - 3.36 GHz
-     - 11.78 dBm
-     - 48.5 %
-     - −31.8 dBc
+     - 11.87 dBm
+     - 51.7 %
+     - −32.6 dBc
      - 3.69 V
    * -
      - 0.58
      - 1.20 nH
      - 3.51 GHz
-     - 11.79 dBm
-     - 48.6 %
-     - −30.1 dBc
+     - 11.88 dBm
+     - 52.1 %
+     - −31.6 dBc
      - 3.68 V
    * -
      - 0.62
      - 1.06 nH
      - 3.74 GHz
-     - 11.78 dBm
-     - 47.4 %
-     - −25.1 dBc
+     - 11.86 dBm
+     - 51.1 %
+     - −25.9 dBc
      - 3.67 V
    * -
      - 0.70
      - 0.79 nH
      - 4.32 GHz
-     - 11.52 dBm
-     - 39.1 %
-     - −17.6 dBc
-     - 3.64 V
+     - 11.59 dBm
+     - 41.7 %
+     - −17.8 dBc
+     - 3.65 V
    * - ss hot, 3
      - 0.40
      - 1.93 nH
-     - 2.75 GHz
-     - 10.59 dBm
-     - 43.4 %
-     - −22.8 dBc
+     - 2.79 GHz
+     - 10.73 dBm
+     - 47.4 %
+     - −22.5 dBc
      - 3.11 V
    * -
      - 0.45
      - 1.71 nH
-     - 2.93 GHz
-     - 10.66 dBm
-     - 44.7 %
-     - −24.2 dBc
-     - 3.08 V
+     - 2.97 GHz
+     - 10.82 dBm
+     - 49.3 %
+     - −24.1 dBc
+     - 3.10 V
    * -
      - 0.50
      - 1.50 nH
-     - 3.13 GHz
-     - 10.73 dBm
-     - 46.1 %
-     - −26.3 dBc
-     - 3.08 V
+     - 3.17 GHz
+     - 10.90 dBm
+     - 51.2 %
+     - −26.5 dBc
+     - 3.12 V
    * -
      - 0.55
      - 1.31 nH
-     - 3.35 GHz
-     - 10.78 dBm
-     - 47.0 %
-     - −28.9 dBc
-     - 3.09 V
+     - 3.39 GHz
+     - 10.96 dBm
+     - 52.7 %
+     - −30.1 dBc
+     - 3.13 V
    * -
      - 0.58
      - 1.20 nH
-     - 3.51 GHz
-     - 10.79 dBm
-     - 47.0 %
-     - −29.2 dBc
-     - 3.08 V
+     - 3.55 GHz
+     - 10.96 dBm
+     - 52.8 %
+     - −30.6 dBc
+     - 3.15 V
    * -
      - 0.62
      - 1.06 nH
-     - 3.74 GHz
-     - 10.74 dBm
-     - 45.8 %
-     - −26.3 dBc
-     - 3.10 V
+     - 3.78 GHz
+     - 10.90 dBm
+     - 51.2 %
+     - −26.5 dBc
+     - 3.17 V
    * -
      - 0.70
      - 0.79 nH
-     - 4.32 GHz
-     - 10.37 dBm
-     - 38.5 %
-     - −19.3 dBc
-     - 3.07 V
-   * - ff cold, 13
+     - 4.36 GHz
+     - 10.47 dBm
+     - 41.6 %
+     - −18.8 dBc
+     - 3.12 V
+   * - ff cold, 12
      - 0.40
      - 1.93 nH
-     - 2.74 GHz
-     - 12.43 dBm
-     - 42.5 %
-     - −24.7 dBc
+     - 2.76 GHz
+     - 12.47 dBm
+     - 44.3 %
+     - −24.8 dBc
      - 4.32 V
    * -
      - 0.45
      - 1.71 nH
-     - 2.91 GHz
-     - 12.49 dBm
-     - 44.2 %
-     - −27.2 dBc
+     - 2.93 GHz
+     - 12.53 dBm
+     - 46.2 %
+     - −27.3 dBc
      - 4.31 V
    * -
      - 0.50
      - 1.50 nH
-     - 3.11 GHz
-     - 12.55 dBm
-     - 46.1 %
-     - −32.0 dBc
+     - 3.13 GHz
+     - 12.60 dBm
+     - 48.2 %
+     - −32.4 dBc
      - 4.30 V
    * -
      - 0.55
      - 1.31 nH
-     - 3.33 GHz
-     - 12.60 dBm
-     - 47.8 %
-     - −52.5 dBc
-     - 4.28 V
+     - 3.35 GHz
+     - 12.65 dBm
+     - 50.1 %
+     - −50.6 dBc
+     - 4.29 V
    * -
      - 0.58
      - 1.20 nH
-     - 3.48 GHz
-     - 12.62 dBm
-     - 48.4 %
-     - −34.5 dBc
-     - 4.27 V
+     - 3.50 GHz
+     - 12.66 dBm
+     - 50.7 %
+     - −33.5 dBc
+     - 4.28 V
    * -
      - 0.62
      - 1.06 nH
-     - 3.70 GHz
-     - 12.63 dBm
-     - 47.9 %
-     - −26.0 dBc
-     - 4.26 V
+     - 3.73 GHz
+     - 12.67 dBm
+     - 50.1 %
+     - −25.5 dBc
+     - 4.27 V
    * -
      - 0.70
      - 0.79 nH
-     - 4.27 GHz
-     - 12.49 dBm
-     - 39.8 %
-     - −17.4 dBc
-     - 4.23 V
+     - 4.30 GHz
+     - 12.51 dBm
+     - 40.9 %
+     - −17.1 dBc
+     - 4.24 V
 
-Source: schematic, driver and tank benches, `make kh-window` (doc/runs/kh_window.txt). Lh·(1 − kh) is given at lscale 1.
+Source: driver and tank benches with the pair and bank extracted and the rest schematic, `make kh-window` (doc/runs/kh_window.txt). Lh·(1 − kh) is given at lscale 1.
 
-Across the window the output power moves by less than 0.1 dB, the drain efficiency stays between 46.1 and 48.6 %, and the peak drain voltage moves by less than 0.03 V. The third harmonic is the figure that the window protects. At the nominal kh 0.55 it is −31.8 dBc at tt and −28.9 dBc at ss hot. The −52.5 dBc at ff cold is a narrow null and should not be read as margin. At ss hot the lowest third harmonic lies higher in kh (−29.2 dBc at kh 0.58, resonance 3.51 GHz) than at tt and ff cold.
+Across the window the output power moves by less than 0.1 dB, the drain efficiency stays between 48.2 and 52.8 %, and the peak drain voltage moves by less than 0.03 V. The third harmonic is the figure that the window protects. At the nominal kh 0.55 it is −32.6 dBc at tt and −30.1 dBc at ss hot. The −50.6 dBc at ff cold is a narrow null and should not be read as margin. At ss hot the lowest third harmonic lies higher in kh (−30.6 dBc at kh 0.58, resonance 3.55 GHz) than at tt and ff cold.
 
-The lower edge of the window is now the thinner one. At kh 0.50 the third harmonic is −26.3 dBc at ss hot, 1.3 dB inside the −25 dBc limit and outside the −27 dBc design target, and −28.6 dBc at tt. Interpolated linearly between the recorded points, the limit is reached at kh 0.47 at ss hot and 0.435 at tt, and the design target at kh 0.51 at ss hot. A code one step above the tuned one lowers the common-mode resonance by 0.04 to 0.07 GHz (doc/crossings.rst), about as much as 0.01 less kh, so a trim that lands one code high moves the design toward this edge.
+The lower edge of the window is the thinner one. At kh 0.50 the third harmonic is −26.5 dBc at ss hot, 1.5 dB inside the −25 dBc limit and outside the −27 dBc design target, and −28.1 dBc at tt. Interpolated linearly between the recorded points, the limit is reached at kh 0.47 at ss hot and 0.45 at tt, and the design target at kh 0.51 at ss hot. A code one step above the tuned one lowers the common-mode resonance by 0.04 to 0.07 GHz (doc/crossings.rst), about as much as 0.01 less kh, so a trim that lands one code high moves the design toward this edge.
 
-At the upper edge (kh 0.58) the third harmonic is −29.2 to −34.5 dBc. It rises steeply above the window and reaches the limit at kh 0.62 to 0.635 (−25.1 dBc at tt at kh 0.62), and the design target at kh 0.605 to 0.615.
+At the upper edge (kh 0.58) the third harmonic is −30.6 to −33.5 dBc. It rises steeply above the window, reaches the design target at kh 0.61 to 0.615 and the limit at kh 0.62 to 0.64 (−25.5 dBc at ff cold at kh 0.62).
 
-Outside the window both sides cost the third harmonic and the drain efficiency. At kh 0.40 the third harmonic is −22.8 to −24.7 dBc, outside the limit at all three corners, and the drain efficiency falls by 3.6 to 5.3 points from kh 0.55. At kh 0.70 the third harmonic reaches −17.4 to −19.3 dBc, the drain efficiency falls to 38.5 to 39.8 %, and the output power at ss hot drops to 10.37 dBm, 0.37 dB above its limit.
+Outside the window both sides cost the third harmonic and the drain efficiency. At kh 0.40 the third harmonic is −22.5 to −24.8 dBc, outside the limit at all three corners, and the drain efficiency falls by 5.3 to 5.8 points from kh 0.55. At kh 0.70 the third harmonic reaches −17.1 to −18.8 dBc, the drain efficiency falls to 40.9 to 41.7 %, and the output power at ss hot drops to 10.47 dBm, 0.47 dB above its limit.
