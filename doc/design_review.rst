@@ -36,7 +36,7 @@ The plan was reviewed for faults in ordinary operation, at limits, in mode chang
      - A differential bank passes the drains' common-mode half-sines to its switch nodes, which fall to about −0.65 V.
      - costs margin, substrate current
      - Single-ended bank halves, each bit's MIM returned to vss through its own switch.
-     - CI: row msb_node at codes 0 and 15 at every corner (lowest −0.15 V, at ss hot and code 15).
+     - CI: row msb_node at codes 0 and 15 at every corner (lowest −0.15 V, at ss hot and code 15, pair and bank extracted).
    * - R6
      - The switch's drain capacitance is larger than planned, which lowers the common-mode resonance and detunes the trim.
      - costs margin
