@@ -7,6 +7,15 @@ The detector's diode sits near threshold, where it rectifies exponentially,
 so its reading is K ln mean(exp(v/Vx)) over the rfout waveform v, which is
 K ln I0(A/Vx) for a sine of peak A. K and Vx are fitted to the detector's
 curve at the corner, so the harmonics count as the detector weighs them.
+
+In normal mode the pair steers the drain supply current I from one drain to
+the other, a differential square wave of +-I/2 whose transitions round its
+harmonics. Its fundamental 2I/pi sees the tank, the transformer's primary in
+parallel with the capacitance and loss of the bank and the devices at the
+drains, so the drains carry a half-sine of peak |V1| = 2I|Z1|/pi. The pair
+loses I Ron, so Vpa = Veff + I Ron with Veff I the fundamental's tank power,
+and the transitions draw a further loss from vdd_pa. The transformer takes
+its share of the tank power to the load through the network efficiency.
 """
 
 import math
@@ -14,7 +23,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from skitra import measure
+from skitra import measure, xfmr
 
 F0 = 1.8e9
 TRIM_FREQUENCIES = (1.71e9, 1.89e9)
@@ -145,3 +154,181 @@ def step_inv_f2(codes, fres_hz, f0=F0):
         raise ModelError("need at least two codes")
     slope = np.polyfit(codes, inverse, 1)[0]
     return float(slope * f0**2)
+
+
+# normal mode
+
+PARAMETERS = ("vdd_pa_v", "ron_ohm", "transition_loss_w", "transition_s", "lscale")
+ORDERS = (1, 3, 5)
+
+
+@dataclass(frozen=True)
+class Pair:
+    """Pair and pre-driver at a corner: drain supply, effective on-resistance, transition."""
+    vdd_pa_v: float
+    ron_ohm: float
+    transition_loss_w: float
+    transition_s: float
+    lscale: float = 1.0
+
+    def __post_init__(self):
+        values = [getattr(self, name) for name in PARAMETERS]
+        if not all(isinstance(value, (int, float, np.floating)) and math.isfinite(value) for value in values):
+            raise ModelError(f"pair parameters must be finite numbers: {values}")
+        if not (self.vdd_pa_v > 0 and self.ron_ohm >= 0 and self.transition_loss_w >= 0 and self.lscale > 0):
+            raise ModelError("drain supply and lscale must be positive, on-resistance and loss not negative")
+        if not 0 <= self.transition_s < 1 / (3 * F0):
+            raise ModelError("transition must lie between zero and a third of a period")
+
+    @property
+    def transformer(self):
+        return xfmr.Transformer().scaled(self.lscale)
+
+
+def pair_from(parameters):
+    """Pair from a mapping that holds every parameter and nothing else."""
+    if set(parameters) != set(PARAMETERS):
+        raise ModelError(f"pair parameters must be exactly {', '.join(PARAMETERS)}, got {sorted(parameters)}")
+    try:
+        values = {name: float(parameters[name]) for name in PARAMETERS}
+    except (TypeError, ValueError) as error:
+        raise ModelError(f"pair parameter is not a number: {error}") from None
+    return Pair(**values)
+
+
+@dataclass(frozen=True)
+class Tank:
+    """Differential capacitance and conductance across the drains besides the primary."""
+    c_farad: float
+    g_siemens: float
+
+    def admittance(self, f):
+        return self.g_siemens + 2j * math.pi * f * self.c_farad
+
+
+def tank_from_impedance(z_drains, transformer, f0=F0):
+    """Tank at a code from the differential impedance of its AC run at f0."""
+    rest = 1 / complex(z_drains) - 1 / xfmr.primary_impedance(transformer, f0)
+    return Tank(rest.imag / (2 * math.pi * f0), rest.real)
+
+
+def drain_impedance(transformer, tank, f):
+    return 1 / (1 / xfmr.primary_impedance(transformer, f) + tank.admittance(f))
+
+
+def sinc(x):
+    return 1.0 if x == 0 else math.sin(x) / x
+
+
+def current_shape(order, transition_s, f0=F0):
+    """Harmonic of the drive current against its fundamental: 1/n for a square, rounded by the transition."""
+    x = math.pi * transition_s * f0
+    return sinc(order * x) / (order * sinc(x))
+
+
+def drive_current(pair, z1):
+    """Supply current I: Vpa = Veff + I Ron with Veff I = (2I/pi)^2 Re(Z1) / 2."""
+    if not z1.real > 0:
+        raise ModelError("tank must absorb power at the carrier")
+    return pair.vdd_pa_v / (2 * z1.real / math.pi**2 + pair.ron_ohm)
+
+
+@dataclass(frozen=True)
+class Figures:
+    pout_dbm: float
+    drain_eff_pct: float
+    h3_dbc: float
+    vd_peak_v: float
+    drain_w: float
+
+
+def normal_mode(pair, tank, f0=F0, transformer=None):
+    """Output power, drain efficiency, third harmonic at the load and drain peak for one tank."""
+    transformer = pair.transformer if transformer is None else transformer
+    z1 = drain_impedance(transformer, tank, f0)
+    current = drive_current(pair, z1)
+    fundamental = 2 * current / math.pi
+    v1 = fundamental * z1
+
+    # load power from the primary's share of the tank
+    p_primary = 0.5 * abs(v1) ** 2 * (1 / xfmr.primary_impedance(transformer, f0)).real
+    p_out = p_primary * xfmr.network_efficiency(transformer, f0)
+    p_drain = pair.vdd_pa_v * current + pair.transition_loss_w
+
+    # harmonics at the load and across the drains
+    load = {}
+    phase = 2 * math.pi * np.arange(SAMPLES) / SAMPLES
+    drains = np.zeros(SAMPLES)
+    for order in ORDERS:
+        f = order * f0
+        drive = fundamental * current_shape(order, pair.transition_s, f0)
+        v = drive * drain_impedance(transformer, tank, f)
+        load[order] = v * xfmr.load_voltage_ratio(transformer, f)
+        drains += np.real(v * np.exp(1j * order * phase))
+
+    return Figures(
+        pout_dbm=measure.dbm(p_out),
+        drain_eff_pct=measure.drain_efficiency(p_out, p_drain),
+        h3_dbc=measure.dbc(load[3], load[1]),
+        vd_peak_v=float(drains.max()),
+        drain_w=p_drain,
+    )
+
+
+def fit_transition(h3_ratio, ideal_ratio):
+    """Transition that rounds a square wave's third harmonic by h3_ratio / ideal_ratio.
+
+    sinc(3x)/sinc(x) falls from 1 at x = 0 to 0 at x = pi/3, so the root is bracketed.
+    A reference with more third harmonic than a square gives no rounding.
+    """
+    if not (h3_ratio > 0 and ideal_ratio > 0):
+        raise ModelError("third harmonic ratios must be positive")
+    target = h3_ratio / ideal_ratio
+    if target >= 1:
+        return 0.0
+    low, high = 0.0, math.pi / 3
+    for _ in range(60):
+        middle = (low + high) / 2
+        if sinc(3 * middle) / sinc(middle) > target:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2 / (math.pi * F0)
+
+
+def fit_pair(vdd_pa_v, lscale, z_reference, v1_reference, drain_current_a, h3_reference, f0=F0):
+    """Pair parameters from a transient into a reference tank of impedance z_reference at f0.
+
+    v1_reference is the drains' differential fundamental, drain_current_a the
+    average vdd_pa current and h3_reference the load's third harmonic over its
+    fundamental, all from that run.
+    """
+    transformer = xfmr.Transformer().scaled(lscale)
+    tank = tank_from_impedance(z_reference, transformer, f0)
+    z1 = complex(z_reference)
+
+    # on-resistance from the fundamental
+    fundamental = abs(v1_reference) / abs(z1)
+    current = math.pi * fundamental / 2
+    p_tank = 0.5 * fundamental**2 * z1.real
+    ron = (vdd_pa_v - p_tank / current) / current
+
+    # the rest of the supply current goes in the transitions
+    loss = vdd_pa_v * (drain_current_a - current)
+
+    # transition from the third harmonic a square wave would give
+    ideal = abs(drain_impedance(transformer, tank, 3 * f0) * xfmr.load_voltage_ratio(transformer, 3 * f0)) / (
+        3 * abs(z1 * xfmr.load_voltage_ratio(transformer, f0)))
+    transition = fit_transition(h3_reference, ideal)
+    return Pair(vdd_pa_v, ron, loss, transition, lscale)
+
+
+def detector_output(curve_dbm, curve_v, pout_dbm):
+    """vdet minus vdet_ref at the model's output power, from the detector's curve at the corner."""
+    curve_dbm = np.asarray(curve_dbm, dtype=float)
+    curve_v = np.asarray(curve_v, dtype=float)
+    if curve_dbm.size < 2 or np.any(np.diff(curve_dbm) <= 0) or np.any(np.diff(curve_v) <= 0):
+        raise ModelError("detector curve must rise with power")
+    if not curve_dbm[0] <= pout_dbm <= curve_dbm[-1]:
+        raise ModelError(f"{pout_dbm:.2f} dBm lies outside the detector's curve")
+    return float(np.interp(pout_dbm, curve_dbm, curve_v))

@@ -3,6 +3,7 @@
 Run after a deck as: python3 -m skitra.post BENCH (reads $SIGNOFF_DIR).
 """
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -101,6 +102,34 @@ def trimmode_figures(folder):
 def impedance(path):
     f, w = measure.read_wrdata(path, ["re", "im"])
     return f, w["re"] + 1j * w["im"]
+
+
+def impedance_at(path, freq):
+    f, z = impedance(path)
+    if not f[0] <= freq <= f[-1]:
+        raise measure.MeasureError(f"{path.name}: {freq / 1e9:g} GHz lies outside the sweep")
+    return complex(np.interp(freq, f, z.real), np.interp(freq, f, z.imag))
+
+
+PAIRREF_SIGNALS = ["rfout", "i_pa", "i_dd", "dp", "dn"]
+
+
+def pairref_figures(folder):
+    """Pre-driver and pair into the reference tank: the last whole cycles of the transient."""
+    t, w = measure.read_wrdata(folder / "pairref.txt", PAIRREF_SIGNALS)
+    t_end, = read_run_times(folder / "times.txt", 1)
+    t_end = math.floor(t_end * F0 * (1 + 1e-9)) / F0
+    t_begin = t_end - CYCLES / F0
+    a1 = measure.harmonic(t, w["rfout"], F0, 1, t_end, CYCLES)
+    a3 = measure.harmonic(t, w["rfout"], F0, 3, t_end, CYCLES)
+    return {
+        "z_ref": impedance_at(folder / "pairref_diff.txt", F0),
+        "v1": measure.harmonic(t, w["dp"] - w["dn"], F0, 1, t_end, CYCLES),
+        "drain_a": measure.average(t, w["i_pa"], t_begin, t_end),
+        "logic_a": measure.average(t, w["i_dd"], t_begin, t_end),
+        "h3_ratio": abs(a3) / abs(a1),
+        "pout_dbm": measure.dbm(measure.load_power(a1, RLOAD)),
+    }
 
 
 def tank_figures(folder):

@@ -1,4 +1,4 @@
-"""Trim bench: block runs give the model its trim-mode part, the model gives the
+"""Trim bench: block runs give the model its parameters, the model gives the
 die's record, the tester picks the code, and the transistors confirm it.
 
 Run by signoff as a command bench at each corner and sample:
@@ -21,6 +21,9 @@ ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ["skitra_predrv", "skitra_pair", "skitra_bank", "skitra_bank_bias", "skitra_inj", "skitra_det", "skitra_xfmr",
           "skitra_wires"]
 NOMINAL_CODE = 7
+# reference tank's first capacitance a drain, retuned to the carrier by its AC run
+REFERENCE_CREF = 1.1e-12
+MODEL_TABLE = "model.csv"
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
 ERROR_LINE = re.compile(r"^\s*(error\b|.*\berror:)", re.IGNORECASE)
 
@@ -75,22 +78,59 @@ def transimpedance(folder):
 
 
 def tank_sweep(simulator):
-    """Every code's AC runs: figures and the rfout transimpedance."""
-    figures, transfer = {}, {}
+    """Every code's AC runs: figures, the rfout transimpedance and the drains' impedance at the carrier."""
+    figures, transfer, drains = {}, {}, {}
     for code in range(model.CODES):
         folder = simulator.run(f"tank_code{code}", "tank", code=code)
         figures[code] = post.tank_figures(folder)
         transfer[code] = transimpedance(folder)
-    return figures, transfer
+        drains[code] = post.impedance_at(folder / "tank_diff.txt", model.F0)
+    return figures, transfer, drains
 
 
 def detector_law(simulator):
-    """Rectifier law fitted to the detector's curve at this corner, and vdet_ref."""
+    """Rectifier law fitted to the detector's curve at this corner, vdet_ref and the curve itself."""
     folder = simulator.run("detector", "detector")
     reading, power = detector.read_readings(folder / "readings.txt")
     amplitude = np.sqrt(2 * model.RLOAD * 1e-3 * 10 ** (power / 10))
     vdet_ref = np.loadtxt(folder / "readings.txt", ndmin=2)[:, 1]
-    return model.fit_rectifier(amplitude, reading), float(np.mean(vdet_ref))
+    return model.fit_rectifier(amplitude, reading), float(np.mean(vdet_ref)), detector.make_curve(reading, power)
+
+
+def corner_value(name):
+    try:
+        value = float(os.environ[f"SIGNOFF_{name}"])
+    except (KeyError, ValueError):
+        raise BenchError(f"SIGNOFF_{name} must be set to a number") from None
+    if not np.isfinite(value):
+        raise BenchError(f"SIGNOFF_{name} must be finite")
+    return value
+
+
+def reference_pair(simulator, vdd_pa, lscale):
+    """Pair parameters from the pre-driver and pair into a reference tank tuned to the carrier."""
+    trial = simulator.run("pairref_tune", "pairref", cref=REFERENCE_CREF, tran_run=0)
+    z = post.impedance_at(trial / "pairref_diff.txt", model.F0)
+    cref = REFERENCE_CREF - 2 * (1 / z).imag / (2 * np.pi * model.F0)
+    if not cref > 0:
+        raise BenchError("the reference tank cannot be tuned to the carrier")
+    figures = post.pairref_figures(simulator.run("pairref", "pairref", cref=cref, tran_run=1))
+    pair = model.fit_pair(vdd_pa, lscale, figures["z_ref"], figures["v1"], figures["drain_a"], figures["h3_ratio"])
+    return pair, figures
+
+
+def model_table(pair, tanks, curve, path):
+    """Normal-mode figures of the model at every code, and the table written beside the record."""
+    reading, power = curve
+    rows = {}
+    for code, tank in tanks.items():
+        figures = model.normal_mode(pair, tank)
+        rows[code] = (figures, model.detector_output(power, reading, figures.pout_dbm))
+    lines = ["code,pout_dbm,drain_eff_pct,h3_dbc,vd_peak_v,reading_v"]
+    lines += [f"{code},{f.pout_dbm:.4f},{f.drain_eff_pct:.3f},{f.h3_dbc:.3f},{f.vd_peak_v:.4f},{r:.5f}"
+              for code, (f, r) in sorted(rows.items())]
+    path.write_text("\n".join(lines) + "\n")
+    return rows
 
 
 def trim_readings(simulator, codes):
@@ -132,11 +172,11 @@ def trim_bench(folder, header, netlist):
     simulator = Simulator(folder, header, netlist)
 
     # model's trim-mode part from block runs at this corner
-    tank, transfer = tank_sweep(simulator)
+    tank, transfer, drains = tank_sweep(simulator)
     codes = list(range(model.CODES))
     fres = [tank[c]["fres_ghz"] * 1e9 for c in codes]
     tail = post.trimmode_figures(simulator.run("injector", "trimmode", code=NOMINAL_CODE))["i_pa_ma"] * 1e-3
-    rectifier, vdet_ref = detector_law(simulator)
+    rectifier, vdet_ref, curve = detector_law(simulator)
     record = model.trim_record(transfer, tail, rectifier, vdet_ref)
     record_path = Path(folder) / "record.csv"
     model.write_record(record, record_path)
@@ -158,6 +198,12 @@ def trim_bench(folder, header, netlist):
     transistor_codes, transistor_difference = balance_difference(confirm)
     transistor_crossing = crossing(transistor_codes, transistor_difference)
     driver = post.driver_figures(simulator.run("driver", "driver", code=code))
+
+    # model's normal-mode part at every code, from the reference run and the tank runs
+    lscale = corner_value("LSCALE")
+    pair, reference = reference_pair(simulator, corner_value("VDD_PA"), lscale)
+    tanks = {c: model.tank_from_impedance(drains[c], pair.transformer) for c in codes}
+    normal, model_reading = model_table(pair, tanks, curve, Path(folder) / MODEL_TABLE)[code]
 
     low, high = model.TRIM_FREQUENCIES
     return {
@@ -183,6 +229,17 @@ def trim_bench(folder, header, netlist):
         "fcm_ghz": tank[code]["fcm_ghz"],
         **{name: driver[name] for name in ["pout_dbm", "drain_eff_pct", "h3_dbc", "vd_peak_v", "supply_mw",
                                              "drain_mw", "predrv_mw", "msb_min_v"]},
+        "reading_v": driver["vdet_v"] - driver["vdet_ref_v"],
+        "model_pout_dbm": normal.pout_dbm,
+        "model_err_db": abs(normal.pout_dbm - driver["pout_dbm"]),
+        "model_drain_eff_pct": normal.drain_eff_pct,
+        "model_h3_dbc": normal.h3_dbc,
+        "model_vd_peak_v": normal.vd_peak_v,
+        "model_reading_v": model_reading,
+        "ron_ohm": pair.ron_ohm,
+        "transition_loss_mw": 1e3 * pair.transition_loss_w,
+        "transition_ps": 1e12 * pair.transition_s,
+        "reference_pout_dbm": reference["pout_dbm"],
     }
 
 

@@ -80,6 +80,21 @@ def primary_impedance(t, f=None, rl=RLOAD):
     return t.rp + leakage + rr * magnetising / (rr + magnetising)
 
 
+def network_efficiency(t, f=None, rl=RLOAD):
+    """Load power over primary power: the primary's own loss, then the secondary's."""
+    z = primary_impedance(t, f, rl)
+    return (1 - t.rp / z.real) * rl / (rl + t.rs)
+
+
+def load_voltage_ratio(t, f=None, rl=RLOAD):
+    """Load voltage over primary voltage, through the referred network and the ideal ratio n/k."""
+    omega = 2 * math.pi * (t.f if f is None else f)
+    rr = reflected_load(t, rl)
+    magnetising = 1j * omega * t.k**2 * t.lp
+    shunt = rr * magnetising / (rr + magnetising)
+    return shunt / primary_impedance(t, f, rl) * (t.n / t.k) * rl / (rl + t.rs)
+
+
 def drain_load(t, rl=RLOAD):
     """Parallel equivalent at f: (Rp, Cp) that the tank sees across the drains."""
     z = primary_impedance(t, rl=rl)

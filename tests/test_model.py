@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from skitra import model
+from skitra import model, xfmr
 
 F = np.linspace(1.0e9, 10.0e9, 9001)
 PHASE = 2 * math.pi * np.arange(4096) / 4096
@@ -139,3 +139,158 @@ def test_step_known_answer_and_sign():
     codes = np.arange(16)
     assert model.step_inv_f2(codes, resonances(codes, 7.0, 0.031)) == pytest.approx(0.031, rel=1e-9)
     assert model.step_inv_f2(codes, resonances(codes, 7.0, 0.031)[::-1]) == pytest.approx(-0.031, rel=1e-9)
+
+
+# normal mode
+
+VPA = 1.2
+
+
+def stiff_transformer():
+    """Small, lossless primary: the tank's loaded Q is high, so harmonics vanish at the drains."""
+    return xfmr.Transformer(lp=0.09e-9, ls=0.026e-9, q=1e9)
+
+
+def tuned_tank(transformer, extra_g=0.0):
+    y = 1 / xfmr.primary_impedance(transformer)
+    return model.Tank(-y.imag / (2 * math.pi * model.F0), extra_g)
+
+
+def lossless_pair(**changes):
+    values = {"vdd_pa_v": VPA, "ron_ohm": 0.0, "transition_loss_w": 0.0, "transition_s": 0.0, "lscale": 1.0}
+    values.update(changes)
+    return model.Pair(**values)
+
+
+def test_ideal_output_power_and_drain_peak():
+    transformer = stiff_transformer()
+    rp = 1 / (1 / xfmr.primary_impedance(transformer)).real
+    figures = model.normal_mode(lossless_pair(), tuned_tank(transformer), transformer=transformer)
+    ideal_w = math.pi**2 * VPA**2 / (2 * rp)
+    assert figures.pout_dbm == pytest.approx(10 * math.log10(ideal_w / 1e-3), abs=0.01)
+    assert figures.vd_peak_v == pytest.approx(math.pi * VPA, rel=0.01)
+    assert figures.drain_eff_pct == pytest.approx(100, abs=0.1)
+
+
+def test_on_resistance_halves_effective_supply():
+    # pi^2 Ron / (2 Rp) = 1 gives Veff = Vpa / 2: a quarter of the power at half the efficiency
+    transformer = stiff_transformer()
+    rp = 1 / (1 / xfmr.primary_impedance(transformer)).real
+    tank = tuned_tank(transformer)
+    ideal = model.normal_mode(lossless_pair(), tank, transformer=transformer)
+    lossy = model.normal_mode(lossless_pair(ron_ohm=2 * rp / math.pi**2), tank, transformer=transformer)
+    assert ideal.pout_dbm - lossy.pout_dbm == pytest.approx(20 * math.log10(2), abs=0.01)
+    assert lossy.drain_eff_pct == pytest.approx(50, abs=0.1)
+    assert lossy.vd_peak_v == pytest.approx(math.pi * VPA / 2, rel=0.01)
+
+
+def test_transition_loss_costs_efficiency_not_power():
+    transformer = stiff_transformer()
+    tank = tuned_tank(transformer)
+    ideal = model.normal_mode(lossless_pair(), tank, transformer=transformer)
+    lossy = model.normal_mode(lossless_pair(transition_loss_w=ideal.drain_w), tank, transformer=transformer)
+    assert lossy.pout_dbm == pytest.approx(ideal.pout_dbm)
+    assert lossy.drain_eff_pct == pytest.approx(ideal.drain_eff_pct / 2, rel=1e-6)
+
+
+def test_third_harmonic_of_known_loaded_q():
+    # parallel tank of loaded Q 2.7: V3 / V1 = 1 / (3 sqrt(1 + (Q (3 - 1/3))^2)) for a square current
+    transformer = stiff_transformer()
+    y = 1 / xfmr.primary_impedance(transformer)
+    q = 2.7
+    g_total = -y.imag / q
+    tank = model.Tank(-y.imag / (2 * math.pi * model.F0), g_total - y.real)
+    figures = model.normal_mode(lossless_pair(), tank, transformer=transformer)
+    expected = -20 * math.log10(3 * math.sqrt(1 + (q * 8 / 3) ** 2))
+    assert figures.h3_dbc == pytest.approx(expected, abs=0.2)
+
+
+def test_third_harmonic_falls_with_transition():
+    transformer = xfmr.Transformer()
+    tank = tuned_tank(transformer)
+    square = model.normal_mode(lossless_pair(), tank, transformer=transformer)
+    rounded = model.normal_mode(lossless_pair(transition_s=1 / (6 * model.F0)), tank, transformer=transformer)
+    # sinc(pi/2) / (3 sinc(pi/6)) against 1/3
+    assert rounded.h3_dbc - square.h3_dbc == pytest.approx(20 * math.log10(3 * (2 / math.pi) / 3 / 0.95493), abs=0.01)
+
+
+@pytest.mark.parametrize("order, expected", [(1, 1.0), (3, 0.2222), (5, 0.04)])
+def test_current_shape_known_answer(order, expected):
+    assert model.current_shape(order, 1 / (6 * model.F0)) == pytest.approx(expected, abs=1e-3)
+
+
+def test_detuning_moves_power_by_the_tank_phase():
+    # ideal switch: I = pi^2 Vpa / (2 Re Z1), so a tank at 45 degrees gives twice the power of a tuned one
+    transformer = stiff_transformer()
+    tuned = tuned_tank(transformer)
+    rp = 1 / (1 / xfmr.primary_impedance(transformer)).real
+    inductive = model.Tank(tuned.c_farad - 1 / (rp * 2 * math.pi * model.F0), 0.0)
+    capacitive = model.Tank(tuned.c_farad + 1 / (rp * 2 * math.pi * model.F0), 0.0)
+    base = model.normal_mode(lossless_pair(), tuned, transformer=transformer).pout_dbm
+    for tank in (inductive, capacitive):
+        assert model.normal_mode(lossless_pair(), tank, transformer=transformer).pout_dbm - base == pytest.approx(
+            10 * math.log10(2), abs=0.02)
+
+
+def test_tank_round_trip():
+    transformer = xfmr.Transformer().scaled(1.05)
+    z = 255.0 + 12.0j
+    tank = model.tank_from_impedance(z, transformer)
+    assert model.drain_impedance(transformer, tank, model.F0) == pytest.approx(z)
+    assert tank.c_farad > 0 and tank.g_siemens > 0
+
+
+@pytest.mark.parametrize("z_reference", [266.7 + 0j, 240 - 30j])
+def test_fit_pair_recovers_parameters(z_reference):
+    truth = model.Pair(1.14, 8.4, 3.2e-3, 70e-12, 1.05)
+    z1 = complex(z_reference)
+    current = model.drive_current(truth, z1)
+    v1 = 2 * current / math.pi * z1
+    transformer = truth.transformer
+    tank = model.tank_from_impedance(z1, transformer)
+    load = {n: model.drain_impedance(transformer, tank, n * model.F0) * xfmr.load_voltage_ratio(transformer, n * model.F0)
+            for n in (1, 3)}
+    h3 = model.current_shape(3, truth.transition_s) * abs(load[3]) / abs(load[1])
+    fitted = model.fit_pair(1.14, 1.05, z1, v1, current + truth.transition_loss_w / 1.14, h3)
+    assert fitted.ron_ohm == pytest.approx(truth.ron_ohm, rel=1e-6)
+    assert fitted.transition_loss_w == pytest.approx(truth.transition_loss_w, rel=1e-6)
+    assert fitted.transition_s == pytest.approx(truth.transition_s, rel=1e-6)
+
+
+def test_fit_transition_square_reference():
+    assert model.fit_transition(0.05, 0.04) == 0.0
+
+
+@pytest.mark.parametrize("parameters", [
+    {"vdd_pa_v": 1.2, "ron_ohm": 7.0, "transition_loss_w": 5e-3, "transition_s": 1e-10},
+    {"vdd_pa_v": 1.2, "ron_ohm": 7.0, "transition_loss_w": 5e-3, "transition_s": 1e-10, "lscale": 1.0, "q": 14},
+    {"vdd_pa_v": 1.2, "ron_ohm": "seven", "transition_loss_w": 5e-3, "transition_s": 1e-10, "lscale": 1.0},
+    {"vdd_pa_v": 1.2, "ron_ohm": float("nan"), "transition_loss_w": 5e-3, "transition_s": 1e-10, "lscale": 1.0},
+    {"vdd_pa_v": 1.2, "ron_ohm": -1.0, "transition_loss_w": 5e-3, "transition_s": 1e-10, "lscale": 1.0},
+    {"vdd_pa_v": 0.0, "ron_ohm": 7.0, "transition_loss_w": 5e-3, "transition_s": 1e-10, "lscale": 1.0},
+    {"vdd_pa_v": 1.2, "ron_ohm": 7.0, "transition_loss_w": -5e-3, "transition_s": 1e-10, "lscale": 1.0},
+    {"vdd_pa_v": 1.2, "ron_ohm": 7.0, "transition_loss_w": 5e-3, "transition_s": 200e-12, "lscale": 1.0},
+])
+def test_garbled_pair_parameters_fail(parameters):
+    with pytest.raises(model.ModelError):
+        model.pair_from(parameters)
+
+
+def test_pair_parameters_read():
+    pair = model.pair_from({"vdd_pa_v": "1.2", "ron_ohm": 7, "transition_loss_w": 5e-3, "transition_s": 1e-10,
+                            "lscale": 0.95})
+    assert pair.ron_ohm == 7.0 and pair.lscale == 0.95
+
+
+def test_detector_output_interpolates_curve():
+    assert model.detector_output([4, 8, 12], [0.2, 0.35, 0.6], 10.0) == pytest.approx(0.475)
+
+
+@pytest.mark.parametrize("power, reading, pout", [
+    ([4, 8, 12], [0.2, 0.35, 0.6], 13.0),
+    ([4, 8, 12], [0.2, 0.15, 0.6], 10.0),
+    ([4], [0.2], 4.0),
+])
+def test_detector_output_garbled_fails(power, reading, pout):
+    with pytest.raises(model.ModelError):
+        model.detector_output(power, reading, pout)

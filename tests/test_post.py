@@ -155,3 +155,50 @@ def test_trimmode_missing_frequency_fails(tmp_path):
     (tmp_path / "times.txt").write_text(str(54 * PERIOD))
     with pytest.raises(measure.MeasureError):
         post.trimmode_figures(tmp_path)
+
+
+def write_reference(folder, t_end=20.3 * PERIOD, phase=0.6):
+    t = np.linspace(0, t_end, 8001)
+    rfout = 1.2 * np.sin(2 * math.pi * F0 * t) + 0.024 * np.sin(6 * math.pi * F0 * t)
+    i_pa = np.full(t.shape, 0.024)
+    i_dd = np.full(t.shape, 0.026)
+    differential = 3.3 * np.cos(2 * math.pi * F0 * t + phase)
+    dp = 1.2 + differential / 2
+    dn = 1.2 - differential / 2
+    columns = [rfout, i_pa, i_dd, dp, dn]
+    np.savetxt(folder / "pairref.txt", np.column_stack([x for c in columns for x in (t, c)]))
+    (folder / "times.txt").write_text(f"{t_end}\n")
+    f = np.linspace(1.5e9, 2.1e9, 121)
+    z = 260 / (1 + 1j * 2.7 * (f / 1.75e9 - 1.75e9 / f))
+    np.savetxt(folder / "pairref_diff.txt", np.column_stack([f, z.real, f, z.imag]))
+    return 260 / (1 + 1j * 2.7 * (F0 / 1.75e9 - 1.75e9 / F0))
+
+
+def test_reference_figures(tmp_path):
+    z = write_reference(tmp_path)
+    f = post.pairref_figures(tmp_path)
+    assert f["pout_dbm"] == pytest.approx(10 * math.log10(1.2**2 / 100 / 1e-3), abs=0.01)
+    assert f["h3_ratio"] == pytest.approx(0.02, rel=1e-3)
+    assert f["drain_a"] == pytest.approx(0.024)
+    assert f["logic_a"] == pytest.approx(0.026)
+    assert f["v1"] == pytest.approx(3.3 * np.exp(0.6j), rel=1e-3)
+    assert f["z_ref"] == pytest.approx(z, rel=1e-3)
+
+
+def test_reference_outside_sweep_fails(tmp_path):
+    write_reference(tmp_path)
+    with pytest.raises(measure.MeasureError):
+        post.impedance_at(tmp_path / "pairref_diff.txt", 2.5e9)
+
+
+@pytest.mark.parametrize("damage", ["missing", "columns", "times"])
+def test_reference_garbled_fails(tmp_path, damage):
+    write_reference(tmp_path)
+    if damage == "missing":
+        (tmp_path / "pairref.txt").unlink()
+    elif damage == "columns":
+        np.savetxt(tmp_path / "pairref.txt", np.loadtxt(tmp_path / "pairref.txt")[:, :6])
+    else:
+        (tmp_path / "times.txt").write_text("20e-9 1\n")
+    with pytest.raises(measure.MeasureError):
+        post.pairref_figures(tmp_path)

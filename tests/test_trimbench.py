@@ -67,3 +67,33 @@ def test_template_from_garbled_log_fails(tmp_path, text):
     log.write_text(text)
     with pytest.raises(trimbench.BenchError):
         trimbench.write_template(log, tmp_path / "template.csv")
+
+
+def test_reference_deck_drops_its_own_cells(simulator):
+    deck = simulator.deck("pairref", {"cref": 1.05e-12, "tran_run": 0})
+    lines = deck.splitlines()
+    assert ".param cref=1.05e-12" in lines and ".param tran_run=0" in lines
+    assert not any(line.startswith(".include spice/") for line in lines)
+    assert sum("skitra_pair.spice" in line for line in lines) == 0
+
+
+def test_model_table_every_code(tmp_path):
+    pair = trimbench.model.Pair(1.2, 7.0, 5e-3, 100e-12)
+    tanks = {code: trimbench.model.tank_from_impedance(250 + (code - 7) * 10j, pair.transformer) for code in range(16)}
+    curve = (np.array([0.1, 0.3, 0.6]), np.array([4.0, 8.0, 13.0]))
+    rows = trimbench.model_table(pair, tanks, curve, tmp_path / "model.csv")
+    lines = (tmp_path / "model.csv").read_text().splitlines()
+    assert lines[0] == "code,pout_dbm,drain_eff_pct,h3_dbc,vd_peak_v,reading_v"
+    assert [int(line.split(",")[0]) for line in lines[1:]] == list(range(16))
+    # a detuned tank either way draws more power from an ideal switch than the tuned one
+    assert rows[7][0].pout_dbm < rows[0][0].pout_dbm and rows[7][0].pout_dbm < rows[15][0].pout_dbm
+
+
+@pytest.mark.parametrize("value", [None, "", "1.2V", "nan"])
+def test_corner_value_garbled_fails(monkeypatch, value):
+    if value is None:
+        monkeypatch.delenv("SIGNOFF_LSCALE", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_LSCALE", value)
+    with pytest.raises(trimbench.BenchError):
+        trimbench.corner_value("LSCALE")

@@ -2,7 +2,8 @@ import math
 
 import pytest
 
-from skitra.xfmr import Transformer, best_ratio, drain_load, efficiency, reflected_load
+from skitra.xfmr import (Transformer, best_ratio, drain_load, efficiency, load_voltage_ratio, network_efficiency,
+                         primary_impedance, reflected_load)
 
 
 def test_maximum_efficiency():
@@ -60,3 +61,21 @@ def test_resonance_of_design_tank():
     _, cp = drain_load(t)
     ideal = 1 / (2 * math.pi * math.sqrt(t.lp * cp))
     assert ideal < 1.8e9
+
+
+def test_network_efficiency_of_design():
+    # 74 % for the network without secondary tuning
+    assert network_efficiency(Transformer()) == pytest.approx(0.743, abs=0.001)
+
+
+def test_load_voltage_against_coupled_windings():
+    t = Transformer().scaled(1.05)
+    for f in (1.8e9, 5.4e9):
+        omega = 2 * math.pi * f
+        mutual = t.k * math.sqrt(t.lp * t.ls)
+        # primary at 1 V, secondary loop closed through rs and the load
+        matrix = [[t.rp + 1j * omega * t.lp, 1j * omega * mutual], [1j * omega * mutual, t.rs + 50 + 1j * omega * t.ls]]
+        determinant = matrix[0][0] * matrix[1][1] - matrix[0][1] * matrix[1][0]
+        secondary = -matrix[1][0] / determinant
+        assert abs(load_voltage_ratio(t, f)) == pytest.approx(abs(secondary * 50), rel=1e-9)
+        assert 1 / primary_impedance(t, f) == pytest.approx(matrix[1][1] / determinant, rel=1e-9)
