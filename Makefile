@@ -4,7 +4,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # parallel ngspice runs of the recorded runs
 JOBS ?= 2
 
-.PHONY: test layout layout-plots pytest signoff pending driver tables idle-states trim-records lumped-records tank-reach driver-codes bench-corners detector-curve plots kh-window crossings
+.PHONY: test layout layout-plots pytest signoff pending driver tables idle-states trim-records lumped-records tank-reach driver-codes bench-corners detector-curve plots kh-window crossings model-compare
 
 test: layout pytest signoff pending
 
@@ -120,6 +120,19 @@ crossings: | $(RUNS)
 	$(PYTHON) -m skitra.runs crossings $$out --corners $$(echo $(ALL_CORNERS) | tr ' ' ,) \
 	    --short-corners $(CROSS_CORNERS) > $$out.summary || exit 1; \
 	cat $$out.summary >> $$out; cat $$out.summary; rm $$out.summary
+
+# the model's trim record at every code, from the trim bench's record.csv, against the transistors' from trim-records
+TRIM_RUNS := build/signoff/skitra.sim.trim/spec/trim
+
+model-compare: | $(RUNS)
+	out=$(RUNS)/model_compare.txt; \
+	echo "# recorded by make model-compare at commit $$(git rev-parse --short HEAD): signoff sim printout of the trim bench," \
+	    "then the summary of python3 -m skitra.runs compare against $(RUNS)/trim_records_*.txt" > $$out; \
+	signoff sim signoff/skitra.toml trim --corner $(LOCKED_CORNERS) --samples 0 -j $(JOBS) >> $$out; \
+	$(PYTHON) -m skitra.runs compare --corners $(LOCKED_CORNERS) --model '$(TRIM_RUNS)/{corner}/record.csv' \
+	    --transistors '$(RUNS)/trim_records_{corner}.txt' > $$out.summary || exit 1; \
+	cat $$out.summary >> $$out; cat $$out.summary; rm $$out.summary
+	$(PYTHON) -m skitra.plots model_compare
 
 # detector conversion curve, a generated table
 detector-curve:

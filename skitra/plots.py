@@ -1,8 +1,11 @@
 """Plots for the documents, from the recorded runs in doc/runs/.
 
-Run: python3 -m skitra.plots (writes doc/trim_balance.png).
+Run: python3 -m skitra.plots [trim_balance] [model_compare]
+(writes doc/NAME.png, every plot when none is named).
 """
 
+import re
+import sys
 from pathlib import Path
 
 import matplotlib
@@ -11,7 +14,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from skitra import sweep, tester
+from skitra import runs, sweep, tester
 
 RUNS = Path("doc/runs")
 CORNERS = ("ss_hot", "ss_cold", "tt", "ff_cold")
@@ -38,5 +41,47 @@ def trim_balance(path=Path("doc/trim_balance.png")):
     figure.savefig(path, dpi=80)
 
 
+def recorded_commit(path):
+    match = re.match(r"# recorded by make [\w-]+ at commit (\w+)", Path(path).read_text())
+    if not match:
+        raise runs.RunsError(f"{path} does not begin with the make target and commit it was recorded at")
+    return match.group(1)
+
+
+def model_compare(path=Path("doc/model_compare.png"), source=RUNS / "model_compare.txt"):
+    balances = runs.read_compare(source)
+    commit = recorded_commit(source)
+    figure, axes = plt.subplots(figsize=(6, 4))
+    codes = np.arange(tester.CODES)
+    for balance in balances:
+        line, = axes.plot(codes, 1e3 * balance.model, label=balance.corner)
+        colour = line.get_color()
+        axes.plot(codes, 1e3 * balance.transistors, linestyle="none", marker="o", markersize=4, color=colour)
+        axes.plot(balance.crossing_model, 0, marker="|", markersize=14, markeredgewidth=2, color=colour)
+        axes.plot(balance.crossing_transistors, 0, marker="x", markersize=8, markeredgewidth=1.5, color=colour)
+    axes.axhline(0, color="0.5", linewidth=0.8)
+    axes.set_xlabel("code")
+    axes.set_ylabel("1.71 minus 1.89 GHz (mV)")
+    axes.legend(loc="upper left", title="model lines, transistors dots", fontsize=8, title_fontsize=8)
+    axes.set_title(f"Crossings: model | and transistors x. make model-compare at {commit},\n"
+                   "pair and bank extracted, rest schematic", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+
+
+PLOTS = {"trim_balance": trim_balance, "model_compare": model_compare}
+
+
+def main(argv):
+    unknown = [name for name in argv if name not in PLOTS]
+    if unknown:
+        sys.exit(f"plots: unknown plot {', '.join(unknown)}, choose from {', '.join(PLOTS)}")
+    try:
+        for name in argv or PLOTS:
+            PLOTS[name]()
+    except (OSError, runs.RunsError, sweep.SweepError, tester.TesterError) as error:
+        sys.exit(f"plots: {error}")
+
+
 if __name__ == "__main__":
-    trim_balance()
+    main(sys.argv[1:])

@@ -1,6 +1,8 @@
-"""Tables from the printouts of recorded `signoff sim` runs: the transformer window and the crossings.
+"""Tables from recorded runs: the transformer window, the crossings, and the
+model's trim records against the transistors'.
 
 Run: python3 -m skitra.runs {tuned,window,crossings} FILE ...
+     python3 -m skitra.runs compare --corners C,... --model PATH --transistors PATH
 """
 
 import argparse
@@ -8,7 +10,11 @@ import math
 import re
 import sys
 from dataclasses import dataclass
+from pathlib import Path
 
+import numpy as np
+
+from skitra import sweep, tester
 from skitra.tester import CODES
 from skitra.xfmr import half_leakage
 
@@ -161,6 +167,183 @@ def crossings(runs, corners, short_corners):
     return lines + [""] + table(["corner", "vcross_v", "edge_max_ps", "predrv_mw", "det_rise_v", "det_vmax_v",
                                  "trim_reading_min_mv", "trim_gate_max_v"], short_rows)
 
+BALANCE_HEADER = ["corner", "code", "model_mv", "transistors_mv", "model_minus_transistors_mv"]
+CROSSING_HEADER = ["corner", "crossing_model", "crossing_transistors", "crossing_diff_codes", "code_model",
+                   "code_transistors"]
+
+
+@dataclass
+class Balance:
+    corner: str
+    model: np.ndarray
+    transistors: np.ndarray
+    crossing_model: float
+    crossing_transistors: float
+    code_model: int | None
+    code_transistors: int | None
+
+    @property
+    def crossing_diff(self):
+        return self.crossing_model - self.crossing_transistors
+
+
+def corner_path(pattern, corner):
+    if "{corner}" not in pattern:
+        raise RunsError(f"{pattern} does not hold {{corner}}")
+    return Path(pattern.replace("{corner}", corner))
+
+
+def model_readings(path):
+    """1.71 and 1.89 GHz readings at every code from the model's record.csv."""
+    try:
+        return tester.read_record(path)
+    except tester.TesterError as error:
+        raise RunsError(f"{path}: {error}") from None
+
+
+def transistor_readings(path, corner):
+    """The same from the printout of the trim-mode bench at every code and both frequencies."""
+    try:
+        trim = sweep.read(path).get(("trimmode", corner), {})
+    except (OSError, ValueError) as error:
+        raise RunsError(f"{path}: {error}") from None
+    wanted = {(code, freq) for code in range(CODES) for freq in tester.FREQS}
+    if set(trim) != wanted:
+        raise RunsError(f"{path}: trim mode at {corner} lacks {sorted(wanted - set(trim))}, "
+                        f"and has extra {sorted(set(trim) - wanted)}")
+    try:
+        low, high = sweep.readings_of(trim)
+    except KeyError as error:
+        raise RunsError(f"{path}: {corner} lacks {error}") from None
+    if not (np.all(np.isfinite(low)) and np.all(np.isfinite(high))):
+        raise RunsError(f"{path}: {corner} has a reading that is not finite")
+    return low, high
+
+
+def pick(low, high, template, notes, what):
+    try:
+        return tester.trim(low, high, template).code
+    except tester.TesterError as error:
+        notes.append(f"tester fails {what}: {error}")
+        return None
+
+
+def balance_crossing(difference, what):
+    try:
+        return float(tester.crossing(difference))
+    except tester.TesterError as error:
+        raise RunsError(f"{what}: {error}") from None
+
+
+def compare(corners, model_pattern, transistor_pattern, template):
+    """Model against transistors at each corner, and the tester's notes on any pick it refused."""
+    if not corners:
+        raise RunsError("no corners given")
+    balances, notes = [], []
+    for corner in corners:
+        model = model_readings(corner_path(model_pattern, corner))
+        transistors = transistor_readings(corner_path(transistor_pattern, corner), corner)
+        balances.append(Balance(
+            corner, model[0] - model[1], transistors[0] - transistors[1],
+            balance_crossing(model[0] - model[1], f"{corner} model"),
+            balance_crossing(transistors[0] - transistors[1], f"{corner} transistors"),
+            pick(*model, template, notes, f"the model at {corner}"),
+            pick(*transistors, template, notes, f"the transistors at {corner}")))
+    return balances, notes
+
+
+def worst_crossing(balances):
+    return max(balances, key=lambda balance: abs(balance.crossing_diff))
+
+
+def worst_gap(balances):
+    """Corner and code where the model's difference lies furthest from the transistors'."""
+    return max(((balance, code) for balance in balances for code in range(CODES)),
+               key=lambda item: abs(item[0].model[item[1]] - item[0].transistors[item[1]]))
+
+
+def compare_lines(balances, notes=()):
+    rows = []
+    for balance in balances:
+        for code in range(CODES):
+            model, transistors = 1e3 * balance.model[code], 1e3 * balance.transistors[code]
+            rows.append([balance.corner, code, f"{model:.3f}", f"{transistors:.3f}", f"{model - transistors:.3f}"])
+    lines = table(BALANCE_HEADER, rows)
+
+    rows = [[balance.corner, f"{balance.crossing_model:.3f}", f"{balance.crossing_transistors:.3f}",
+             f"{balance.crossing_diff:+.3f}", "-" if balance.code_model is None else balance.code_model,
+             "-" if balance.code_transistors is None else balance.code_transistors] for balance in balances]
+    lines += [""] + table(CROSSING_HEADER, rows) + [""]
+
+    worst = worst_crossing(balances)
+    balance, code = worst_gap(balances)
+    differ = [b.corner for b in balances if b.code_model is None or b.code_model != b.code_transistors]
+    lines.append(f"worst_crossing_diff_codes = {worst.crossing_diff:+.3f} at {worst.corner}")
+    lines.append(f"worst_difference_gap_mv = {1e3 * (balance.model[code] - balance.transistors[code]):+.3f} "
+                 f"at {balance.corner} code {code}")
+    lines.append(f"picks_differ = {', '.join(differ) if differ else 'none'}")
+    return lines + list(notes)
+
+
+def table_rows(lines, header, path):
+    """Rows under the line that reads exactly header, up to the first blank line."""
+    starts = [i for i, line in enumerate(lines) if line.split() == header]
+    if len(starts) != 1:
+        raise RunsError(f"{path}: the table headed {' '.join(header)} is not there once")
+    rows = []
+    for line in lines[starts[0] + 1:]:
+        if not line.strip():
+            break
+        row = line.split()
+        if len(row) != len(header):
+            raise RunsError(f"{path}: {line.strip()!r} does not have {len(header)} fields")
+        rows.append(row)
+    return rows
+
+
+def recorded_number(text, path):
+    value = number(text)
+    if value is None:
+        raise RunsError(f"{path}: {text!r} is not a finite number")
+    return value
+
+
+def recorded_code(text, path):
+    if text == "-":
+        return None
+    value = recorded_number(text, path)
+    if value != int(value) or not 0 <= value < CODES:
+        raise RunsError(f"{path}: {text!r} is not a code")
+    return int(value)
+
+
+def read_compare(path):
+    """Balances from a recorded comparison, as written by compare_lines."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise RunsError(f"cannot read {path}: {error}") from None
+
+    differences = {}
+    for corner, code, model, transistors, _ in table_rows(lines, BALANCE_HEADER, path):
+        code = recorded_code(code, path)
+        if code is None or (corner, code) in differences:
+            raise RunsError(f"{path}: {corner} code {code} is missing or repeated")
+        differences[(corner, code)] = (recorded_number(model, path), recorded_number(transistors, path))
+
+    balances = []
+    for corner, model, transistors, _, code_model, code_transistors in table_rows(lines, CROSSING_HEADER, path):
+        missing = [code for code in range(CODES) if (corner, code) not in differences]
+        if missing:
+            raise RunsError(f"{path}: {corner} lacks codes {missing}")
+        model_mv, transistors_mv = np.array([differences.pop((corner, code)) for code in range(CODES)]).T
+        balances.append(Balance(corner, 1e-3 * model_mv, 1e-3 * transistors_mv, recorded_number(model, path),
+                                recorded_number(transistors, path), recorded_code(code_model, path),
+                                recorded_code(code_transistors, path)))
+    if not balances or differences:
+        raise RunsError(f"{path}: the crossing table lacks corners {sorted({corner for corner, _ in differences})}")
+    return balances
+
 
 def numbers(text):
     return [float(x) for x in text.split(",") if x]
@@ -186,9 +369,18 @@ def main(argv):
     cross.add_argument("file")
     cross.add_argument("--corners", type=names, required=True)
     cross.add_argument("--short-corners", type=names, default=[])
+    against = commands.add_parser("compare")
+    against.add_argument("--corners", type=names, required=True)
+    against.add_argument("--model", required=True)
+    against.add_argument("--transistors", required=True)
+    against.add_argument("--template", default=tester.TEMPLATE)
     args = parser.parse_args(argv[1:])
 
     try:
+        if args.command == "compare":
+            balances, notes = compare(args.corners, args.model, args.transistors, tester.read_template(args.template))
+            print("\n".join(compare_lines(balances, notes)))
+            return
         with open(args.file) as source:
             runs = parse(source)
         if args.command == "tuned":
@@ -198,7 +390,7 @@ def main(argv):
             print("\n".join(window(runs, args.corners, args.kh, args.cm_corners)))
         else:
             print("\n".join(crossings(runs, args.corners, args.short_corners)))
-    except (OSError, RunsError) as error:
+    except (OSError, RunsError, tester.TesterError) as error:
         sys.exit(f"runs: {error}")
 
 
