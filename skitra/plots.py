@@ -53,18 +53,19 @@ def model_compare(path=Path("doc/model_compare.png"), source=RUNS / "model_compa
     commit = recorded_commit(source)
     figure, axes = plt.subplots(figsize=(6, 4))
     codes = np.arange(tester.CODES)
-    for balance in balances:
-        line, = axes.plot(codes, 1e3 * balance.model, label=balance.corner)
-        colour = line.get_color()
+    for number, balance in enumerate(balances):
+        # colours follow trim_balance's corner order
+        colour = f"C{CORNERS.index(balance.corner) if balance.corner in CORNERS else len(CORNERS) + number}"
+        axes.plot(codes, 1e3 * balance.model, color=colour, label=balance.corner)
         axes.plot(codes, 1e3 * balance.transistors, linestyle="none", marker="o", markersize=4, color=colour)
         axes.plot(balance.crossing_model, 0, marker="|", markersize=14, markeredgewidth=2, color=colour)
         axes.plot(balance.crossing_transistors, 0, marker="x", markersize=8, markeredgewidth=1.5, color=colour)
     axes.axhline(0, color="0.5", linewidth=0.8)
     axes.set_xlabel("code")
     axes.set_ylabel("1.71 minus 1.89 GHz (mV)")
-    axes.legend(loc="upper left", title="model lines, transistors dots", fontsize=8, title_fontsize=8)
-    axes.set_title(f"Crossings: model | and transistors x. make model-compare at {commit},\n"
-                   "pair and bank extracted, rest schematic", fontsize=9)
+    axes.legend(loc="lower right", fontsize=8)
+    axes.set_title(f"Model: lines, crossing |. Transistors: dots, crossing x.\n"
+                   f"make model-compare at {commit}, pair and bank extracted, rest schematic", fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=80)
 

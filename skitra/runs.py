@@ -167,6 +167,7 @@ def crossings(runs, corners, short_corners):
     return lines + [""] + table(["corner", "vcross_v", "edge_max_ps", "predrv_mw", "det_rise_v", "det_vmax_v",
                                  "trim_reading_min_mv", "trim_gate_max_v"], short_rows)
 
+
 BALANCE_HEADER = ["corner", "code", "model_mv", "transistors_mv", "model_minus_transistors_mv"]
 CROSSING_HEADER = ["corner", "crossing_model", "crossing_transistors", "crossing_diff_codes", "code_model",
                    "code_transistors"]

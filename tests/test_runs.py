@@ -152,3 +152,135 @@ def test_main_prints_tuned_neighbours(tmp_path, capsys):
     assert capsys.readouterr().out.strip() == "0,1"
     with pytest.raises(SystemExit):
         runs.main(["runs", "tuned", str(path), "ss_hot"])
+
+
+# model against transistors
+TEMPLATE = {"offset_codes": 0.5, "step_inv_f2": 0.03}
+MODEL = str(CASE.parent / "compare_model_{corner}.csv")
+TRANSISTORS = str(CASE.parent / "compare_transistors_{corner}.txt")
+
+
+def copy_case(tmp_path, name, change=lambda lines: lines):
+    lines = (CASE.parent / name).read_text().splitlines()
+    (tmp_path / name).write_text("\n".join(change(lines)) + "\n")
+    return str(tmp_path / name.replace("tt", "{corner}"))
+
+
+@pytest.mark.parametrize("corners", [["tt", "ff_cold"], ["ff_cold", "tt"]])
+def test_compare_known_answer(corners):
+    balances, notes = runs.compare(corners, MODEL, TRANSISTORS, TEMPLATE)
+    found = {balance.corner: balance for balance in balances}
+    assert [balance.corner for balance in balances] == corners
+    assert notes == []
+
+    tt, ff = found["tt"], found["ff_cold"]
+    assert tt.model[0] == pytest.approx(-12.5e-3, abs=1e-8)
+    assert tt.transistors[0] == pytest.approx(-16.875e-3, abs=1e-8)
+    assert ff.model[15] == pytest.approx(5.2e-3, abs=1e-8)
+    assert (tt.crossing_model, tt.crossing_transistors) == pytest.approx((6.25, 6.75), abs=1e-4)
+    assert (ff.crossing_model, ff.crossing_transistors) == pytest.approx((12.4, 11.2), abs=1e-4)
+    assert (tt.code_model, tt.code_transistors, ff.code_model, ff.code_transistors) == (6, 6, 12, 11)
+
+    lines = runs.compare_lines(balances)
+    assert "worst_crossing_diff_codes = +1.200 at ff_cold" in lines
+    assert "worst_difference_gap_mv = +4.375 at tt code 0" in lines
+    assert "picks_differ = ff_cold" in lines
+    row = next(line.split() for line in lines if line.split()[:2] == ["tt", "15"])
+    assert row[2:] == ["17.500", "20.625", "-3.125"]
+
+
+def test_compare_notes_a_refused_pick():
+    balances, notes = runs.compare(["ff_cold"], MODEL, TRANSISTORS, {"offset_codes": -4.0, "step_inv_f2": 0.03})
+    assert balances[0].code_model is None and balances[0].code_transistors == 15
+    assert len(notes) == 1 and notes[0].startswith("tester fails the model at ff_cold: crossing at code 12.40")
+    assert "picks_differ = ff_cold" in runs.compare_lines(balances, notes)
+
+
+def drop(text):
+    return lambda lines: [line for line in lines if text not in line]
+
+
+def garble(text, into):
+    return lambda lines: [line.replace(text, into) for line in lines]
+
+
+@pytest.mark.parametrize("change", [drop("5,1.71e+09"), drop("1.89e+09"), garble("0.4145000", "0.41x5"),
+                                    garble("vdet_ref_v", "vdet_ref"), lambda lines: []])
+def test_compare_fails_on_bad_model_record(change, tmp_path):
+    model = copy_case(tmp_path, "compare_model_tt.csv", change)
+    with pytest.raises(RunsError, match="compare_model_tt.csv"):
+        runs.compare(["tt"], model, TRANSISTORS, TEMPLATE)
+
+
+@pytest.mark.parametrize("change", [drop("code=5.0 freq=1710000000.0"), drop("freq=1890000000.0"),
+                                    garble("freq=1890000000.0", "freq=1800000000.0"),
+                                    garble("vdet_v=0.4101250", "vdet_v=0.41x"), garble("vdet_v=0.4101250", "vdet_v"),
+                                    garble("vdet_v=0.4101250", "vdet_v=nan"), garble("vdet_v=", "vdet=")])
+def test_compare_fails_on_bad_transistor_record(change, tmp_path):
+    transistors = copy_case(tmp_path, "compare_transistors_tt.txt", change)
+    with pytest.raises(RunsError, match="compare_transistors_tt.txt"):
+        runs.compare(["tt"], MODEL, transistors, TEMPLATE)
+
+
+def test_compare_fails_on_missing_corner(tmp_path):
+    with pytest.raises(RunsError, match="compare_model_ss_hot.csv"):
+        runs.compare(["tt", "ss_hot"], MODEL, TRANSISTORS, TEMPLATE)
+    transistors = copy_case(tmp_path, "compare_transistors_tt.txt")
+    (tmp_path / "compare_transistors_ff_cold.txt").write_text((tmp_path / "compare_transistors_tt.txt").read_text())
+    with pytest.raises(RunsError, match="ff_cold lacks"):
+        runs.compare(["ff_cold"], MODEL, transistors, TEMPLATE)
+    with pytest.raises(RunsError):
+        runs.compare(["tt"], MODEL.replace("{corner}", "tt"), TRANSISTORS, TEMPLATE)
+    with pytest.raises(RunsError):
+        runs.compare([], MODEL, TRANSISTORS, TEMPLATE)
+
+
+def recorded(tmp_path, change=lambda lines: lines):
+    balances, notes = runs.compare(["tt", "ff_cold"], MODEL, TRANSISTORS, TEMPLATE)
+    lines = ["# recorded by make model-compare at commit 0123abc: printout, then the summary",
+             "trim tt: code=6, crossing_model=6.25", ""] + runs.compare_lines(balances, notes)
+    path = tmp_path / "model_compare.txt"
+    path.write_text("\n".join(change(lines)) + "\n")
+    return path
+
+
+def test_recorded_comparison_reads_back(tmp_path):
+    balances = runs.read_compare(recorded(tmp_path))
+    assert [balance.corner for balance in balances] == ["tt", "ff_cold"]
+    tt, ff = balances
+    assert tt.model[0] == pytest.approx(-12.5e-3, abs=1e-9)
+    assert tt.transistors[15] == pytest.approx(20.625e-3, abs=1e-9)
+    assert (ff.crossing_model, ff.crossing_transistors, ff.code_model, ff.code_transistors) == (12.4, 11.2, 12, 11)
+
+
+def edit_row(first, second, into=None):
+    """Drops the table row that starts with first and second, or puts into in its place."""
+    def change(lines):
+        return [line if line.split()[:2] != [first, second] else into for line in lines
+                if line.split()[:2] != [first, second] or into is not None]
+    return change
+
+
+def repeat_row(first, second):
+    def change(lines):
+        at = next(i for i, line in enumerate(lines) if line.split()[:2] == [first, second])
+        return lines[:at] + [lines[at]] + lines[at:]
+    return change
+
+
+@pytest.mark.parametrize("change", [edit_row("tt", "7"), edit_row("ff_cold", "15"), repeat_row("tt", "3"),
+                                    edit_row("tt", "0", "tt 0 -12.5x0 -16.875 4.375"),
+                                    edit_row("tt", "0", "tt 0 -12.500 -16.875"),
+                                    edit_row("tt", "0", "tt 0.5 -12.500 -16.875 4.375"),
+                                    edit_row("ff_cold", "12.400"), edit_row("ff_cold", "12.400", "ff_cold 12.4 11.2 +1.2 12.5 11"),
+                                    drop("crossing_model  crossing"), drop("model_mv")])
+def test_recorded_comparison_fails_when_garbled(change, tmp_path):
+    with pytest.raises(RunsError):
+        runs.read_compare(recorded(tmp_path, change))
+
+
+def test_compare_command(tmp_path, capsys):
+    runs.main(["runs", "compare", "--corners", "tt,ff_cold", "--model", MODEL, "--transistors", TRANSISTORS])
+    assert "worst_crossing_diff_codes = +1.200 at ff_cold" in capsys.readouterr().out
+    with pytest.raises(SystemExit, match="compare_model_ss_cold.csv"):
+        runs.main(["runs", "compare", "--corners", "ss_cold", "--model", MODEL, "--transistors", TRANSISTORS])
