@@ -127,10 +127,14 @@ TRIM_RUNS := build/signoff/skitra.sim.trim/spec/trim
 model-compare: | $(RUNS)
 	out=$(RUNS)/model_compare.txt; \
 	echo "# recorded by make model-compare at commit $$(git rev-parse --short HEAD): signoff sim printout of the trim bench," \
-	    "then the summary of python3 -m skitra.runs compare against $(RUNS)/trim_records_*.txt" > $$out; \
+	    "then the summaries of python3 -m skitra.runs compare against $(RUNS)/trim_records_*.txt and of" \
+	    "python3 -m skitra.runs normal from each corner's command.log and model.csv" > $$out; \
 	signoff sim signoff/skitra.toml trim --corner $(LOCKED_CORNERS) --samples 0 -j $(JOBS) >> $$out; \
 	$(PYTHON) -m skitra.runs compare --corners $(LOCKED_CORNERS) --model '$(TRIM_RUNS)/{corner}/record.csv' \
 	    --transistors '$(RUNS)/trim_records_{corner}.txt' > $$out.summary || exit 1; \
+	echo >> $$out.summary; \
+	$(PYTHON) -m skitra.runs normal --corners $(LOCKED_CORNERS) --log '$(TRIM_RUNS)/{corner}/command.log' \
+	    --table '$(TRIM_RUNS)/{corner}/model.csv' >> $$out.summary || exit 1; \
 	cat $$out.summary >> $$out; cat $$out.summary; rm $$out.summary
 	$(PYTHON) -m skitra.plots model_compare
 

@@ -346,6 +346,108 @@ def read_compare(path):
     return balances
 
 
+AGREEMENT_FIGURES = ["pout_dbm", "drain_eff_pct", "h3_dbc", "vd_peak_v", "reading_v"]
+AGREEMENT_HEADER = ["corner", "code", "figure", "model", "transistors", "model_minus_transistors"]
+PAIR_HEADER = ["corner", "ron_ohm", "transition_loss_mw", "transition_ps", "reference_pout_dbm"]
+MODEL_HEADER = ["corner", "code", "pout_dbm", "drain_eff_pct", "h3_dbc", "vd_peak_v", "reading_v"]
+PRINTED = re.compile(r"^(\w+) = (\S+)$")
+
+
+def printed_figures(path):
+    """name = value lines of a command bench's log; a name printed twice or a value that is no number fails."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise RunsError(f"cannot read {path}: {error}") from None
+    figures = {}
+    for line in lines:
+        match = PRINTED.match(line.strip())
+        if not match:
+            continue
+        name, text = match.groups()
+        if name in figures:
+            raise RunsError(f"{path}: {name} printed twice")
+        figures[name] = recorded_number(text, path)
+    return figures
+
+
+def model_codes(path):
+    """The model's table against code, as the trim bench writes it, every code once."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise RunsError(f"cannot read {path}: {error}") from None
+    if not lines or lines[0].split(",") != MODEL_HEADER[1:]:
+        raise RunsError(f"{path}: header is not {','.join(MODEL_HEADER[1:])}")
+    rows = {}
+    for line in lines[1:]:
+        fields = line.split(",")
+        if len(fields) != len(MODEL_HEADER) - 1:
+            raise RunsError(f"{path}: {line!r} does not have {len(MODEL_HEADER) - 1} fields")
+        code = recorded_code(fields[0], path)
+        if code is None or code in rows:
+            raise RunsError(f"{path}: code {fields[0]} is missing or repeated")
+        rows[code] = [recorded_number(field, path) for field in fields[1:]]
+    if sorted(rows) != list(range(CODES)):
+        raise RunsError(f"{path}: codes {sorted(set(range(CODES)) - set(rows))} are missing")
+    return rows
+
+
+def normal(corners, log_pattern, table_pattern):
+    """Model against transistors in normal mode at each corner's picked code, with the model's parameters."""
+    if not corners:
+        raise RunsError("no corners given")
+    results = []
+    for corner in corners:
+        path = corner_path(log_pattern, corner)
+        figures = printed_figures(path)
+        wanted = ["code", "model_err_db", "ron_ohm", "transition_loss_mw", "transition_ps", "reference_pout_dbm"]
+        wanted += AGREEMENT_FIGURES + [f"model_{name}" for name in AGREEMENT_FIGURES]
+        missing = [name for name in wanted if name not in figures]
+        if missing:
+            raise RunsError(f"{path}: {', '.join(missing)} not printed")
+        code = recorded_code(f"{figures['code']:g}", path)
+        results.append((corner, code, figures, model_codes(corner_path(table_pattern, corner))))
+    return results
+
+
+def normal_lines(results):
+    rows = []
+    for corner, code, figures, _ in results:
+        for name in AGREEMENT_FIGURES:
+            model, transistors = figures[f"model_{name}"], figures[name]
+            rows.append([corner, code, name, f"{model:.4g}", f"{transistors:.4g}", f"{model - transistors:+.3f}"])
+    lines = table(AGREEMENT_HEADER, rows) + [""]
+    rows = [[corner, *(f"{figures[name]:.4g}" for name in PAIR_HEADER[1:])] for corner, _, figures, _ in results]
+    lines += table(PAIR_HEADER, rows) + [""]
+    rows = [[corner, code, *(f"{value:.4g}" for value in values)]
+            for corner, _, _, codes in results for code, values in sorted(codes.items())]
+    lines += table(MODEL_HEADER, rows) + [""]
+    corner, code, figures, _ = max(results, key=lambda result: result[2]["model_err_db"])
+    lines.append(f"worst_model_err_db = {figures['model_err_db']:.3f} at {corner} code {code}")
+    return lines
+
+
+def read_model_codes(path):
+    """{corner: {code: {figure: value}}} from the model's table of a recorded normal-mode comparison."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise RunsError(f"cannot read {path}: {error}") from None
+    tables = {}
+    for row in table_rows(lines, MODEL_HEADER, path):
+        code = recorded_code(row[1], path)
+        if code is None or code in tables.get(row[0], {}):
+            raise RunsError(f"{path}: {row[0]} code {row[1]} is missing or repeated")
+        tables.setdefault(row[0], {})[code] = dict(zip(MODEL_HEADER[2:], (recorded_number(x, path) for x in row[2:])))
+    for corner, codes in tables.items():
+        if sorted(codes) != list(range(CODES)):
+            raise RunsError(f"{path}: {corner} lacks codes {sorted(set(range(CODES)) - set(codes))}")
+    if not tables:
+        raise RunsError(f"{path}: no model table")
+    return tables
+
+
 def numbers(text):
     return [float(x) for x in text.split(",") if x]
 
@@ -375,9 +477,16 @@ def main(argv):
     against.add_argument("--model", required=True)
     against.add_argument("--transistors", required=True)
     against.add_argument("--template", default=tester.TEMPLATE)
+    driver = commands.add_parser("normal")
+    driver.add_argument("--corners", type=names, required=True)
+    driver.add_argument("--log", required=True)
+    driver.add_argument("--table", required=True)
     args = parser.parse_args(argv[1:])
 
     try:
+        if args.command == "normal":
+            print("\n".join(normal_lines(normal(args.corners, args.log, args.table))))
+            return
         if args.command == "compare":
             balances, notes = compare(args.corners, args.model, args.transistors, tester.read_template(args.template))
             print("\n".join(compare_lines(balances, notes)))

@@ -284,3 +284,61 @@ def test_compare_command(tmp_path, capsys):
     assert "worst_crossing_diff_codes = +1.200 at ff_cold" in capsys.readouterr().out
     with pytest.raises(SystemExit, match="compare_model_ss_cold.csv"):
         runs.main(["runs", "compare", "--corners", "ss_cold", "--model", MODEL, "--transistors", TRANSISTORS])
+
+
+NORMAL_LOG = "tests/cases/normal_{corner}.log"
+NORMAL_TABLE = "tests/cases/normal_model_{corner}.csv"
+
+
+@pytest.mark.parametrize("corners", [["tt", "ff_cold"], ["ff_cold", "tt"]])
+def test_normal_worst_either_order(corners):
+    lines = runs.normal_lines(runs.normal(corners, NORMAL_LOG, NORMAL_TABLE))
+    assert lines[-1] == "worst_model_err_db = 0.300 at ff_cold code 12"
+    agreement = [line.split() for line in lines if line.split()[2:3] == ["pout_dbm"] and len(line.split()) == 6]
+    assert {row[0]: float(row[5]) for row in agreement} == {"tt": pytest.approx(-0.2), "ff_cold": pytest.approx(0.3)}
+
+
+def test_normal_table_read_back(tmp_path):
+    path = tmp_path / "normal.txt"
+    path.write_text("\n".join(runs.normal_lines(runs.normal(["tt", "ff_cold"], NORMAL_LOG, NORMAL_TABLE))) + "\n")
+    tables = runs.read_model_codes(path)
+    assert sorted(tables) == ["ff_cold", "tt"]
+    assert tables["tt"][7]["pout_dbm"] == pytest.approx(11.7)
+    assert tables["ff_cold"][0]["pout_dbm"] == pytest.approx(12.9 + 0.49)
+
+
+def test_normal_missing_figure_fails(tmp_path):
+    text = Path("tests/cases/normal_tt.log").read_text().replace("model_err_db", "model_error_db")
+    (tmp_path / "normal_tt.log").write_text(text)
+    with pytest.raises(runs.RunsError, match="model_err_db"):
+        runs.normal(["tt"], str(tmp_path / "normal_{corner}.log"), NORMAL_TABLE)
+
+
+@pytest.mark.parametrize("damage", ["twice", "garbled"])
+def test_normal_garbled_log_fails(tmp_path, damage):
+    text = Path("tests/cases/normal_tt.log").read_text()
+    if damage == "twice":
+        text += "ron_ohm = 8\n"
+    else:
+        text = text.replace("transition_ps = 110", "transition_ps = seven")
+    (tmp_path / "normal_tt.log").write_text(text)
+    with pytest.raises(runs.RunsError):
+        runs.normal(["tt"], str(tmp_path / "normal_{corner}.log"), NORMAL_TABLE)
+
+
+@pytest.mark.parametrize("damage", ["code", "field", "header", "missing corner"])
+def test_normal_garbled_table_fails(tmp_path, damage):
+    lines = Path("tests/cases/normal_model_tt.csv").read_text().splitlines()
+    if damage == "code":
+        lines[5] = lines[4]
+    elif damage == "field":
+        lines[5] = lines[5] + ",1"
+    elif damage == "header":
+        lines[0] = lines[0].replace("h3_dbc", "h3")
+    (tmp_path / "normal_model_tt.csv").write_text("\n".join(lines) + "\n")
+    table = str(tmp_path / "normal_model_{corner}.csv")
+    corners = ["tt", "ss_hot"] if damage == "missing corner" else ["tt"]
+    if damage == "missing corner":
+        table = NORMAL_TABLE
+    with pytest.raises(runs.RunsError):
+        runs.normal(corners, NORMAL_LOG, table)
