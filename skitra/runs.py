@@ -309,6 +309,11 @@ def recorded_number(text, path):
     return value
 
 
+def optional_number(text, path):
+    """A reading the model leaves out above the detector's curve is written empty or as -."""
+    return None if text in ("", "-") else recorded_number(text, path)
+
+
 def recorded_code(text, path):
     if text == "-":
         return None
@@ -387,7 +392,7 @@ def model_codes(path):
         code = recorded_code(fields[0], path)
         if code is None or code in rows:
             raise RunsError(f"{path}: code {fields[0]} is missing or repeated")
-        rows[code] = [recorded_number(field, path) for field in fields[1:]]
+        rows[code] = [recorded_number(field, path) for field in fields[1:-1]] + [optional_number(fields[-1], path)]
     if sorted(rows) != list(range(CODES)):
         raise RunsError(f"{path}: codes {sorted(set(range(CODES)) - set(rows))} are missing")
     return rows
@@ -420,7 +425,7 @@ def normal_lines(results):
     lines = table(AGREEMENT_HEADER, rows) + [""]
     rows = [[corner, *(f"{figures[name]:.4g}" for name in PAIR_HEADER[1:])] for corner, _, figures, _ in results]
     lines += table(PAIR_HEADER, rows) + [""]
-    rows = [[corner, code, *(f"{value:.4g}" for value in values)]
+    rows = [[corner, code, *("-" if value is None else f"{value:.4g}" for value in values)]
             for corner, _, _, codes in results for code, values in sorted(codes.items())]
     lines += table(MODEL_HEADER, rows) + [""]
     corner, code, figures, _ = max(results, key=lambda result: result[2]["model_err_db"])
@@ -439,7 +444,8 @@ def read_model_codes(path):
         code = recorded_code(row[1], path)
         if code is None or code in tables.get(row[0], {}):
             raise RunsError(f"{path}: {row[0]} code {row[1]} is missing or repeated")
-        tables.setdefault(row[0], {})[code] = dict(zip(MODEL_HEADER[2:], (recorded_number(x, path) for x in row[2:])))
+        values = [recorded_number(x, path) for x in row[2:-1]] + [optional_number(row[-1], path)]
+        tables.setdefault(row[0], {})[code] = dict(zip(MODEL_HEADER[2:], values))
     for corner, codes in tables.items():
         if sorted(codes) != list(range(CODES)):
             raise RunsError(f"{path}: {corner} lacks codes {sorted(set(range(CODES)) - set(codes))}")

@@ -125,10 +125,12 @@ def model_table(pair, tanks, curve, path):
     rows = {}
     for code, tank in tanks.items():
         figures = model.normal_mode(pair, tank)
-        rows[code] = (figures, model.detector_output(power, reading, figures.pout_dbm))
+        # no reading above the detector bench's top level
+        inside = power[0] <= figures.pout_dbm <= power[-1]
+        rows[code] = (figures, model.detector_output(power, reading, figures.pout_dbm) if inside else None)
     lines = ["code,pout_dbm,drain_eff_pct,h3_dbc,vd_peak_v,reading_v"]
-    lines += [f"{code},{f.pout_dbm:.4f},{f.drain_eff_pct:.3f},{f.h3_dbc:.3f},{f.vd_peak_v:.4f},{r:.5f}"
-              for code, (f, r) in sorted(rows.items())]
+    lines += [f"{code},{f.pout_dbm:.4f},{f.drain_eff_pct:.3f},{f.h3_dbc:.3f},{f.vd_peak_v:.4f},"
+              + ("" if r is None else f"{r:.5f}") for code, (f, r) in sorted(rows.items())]
     path.write_text("\n".join(lines) + "\n")
     return rows
 
@@ -204,6 +206,8 @@ def trim_bench(folder, header, netlist):
     pair, reference = reference_pair(simulator, corner_value("VDD_PA"), lscale)
     tanks = {c: model.tank_from_impedance(drains[c], pair.transformer) for c in codes}
     normal, model_reading = model_table(pair, tanks, curve, Path(folder) / MODEL_TABLE)[code]
+    if model_reading is None:
+        raise BenchError(f"the model's {normal.pout_dbm:.2f} dBm at code {code} lies outside the detector's curve")
 
     low, high = model.TRIM_FREQUENCIES
     return {

@@ -305,6 +305,7 @@ def test_normal_table_read_back(tmp_path):
     assert sorted(tables) == ["ff_cold", "tt"]
     assert tables["tt"][7]["pout_dbm"] == pytest.approx(11.7)
     assert tables["ff_cold"][0]["pout_dbm"] == pytest.approx(12.9 + 0.49)
+    assert tables["ff_cold"][0]["reading_v"] is None and tables["ff_cold"][1]["reading_v"] == pytest.approx(0.6)
 
 
 def test_normal_missing_figure_fails(tmp_path):

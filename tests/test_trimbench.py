@@ -97,3 +97,12 @@ def test_corner_value_garbled_fails(monkeypatch, value):
         monkeypatch.setenv("SIGNOFF_LSCALE", value)
     with pytest.raises(trimbench.BenchError):
         trimbench.corner_value("LSCALE")
+
+
+def test_model_table_leaves_reading_above_curve(tmp_path):
+    pair = trimbench.model.Pair(1.2, 7.0, 5e-3, 100e-12)
+    tanks = {code: trimbench.model.tank_from_impedance(250 + (code - 7) * 40j, pair.transformer) for code in range(16)}
+    curve = (np.array([0.1, 0.3, 0.6]), np.array([4.0, 8.0, 12.0]))
+    rows = trimbench.model_table(pair, tanks, curve, tmp_path / "model.csv")
+    assert rows[7][1] is not None and rows[0][1] is None
+    assert (tmp_path / "model.csv").read_text().splitlines()[1].endswith(",")
