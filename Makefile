@@ -3,8 +3,10 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # parallel ngspice runs of the recorded runs
 JOBS ?= 2
+# commit that a recorded run names, marked when the circuit or its benches differ from it
+COMMIT = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- spice benches layout signoff skitra/post.py || echo +changes)
 
-.PHONY: test layout layout-plots pytest signoff pending driver tables idle-states trim-records lumped-records tank-reach driver-codes bench-corners detector-curve plots kh-window crossings
+.PHONY: test layout layout-plots pytest signoff pending driver tables idle-states trim-records lumped-records tank-reach driver-codes bench-corners detector-curve plots kh-window crossings waveforms driver-sweep
 
 test: layout pytest signoff pending
 
@@ -129,6 +131,22 @@ detector-curve:
 
 plots:
 	$(PYTHON) -m skitra.plots
+
+# drain and output waveforms at tt, code 7; the waveform stays in build/, only its picture is kept
+WAVE_RUN := build/signoff/skitra.sim.driver/spec/driver/tt_code_7.0
+
+waveforms:
+	-signoff sim signoff/skitra.toml driver --corner tt --samples 0 --at code=7
+	$(PYTHON) -m skitra.plots waveforms $(WAVE_RUN) --run "make waveforms, commit $(COMMIT)"
+
+# whole driver at every code and locked corner
+driver-sweep: | $(RUNS)
+	out=$(RUNS)/driver_sweep.txt; \
+	echo "# recorded by make driver-sweep on commit $(COMMIT): signoff sim printout, then the summary of python3 -m skitra.runs codes" > $$out; \
+	signoff sim signoff/skitra.toml driver --corner $(LOCKED_CORNERS) --samples 0 --at code=$(CODES) -j $(JOBS) >> $$out; \
+	$(PYTHON) -m skitra.runs codes $$out --corners $(LOCKED_CORNERS) > $$out.summary || exit 1; \
+	cat $$out.summary >> $$out; cat $$out.summary; rm $$out.summary
+	$(PYTHON) -m skitra.plots driver-sweep
 
 # doc/layout_pair.png and doc/layout_bank.png from the drawn core
 layout-plots: layout

@@ -1,6 +1,7 @@
-"""Tables from the printouts of recorded `signoff sim` runs: the transformer window and the crossings.
+"""Tables from the printouts of recorded `signoff sim` runs: the transformer window, the crossings and the
+driver at every code.
 
-Run: python3 -m skitra.runs {tuned,window,crossings} FILE ...
+Run: python3 -m skitra.runs {tuned,window,crossings,codes} FILE ...
 """
 
 import argparse
@@ -162,6 +163,20 @@ def crossings(runs, corners, short_corners):
                                  "trim_reading_min_mv", "trim_gate_max_v"], short_rows)
 
 
+CODE_FIGURES = ["pout_dbm", "drain_eff_pct", "h3_dbc", "vd_peak_v", "supply_mw", "drain_mw", "vdet_v",
+                "vdet_ref_v", "msb_min_v"]
+
+
+def codes(runs, corners):
+    """Driver figures at every code of each corner."""
+    rows = []
+    for corner in corners:
+        for code in range(CODES):
+            driver = find(runs, "driver", corner, code=code)
+            rows.append([corner, code] + [f"{figure(driver, name):.4g}" for name in CODE_FIGURES])
+    return table(["corner", "code"] + CODE_FIGURES, rows)
+
+
 def numbers(text):
     return [float(x) for x in text.split(",") if x]
 
@@ -186,6 +201,9 @@ def main(argv):
     cross.add_argument("file")
     cross.add_argument("--corners", type=names, required=True)
     cross.add_argument("--short-corners", type=names, default=[])
+    sweep = commands.add_parser("codes")
+    sweep.add_argument("file")
+    sweep.add_argument("--corners", type=names, required=True)
     args = parser.parse_args(argv[1:])
 
     try:
@@ -196,8 +214,10 @@ def main(argv):
             print(",".join(str(c) for c in neighbours(code)) if args.neighbours else code)
         elif args.command == "window":
             print("\n".join(window(runs, args.corners, args.kh, args.cm_corners)))
-        else:
+        elif args.command == "crossings":
             print("\n".join(crossings(runs, args.corners, args.short_corners)))
+        else:
+            print("\n".join(codes(runs, args.corners)))
     except (OSError, RunsError) as error:
         sys.exit(f"runs: {error}")
 

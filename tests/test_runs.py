@@ -152,3 +152,29 @@ def test_main_prints_tuned_neighbours(tmp_path, capsys):
     assert capsys.readouterr().out.strip() == "0,1"
     with pytest.raises(SystemExit):
         runs.main(["runs", "tuned", str(path), "ss_hot"])
+
+
+def sweep_line(corner, code, pout):
+    return (f"driver {corner} code={code}.0: pout_dbm={pout}, drain_eff_pct=50.5, h3_dbc=-30.25, vd_peak_v=3.7, "
+            f"vd_peak_en_v=3.6, supply_mw=77.5, drain_mw=29.5, predrv_mw=48, idle_pa_ma=0.02, vdet_v=0.98, "
+            f"vdet_ref_v=0.381, msb_min_v=1.1, msb_max_v=3.3")
+
+
+def test_codes_table_in_code_order():
+    lines = [sweep_line("ss_hot", code, 10 + code / 10) for code in range(15, -1, -1)]
+    rows = [line.split() for line in runs.codes(runs.parse(lines), ["ss_hot"])]
+    assert rows[0][:4] == ["corner", "code", "pout_dbm", "drain_eff_pct"]
+    assert [row[1] for row in rows[1:]] == [str(code) for code in range(16)]
+    assert rows[1][2:5] == ["10", "50.5", "-30.25"]
+    assert rows[-1][2] == "11.5"
+
+
+def test_codes_table_needs_every_code_and_figure():
+    lines = [sweep_line("tt", code, 11.8) for code in range(16)]
+    with pytest.raises(RunsError):
+        runs.codes(runs.parse(lines[:-1]), ["tt"])
+    with pytest.raises(RunsError):
+        runs.codes(runs.parse(lines), ["tt", "ff_cold"])
+    lines[5] = lines[5].replace("drain_eff_pct=50.5", "drain_eff_pct=nan")
+    with pytest.raises(RunsError):
+        runs.codes(runs.parse(lines), ["tt"])
