@@ -42,12 +42,17 @@ def idle_current(t, i_pa, times):
     return max(before, after, key=abs)
 
 
+def steady_end(times):
+    """End of the last whole carrier cycle before en falls."""
+    period = 1 / F0
+    return times["start"] + round((times["en_fall"] - times["start"]) / period - 0.5) * period
+
+
 def driver_figures(folder):
     t, w = measure.read_wrdata(folder / "driver.txt", DRIVER_SIGNALS)
     times = read_times(folder)
-    period = 1 / F0
-    t_end = times["start"] + round((times["en_fall"] - times["start"]) / period - 0.5) * period
-    t_begin = t_end - CYCLES * period
+    t_end = steady_end(times)
+    t_begin = t_end - CYCLES / F0
 
     a1 = measure.harmonic(t, w["rfout"], F0, 1, t_end, CYCLES)
     a3 = measure.harmonic(t, w["rfout"], F0, 3, t_end, CYCLES)
