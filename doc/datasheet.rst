@@ -1,0 +1,802 @@
+skitra datasheet
+================
+
+skitra is a hard-macro transmit driver on SKY130 for the cellular link of a wearable health monitor. It delivers at least 10 dBm into 50 Ω at 1.8 GHz from a transformer-coupled inverse class-D (class-D⁻¹) stage. Two thick-oxide switches (nfet_g5v0d10v5) drive the ends of a centre-tapped primary in antiphase, and the centre tap takes the drain supply. The primary, the capacitance at the drains and the reflected load form a parallel tank at 1.8 GHz, so each drain carries a half-sine and the secondary delivers a sinusoid into the load. Process spread detunes the tank by up to 7 %, so a 4-bit MIM bank at the drains is trimmed once at production test from the reading of an on-chip peak detector, and the code is fused.
+
+Every figure in this datasheet comes from a recorded run or from the sign-off run, named beside it with its make target and commit. "Extracted" means that the switching pair and the tuning bank were simulated from their extracted layout and every other block from its schematic, with the kit's models, junction areas and estimated wire loads. "Schematic" means that every block was simulated from its schematic. Apart from the trim-mode crossings under Model figures, no figure comes from the driver model, whose normal-mode part is not built.
+
+Block diagram
+-------------
+
+::
+
+    rfin_p ──┐  ┌───────────┐ gp ┌──────┐ dp ──┬──────┬─────┬──────┐
+             ├──┤  predrv   ├────┤ pair │      │ bank │ inj │ xfmr ├── rfout ──┬── 50 Ω
+    rfin_n ──┘  │ en, tmode ├────┤      │ dn ──┴──────┴─────┴──┬───┘           │
+                └─────┬─────┘ gn └──────┘    trim[3:0]          ct = vdd_pa     det ── vdet, vdet_ref
+                      └── ip, in (trim mode) ──► inj
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - cell
+     - contents
+     - view
+   * - pre-driver
+     - skitra_predrv
+     - two matched inverter chains on 1.8 V devices with an even inversion count, gating on en and tmode, the injector's drive, pull-downs on en, tmode and both gates
+     - schematic
+   * - switching pair
+     - skitra_pair
+     - two nfet_g5v0d10v5 of 100 fingers of 10 µm, l 0.5 µm, sources on vss
+     - drawn
+   * - tuning bank
+     - skitra_bank, skitra_bank_bias
+     - four binary bits in two mirrored single-ended halves, each bit a MIM from each drain to vss through its own nfet_g5v0d10v5, with the bits' bias resistors and inverters in a cell of their own
+     - drawn (bias cell schematic)
+   * - injector
+     - skitra_inj
+     - a current-steering pair that switches a fixed tail current between dp and dn in trim mode, off in normal mode
+     - schematic
+   * - detector
+     - skitra_det
+     - capacitive divider from rfout, diode-connected MOS rectifier with hold MIM and bleed, source follower, and an identical replica without RF for vdet_ref
+     - schematic
+   * - transformer
+     - skitra_xfmr
+     - lumped centre-tapped step-down transformer, outside the drawn core (see Transformer)
+     - lumped model
+   * - top level
+     - skitra
+     - fixed tank MIM of 8.52 × 8.52 µm from each drain to vss, 20 pF of vdd_pa decoupling MIM
+     - schematic
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - level
+     - use
+   * - rfin_p, rfin_n
+     - input
+     - 0 to vdd, 1.8 GHz
+     - complementary carrier, both low when idle
+   * - en
+     - input
+     - static, vdd
+     - enable, pulled down inside (about 100 kΩ)
+   * - tmode
+     - input
+     - static, vdd
+     - trim mode, high only at production test, pulled down inside (about 100 kΩ)
+   * - trim0 to trim3
+     - input
+     - static, vdd
+     - tuning code from the fuse block, trim0 the least significant bit
+   * - rfout
+     - output
+     - RF
+     - hot end of the secondary, into the 50 Ω load
+   * - vdet
+     - output
+     - DC
+     - detector reading
+   * - vdet_ref
+     - output
+     - DC
+     - detector replica with no RF input
+   * - vdd
+     - supply
+     - 1.62 to 1.98 V
+     - pre-driver, bank control, injector, detector
+   * - vdd_pa
+     - supply
+     - 1.14 to 1.26 V
+     - drain supply through the transformer's centre tap
+   * - vss
+     - ground
+     -
+     - the only net that taps the substrate
+
+The macro holds no clocked logic. The code arrives as static levels from the fuse block, and the tester drives the same pins through the SoC's test access before the fuses are blown.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - minimum
+     - typical
+     - maximum
+     - note
+   * - vdd
+     - 1.62 V
+     - 1.8 V
+     - 1.98 V
+     -
+   * - vdd_pa
+     - 1.14 V
+     - 1.2 V
+     - 1.26 V
+     -
+   * - junction temperature
+     - −20 °C
+     - 25 °C
+     - 85 °C
+     -
+   * - carrier frequency, normal mode
+     -
+     - 1.8 GHz
+     -
+     - only 1.8 GHz was simulated in normal mode
+   * - carrier frequency, trim mode
+     - 1.71 GHz
+     -
+     - 1.89 GHz
+     - the two frequencies of the trim
+   * - carrier drive
+     -
+     - 0 to vdd, 40 ps edges, 50 Ω source
+     -
+     - as applied in every testbench
+   * - load at rfout
+     -
+     - 50 Ω
+     -
+     - only 50 Ω was simulated
+   * - load at vdet and vdet_ref
+     -
+     - 10 pF
+     -
+     - as applied in every testbench
+   * - transformer inductance against nominal
+     - −5 %
+     -
+     - +5 %
+     - see Transformer
+
+Process is characterised at the four corners of the specification. The slow corners take high resistance and capacitance and an inductance 5 % above nominal, and the fast corner takes the opposite, so that the passives widen the detuning that the trim must cover.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process
+     - temperature
+     - vdd
+     - vdd_pa
+     - resistors and capacitors
+     - transformer inductance
+   * - tt
+     - tt
+     - 25 °C
+     - 1.8 V
+     - 1.2 V
+     - typical
+     - nominal
+   * - ss hot
+     - ss
+     - 85 °C
+     - 1.62 V
+     - 1.14 V
+     - high
+     - +5 %
+   * - ss cold
+     - ss
+     - −20 °C
+     - 1.62 V
+     - 1.14 V
+     - high
+     - +5 %
+   * - ff cold
+     - ff
+     - −20 °C
+     - 1.98 V
+     - 1.26 V
+     - low
+     - −5 %
+
+The crossings of these ranges (fast and hot at low supply, and passives against transistors) were run once outside the sign-off, with the results in doc/crossings.rst.
+
+Transformer
+-----------
+
+The transformer is not part of the drawn macro. Its lumped model (spice/skitra_xfmr.spice) sets the requirements that the integrated transformer must meet, and the macro is characterised with exactly these values.
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - value
+   * - primary inductance, differential
+     - 9.0 nH
+   * - primary halves Lh, each
+     - 4.5 nH/(1 + kh), 2.90 nH at kh 0.55
+   * - coupling between the primary halves, kh
+     - 0.55 nominal
+   * - secondary inductance
+     - 2.6 nH, cold end on vss
+   * - coupling, whole primary to secondary
+     - k 0.756 (1.83 nH of mutual inductance from each half)
+   * - quality factor of both windings at 1.8 GHz
+     - 14 (series resistance 3.6 Ω each half, 2.1 Ω secondary)
+   * - centre tap
+     - vdd_pa
+   * - inductance tolerance
+     - ±5 %, with every inductance and resistance scaled alike
+
+In common mode each drain sees Lh·(1 − kh) to the centre tap. With the capacitance from each drain to vss this places the common-mode resonance near twice the carrier, where the drains' even harmonics must see a high impedance. The third harmonic at the load worsens when that resonance moves either way, so the halves' coupling is a window and not a bound.
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - window
+     - nominal
+   * - Lh·(1 − kh), each drain to the tap
+     - 1.2 to 1.5 nH
+     - 1.31 nH
+   * - kh at 9.0 nH differential
+     - 0.50 to 0.58
+     - 0.55
+
+Inside the window the output power moves by less than 0.1 dB, the drain efficiency stays between 48.2 and 52.8 %, and the third harmonic stays at or below −26.5 dBc at tt, ss hot and ff cold. Leaving the window costs the third harmonic first:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lh·(1 − kh)
+     - kh
+     - common-mode resonance
+     - third harmonic
+     - drain efficiency
+     - output power
+   * - 1.93 nH
+     - 0.40
+     - 2.76 to 2.79 GHz
+     - −22.5 to −24.8 dBc, outside the limit at all three corners
+     - 5.3 to 5.8 points below kh 0.55
+     - 10.73 to 12.47 dBm
+   * - 1.50 nH (lower edge)
+     - 0.50
+     - 3.13 to 3.17 GHz
+     - −26.5 dBc at ss hot, −28.1 dBc at tt
+     - 48.2 to 51.2 %
+     - 10.90 to 12.60 dBm
+   * - 1.20 nH (upper edge)
+     - 0.58
+     - 3.50 to 3.55 GHz
+     - −30.6 to −33.5 dBc
+     - 50.7 to 52.8 %
+     - 10.96 to 12.66 dBm
+   * - 0.79 nH
+     - 0.70
+     - 4.30 to 4.36 GHz
+     - −17.1 to −18.8 dBc
+     - 40.9 to 41.7 %
+     - 10.47 dBm at ss hot, 0.47 dB above its limit
+
+The −25 dBc limit is reached at kh 0.47 at ss hot and 0.45 at tt below the window, and at kh 0.62 to 0.64 above it (interpolated between the recorded points). The lower edge is the thinner one, and a trim that lands one code high moves the design toward it, since one code lowers the common-mode resonance by 0.04 to 0.07 GHz. Source: driver and tank benches at the tuned code of tt, ss hot and ff cold, extracted, `make kh-window`, commit efca497 (doc/runs/kh_window.txt, doc/transformer.rst).
+
+Electrical characteristics
+--------------------------
+
+The characteristics below hold after trim, at the code that the tester fuses at each corner. The sign-off run is the trim bench of `signoff run signoff/skitra.toml` on commit 7808afa. It picks the code with the tester from the model's two-frequency record and runs the driver deck and the tank deck at that code, and the transistors' own records (`make trim-records`) give the same codes. The circuit, benches and layout have not changed since. The driver bench at every code (`make driver-sweep`, commit 7a013f4) gives the same figures at the fused codes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - ss hot
+     - ss cold
+     - tt
+     - ff cold
+     - minimum
+     - maximum
+     - limit
+     - source
+   * - code fused
+     - 3
+     - 3
+     - 7
+     - 12
+     -
+     -
+     -
+     - extracted, sign-off run
+   * - resonance error at the fused code
+     - +0.49 %
+     - +0.69 %
+     - +0.02 %
+     - +0.26 %
+     - +0.02 %
+     - +0.69 %
+     - within ±3 %
+     - extracted, sign-off run
+   * - output power into 50 Ω
+     - 10.96 dBm
+     - 11.24 dBm
+     - 11.87 dBm
+     - 12.65 dBm
+     - 10.96 dBm
+     - 12.65 dBm
+     - at least 10 dBm
+     - extracted, sign-off run
+   * - drain efficiency
+     - 52.7 %
+     - 55.6 %
+     - 51.7 %
+     - 50.1 %
+     - 50.1 %
+     - 55.6 %
+     - at least 30 %
+     - extracted, sign-off run
+   * - third harmonic at the load
+     - −30.1 dBc
+     - −30.8 dBc
+     - −32.6 dBc
+     - −50.6 dBc
+     - −50.6 dBc
+     - −30.1 dBc
+     - at most −25 dBc
+     - extracted, sign-off run
+   * - peak drain voltage, whole run with carrier and en start and stop
+     - 3.13 V
+     - 3.27 V
+     - 3.69 V
+     - 4.29 V
+     - 3.13 V
+     - 4.29 V
+     - at most 5.0 V
+     - extracted, sign-off run
+   * - supply power, all supplies
+     - 62.0 mW
+     - 61.2 mW
+     - 77.7 mW
+     - 95.1 mW
+     - 61.2 mW
+     - 95.1 mW
+     - at most 90 mW at tt
+     - extracted, sign-off run
+   * - common-mode resonance at the fused code
+     - 3.39 GHz
+     - 3.40 GHz
+     - 3.36 GHz
+     - 3.35 GHz
+     - 3.35 GHz
+     - 3.40 GHz
+     -
+     - extracted, make kh-window
+
+The typical column is tt. The supply power is bounded at tt only, and the other corners are given for information. The −50.6 dBc third harmonic at ff cold is a narrow null and should not be read as margin (see Transformer). The common-mode resonances come from the tank bench at every code (`make kh-window`, commit efca497).
+
+The supply power divides between the drain supply and vdd as follows, from the driver bench at the fused code (`make driver-sweep`, commit 7a013f4, extracted, doc/runs/driver_sweep.txt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, code
+     - vdd_pa power
+     - vdd power
+     - vdet while transmitting
+     - vdet_ref while transmitting
+   * - ss hot, 3
+     - 23.7 mW
+     - 38.3 mW
+     - 0.743 V
+     - 0.251 V
+   * - ss cold, 3
+     - 23.9 mW
+     - 37.3 mW
+     - 0.667 V
+     - 0.137 V
+   * - tt, 7
+     - 29.7 mW
+     - 48.0 mW
+     - 0.978 V
+     - 0.381 V
+   * - ff cold, 12
+     - 36.7 mW
+     - 58.4 mW
+     - 1.280 V
+     - 0.572 V
+
+Most of the vdd power is the pre-driver's, which charges the pair's gates at 1.8 GHz (42.8 mW at tt with the pair's drains on resistors, schematic, `make bench-corners`, commit 7808afa).
+
+Under mismatch at tt (10 fixed-seed samples of the trim bench, same sign-off run) every sample fuses code 7, with a resonance error of +0.015 to +0.023 %, 11.86 to 11.87 dBm, −32.2 to −32.9 dBc and a peak drain voltage of 3.67 to 3.70 V.
+
+Other characteristics at tt, code 7, extracted unless marked:
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - value
+     - source
+     - run
+   * - vdd_pa current while idle, before and after the bursts
+     - 0.018 mA
+     - extracted
+     - `make driver-codes`, commit 7808afa
+   * - vdd_pa current in every legal idle state, both supply orders
+     - 0.019 mA at most
+     - extracted
+     - `make idle-states`, commit 7808afa
+   * - peak drain voltage around the en stop and start
+     - 3.58 V
+     - extracted
+     - `make driver-codes`, commit 7808afa
+   * - lowest MSB switch node of the bank, codes 0 and 15
+     - 1.07 V (bit off), −0.15 V (bit on)
+     - extracted
+     - `make driver-codes`, commit 7808afa
+   * - impedance at resonance, differential
+     - 255 Ω
+     - extracted
+     - `make tank-reach`, commit 7808afa
+   * - gate crossing voltage of the pair (ss hot, tt, ff cold)
+     - 1.31 V, 1.42 V, 1.59 V
+     - schematic
+     - `make bench-corners`, commit 7808afa
+   * - gate rise and fall, 20 to 80 % (slowest at ss hot)
+     - 40 ps and 38 ps (52 ps)
+     - schematic
+     - `make bench-corners`, commit 7808afa
+
+Model figures
+-------------
+
+The driver model's figures at the fused code go in the table below. Its normal-mode part is not built, so the model columns are empty and the specification's row on the model's agreement with the transistors (within 0.5 dB of output power at each corner) stays open in signoff/pending. The transistor column repeats the characteristics above for the comparison.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, code
+     - output power, transistors (extracted)
+     - output power, model
+     - model minus transistors
+     - drain efficiency, model
+     - third harmonic, model
+     - vdet, model
+   * - ss hot, 3
+     - 10.96 dBm
+     - not built
+     - not built
+     - not built
+     - not built
+     - not built
+   * - ss cold, 3
+     - 11.24 dBm
+     - not built
+     - not built
+     - not built
+     - not built
+     - not built
+   * - tt, 7
+     - 11.87 dBm
+     - not built
+     - not built
+     - not built
+     - not built
+     - not built
+   * - ff cold, 12
+     - 12.65 dBm
+     - not built
+     - not built
+     - not built
+     - not built
+     - not built
+
+The model's trim-mode part is built and runs in the trim bench. Its two-frequency balance crossing lies within 0.04 codes of the transistors' at every corner (7.48 against 7.51 at tt, 3.82 against 3.84 at ss hot, 3.90 against 3.86 at ss cold, 12.63 against 12.65 at ff cold, sign-off run on commit 7808afa).
+
+Waveforms
+---------
+
+.. image:: waveforms_tt.png
+
+In steady operation at tt each drain carries a half-sine of 3.39 V peak while its switch is off and stays near 0.02 V while it is on, and rfout carries a sinusoid of 1.23 V peak. The whole run, with the carrier and en starting and stopping, peaks at 3.69 V. Source: driver bench at tt, code 7, extracted, `make waveforms`, commit 71c739c. The waveform itself is not kept.
+
+Spread before trim
+------------------
+
+At the nominal code 7 the zero-phase resonance of the tank lies between −6.4 % and +7.1 % of 1.8 GHz over the corners. The bank reaches 1.8 GHz at every corner with at least two codes to spare: code 2 resonates above and code 13 below 1.8 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - resonance at code 7
+     - resonance at codes 2 and 13
+     - resonance at codes 0 and 15
+   * - ss hot
+     - 1.6851 GHz (−6.38 %)
+     - 1.844, 1.536 GHz
+     - 1.921, 1.495 GHz
+   * - ss cold
+     - 1.6871 GHz (−6.27 %)
+     - 1.848, 1.537 GHz
+     - 1.926, 1.496 GHz
+   * - tt
+     - 1.8003 GHz (+0.02 %)
+     - 1.953, 1.653 GHz
+     - 2.026, 1.612 GHz
+   * - ff cold
+     - 1.9279 GHz (+7.11 %)
+     - 2.074, 1.784 GHz
+     - 2.142, 1.744 GHz
+
+Source: tank bench, extracted, `make tank-reach`, commit 7808afa (doc/runs/tank_reach.txt). At the crossings of the ranges the tuned code runs from 4 (fast transistors with high passives) to 12 (fast and hot at low supply), see doc/crossings.rst.
+
+In normal mode the output power barely depends on the code, which is why the trim reads the tank in trim mode and not from the output. The driver at every code shows what a die delivers untrimmed or mistrimmed.
+
+.. image:: driver_sweep.png
+
+Left at code 7, the third harmonic misses the −25 dBc limit at three of the four corners (−24.3 dBc at ss hot, −24.5 dBc at ss cold, −23.8 dBc at ff cold), and the drain efficiency falls to 43.1 % at ss hot. Over every code and corner the output power stays between 9.96 dBm (ss hot, code 15) and 13.01 dBm (ff cold, code 0), and moves by at most 1.1 dB over the codes at one corner. The peak drain voltage is highest at ff cold and code 0, at 4.85 V. A die trimmed one code away from its fused code still meets every limit at the four corners. Its resonance error is then at most 2.65 % (ss cold, code 2, `make trim-records`) and its third harmonic at worst −28.2 dBc (ss hot, code 4).
+
+Source: driver bench at every code and corner, extracted, `make driver-sweep`, commit 7a013f4 (doc/runs/driver_sweep.txt). The stars mark the code fused at each corner.
+
+Operating modes
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - mode
+     - en
+     - tmode
+     - rfin_p, rfin_n
+     - pair
+     - vdd_pa current
+   * - normal
+     - high
+     - low
+     - complementary carrier
+     - switching
+     - 24.8 mA at tt, code 7
+   * - idle
+     - low
+     - any
+     - any
+     - off
+     - 0.02 mA
+   * - idle
+     - high
+     - any
+     - both low
+     - off
+     - 0.02 mA
+   * - trim
+     - high
+     - high
+     - complementary carrier
+     - off, injector on
+     - 2.8 mA at tt, 2.0 to 3.9 mA over the corners
+
+The idle currents come from `make idle-states`, commit 7808afa, which holds every static input state in both supply orders at tt (extracted), and the trim current from `make trim-records`, commit a48e04c. The normal-mode current is the vdd_pa power of the driver bench at tt over vdd_pa (`make driver-sweep`, commit 7a013f4).
+
+These rules hold at all times:
+
+- The carrier must start and stop with both inputs low.
+- en may change only while the carrier runs or while both inputs are low.
+- en must fall before the carrier parks.
+- tmode is high only at production test. Trim mode also needs en high, and with en low the macro is idle whatever tmode is.
+- The code changes only while idle or in trim mode. A code change while the pair switches was not simulated.
+
+A carrier parked with one input high while en is high holds one switch on. vdd_pa then drives 94 mA through half a winding at tt (187 mA with both inputs high, `make idle-states`), and the next edge releases the stored current as a drain spike that the design review puts at 7 to 9 V, above the 5.0 V limit (doc/design_review.rst, R1). With en low or with both inputs low, both gates are held low by the pre-driver, and the gates' own pull-downs hold them low while vdd is absent. The driver bench drops en and raises it again while the carrier runs, and the drain peaks at 3.58 V around those edges at tt.
+
+Production trim
+---------------
+
+The tank is trimmed once at test, in trim mode. The pair's gates are held low, and the injector switches a fixed tail current between the drains, so the voltage on the secondary follows the tank's impedance at the carrier frequency. Every code from 0 to 15 is read twice, with the carrier at 1.71 GHz and at 1.89 GHz (1.8 GHz ± 5 %), and each reading is vdet − vdet_ref. The difference of the two readings (1.71 GHz minus 1.89 GHz) rises through zero with code, because the low codes resonate high and read more at 1.89 GHz. The tester interpolates the difference against code to its zero crossing, subtracts the typical offset between the crossing and the zero-phase code, and fuses the nearest code. An offset of vdet against vdet_ref and the detector's gain and law cancel in the balance, since the detector is monotonic.
+
+.. image:: trim_balance.png
+
+The upper plot gives the difference against code at each corner, with its crossing dashed, and the lower plot the zero-phase resonance error of each code, with the ±3 % band shaded. The stars mark the code fused. Source: trim-mode bench at every code and both frequencies and tank bench at every code, extracted, `make trim-records`, commit a48e04c (doc/runs/trim_records_*.txt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - zero-phase code
+     - crossing
+     - code fused
+     - its resonance error
+     - code nearest 1.8 GHz
+     - slope of the difference at the crossing
+   * - ss hot
+     - 3.26
+     - 3.84
+     - 3
+     - +0.49 %
+     - 3
+     - 1.52 mV a code
+   * - ss cold
+     - 3.35
+     - 3.86
+     - 3
+     - +0.69 %
+     - 3
+     - 1.79 mV a code
+   * - tt
+     - 7.01
+     - 7.51
+     - 7
+     - +0.02 %
+     - 7
+     - 2.49 mV a code
+   * - ff cold
+     - 12.22
+     - 12.65
+     - 12
+     - +0.26 %
+     - 12
+     - 3.27 mV a code
+
+Over every code, both frequencies and the four corners the readings lie between 9.2 mV (ss hot, code 15, 1.89 GHz) and 90.5 mV (ff cold, code 7, 1.89 GHz), and the pair's gates stay below 6.1 mV (`make trim-records`, commit a48e04c). At tt and code 7 rfout carries 172 mV at 1.71 GHz and 177 mV at 1.89 GHz, and the readings are 45.5 and 46.9 mV. The difference is not monotonic far from its crossing at ff cold, where it dips by 0.20 mV from code 0 to code 1, which the tester accepts.
+
+Record
+~~~~~~
+
+A record is a CSV file with the header ``code,freq_hz,vdet_v,vdet_ref_v`` and one row for each code from 0 to 15 at each of the two frequencies, 32 rows in any order. Lines starting with ``#`` may precede the header. Voltages are in volts and frequencies in hertz.
+
+::
+
+    code,freq_hz,vdet_v,vdet_ref_v
+    0,1710000000,0.42267,0.38677
+    0,1890000000,0.43633,0.38672
+    ...
+
+Tester
+~~~~~~
+
+::
+
+    python3 -m skitra.tester RECORD [--template FILE]
+
+The tester prints ``code = N`` and exits 0, or prints its reason and exits non-zero. The template (skitra/tables/trim_template.csv) holds the offset between the crossing and the zero-phase code (0.467 codes) and the step s by which (1.8 GHz/f)² of the zero-phase resonance grows a code near 1.8 GHz (0.0306). It is generated from the trim bench at tt, extracted, and the sign-off run fails when the model's offset at tt drifts from it by more than 0.1 codes.
+
+A die fails when:
+
+- the difference crosses zero more than once, or falls through zero,
+- the readings at both frequencies span less than 1 mV over the codes (injector dead),
+- the zero-phase code z lies below −0.5 or above 15.5 and the end code e would resonate more than 2 % away from 1.8 GHz, at f = 1.8 GHz · (1 + (e − z)·s)^−1/2 (with no sign change the crossing is extrapolated from the two end codes),
+- the record or the template is missing or garbled.
+
+A zero-phase code beyond the range but within 2 % fuses the end code.
+
+Test time
+~~~~~~~~~
+
+A die takes 32 readings. The trim-mode bench starts each reading from rest with the carrier at its frequency, and averages vdet and vdet_ref over carrier cycles 45 to 54 (26 to 32 ns at 1.71 GHz). How much earlier the reading settles was not simulated. The detector's attack from −12 to 12 dBm is 3.1 ns at tt and 4.3 ns at ss hot into 10 pF (schematic, `make bench-corners`, commit 7808afa). The tester script takes 0.3 s on one record (`time python3 -m skitra.tester tests/cases/trim_tt.csv` on the project's build machine), most of it Python's start-up. The time that the tester needs to set each code and frequency and to measure two DC voltages depends on the tester and is not given here, and neither is the time to blow the fuses.
+
+Detector
+--------
+
+The detector reads the carrier's amplitude at rfout. vdet rises with the delivered power, and vdet_ref is a replica without RF input that follows vdet's offset with supply, process and temperature. The reading is vdet − vdet_ref.
+
+.. image:: detector_curve.png
+
+The level on the horizontal axis is the power that the source delivers into the 50 Ω load with the detector connected, with the detector's loading of 0.04 to 0.06 dB not subtracted. vdet_ref is taken at the −12 dBm level and moves by at most 0.6 mV over the levels. ss hot and ss cold give the same curve at the same temperature, since they differ only in temperature, the drain supply and the transformer, and the detector bench holds neither of the last two. Source: detector bench at −20, 25 and 85 °C at each corner, schematic, `make bench-corners`, commit 7808afa (doc/runs/detector_corners.txt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - delivered power
+     - tt, −20 °C
+     - tt, 25 °C
+     - tt, 85 °C
+     - ss, 85 °C
+     - ff, −20 °C
+   * - −12 dBm
+     - 12.9 mV
+     - 11.5 mV
+     - 10.0 mV
+     - 9.5 mV
+     - 13.7 mV
+   * - 0 dBm
+     - 115.0 mV
+     - 109.4 mV
+     - 102.2 mV
+     - 97.1 mV
+     - 121.4 mV
+   * - 4 dBm
+     - 208.6 mV
+     - 201.4 mV
+     - 192.0 mV
+     - 183.1 mV
+     - 219.4 mV
+   * - 10 dBm
+     - 475.2 mV
+     - 464.8 mV
+     - 450.8 mV
+     - 433.0 mV
+     - 495.6 mV
+   * - 12 dBm
+     - 617.8 mV
+     - 605.9 mV
+     - 589.8 mV
+     - 568.2 mV
+     - 642.0 mV
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - value
+     - source
+   * - vdet_ref at tt, −20, 25 and 85 °C
+     - 0.338, 0.387, 0.451 V
+     - schematic
+   * - vdet_ref over the corners and temperatures
+     - 0.144 to 0.673 V
+     - schematic
+   * - rise of vdet from 4 to 12 dBm
+     - 0.404 V at tt, 25 °C, at least 0.385 V (ss hot)
+     - schematic
+   * - conversion error through the curve at tt, 25 °C, 4 to 12 dBm, tt from −20 to 85 °C
+     - 0.41 dB at most
+     - schematic
+   * - same, over every corner and temperature
+     - 0.79 dB at most (ss, 85 °C)
+     - schematic
+   * - attack, −12 to 12 dBm
+     - 3.1 ns at tt, 4.3 ns at ss hot
+     - schematic
+   * - loading of rfout
+     - 0.047 dB at tt, 0.040 to 0.056 dB over the corners and temperatures
+     - schematic
+   * - vdd current
+     - 0.44 mA at tt, 0.28 to 0.64 mA over the corners and temperatures
+     - schematic
+   * - largest voltage across a 1.8 V device at 13 dBm
+     - 1.49 V (ss cold)
+     - schematic
+
+Every figure in both tables comes from `make bench-corners`, commit 7808afa (doc/runs/detector_corners.txt). The conversion error is the largest difference between the power that a reading converts to through the curve taken at tt and 25 °C (skitra/tables/detector_curve.csv) and the delivered power, from 4 to 12 dBm. The specification's stretch goal is 1.5 dB across temperature. The replica cancels most of the drift with temperature: from −20 to 85 °C at tt vdet_ref rises by 113 mV, while the reading at 12 dBm falls by 28 mV.
+
+Layout
+------
+
+The switching pair (skitra_pair) and the tuning bank (skitra_bank) are drawn by layout/core.py into build/gds/ (`make layout`). Each cell is an exact mirror image about its vertical centre axis, with the dp half on the left and the dn half on the right. The lower edge of each cell faces the pre-driver and the trim pins, and the upper edge faces the transformer's ports. One hvi region covers each cell, and vss is the only net that taps the substrate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - size
+     - contents
+     - ports
+   * - skitra_pair
+     - 184.8 × 23.4 µm
+     - one diffusion row, 100 fingers of 10 µm a side, a shared source strip on the axis, a dummy finger at each end, p+ tap ring
+     - dp, dn (met4 drain buses), gp, gn (met3), vss (met1 rail)
+   * - skitra_bank
+     - 151.6 × 62.2 µm
+     - bits 0 to 2 in the lower row (10, 20 and 40 fingers of 11 µm a side), bit 3 in the upper row (80 fingers a side), MIM units of 6.3 × 6.3 µm above each switch (1, 2, 4 and 8 units)
+     - dp, dn (met4 top-plate bus), swp0 to swp3 and swn0 to swn3 (met3), trim0 to trim3 (met2), vss (met1)
+
+.. image:: layout_pair.png
+
+.. image:: layout_bank.png
+
+Both cells are clean in KLayout's deck and in Magic's full rules, and match their schematics in LVS (`signoff run signoff/core.toml --only drc,lvs`). The metal is sized by hand for 1 mA/µm of average current on met1 and met2. The wiring capacitance, the port metals and the current densities are given in doc/layout.md. The pre-driver, injector, detector, the bank's bias cell, the fixed tank MIMs, the decoupling and the transformer are not drawn.
+
+Not verified
+------------
+
+- The driver model's normal-mode part is not built, so the model's output power has not been compared with the transistors (the specification's row on model agreement is open in signoff/pending). The model's two-frequency record has been compared with the transistors' only at the fused code and its neighbours.
+- The transformer is a lumped model with an assumed coupling between its halves. No transformer was drawn or extracted, and Magic extracts no inductance.
+- Only the pair and the bank are drawn. The pre-driver, injector, detector, bank bias cell and top level are schematics with estimated wire loads, and no layout of the whole macro has been checked by DRC or LVS.
+- Normal mode was simulated at 1.8 GHz into 50 Ω only. Bandwidth, load mismatch, harmonics other than the third at the load, spectral purity and noise were not simulated.
+- Mismatch was run at tt only, over 10 fixed-seed samples. The crossings of the ranges were run once outside the sign-off.
+- The detector was simulated from its schematic alone, on a 50 Ω source at 1.8 GHz, and not at the trim frequencies of 1.71 and 1.89 GHz on its own. How fast vdet falls when a weaker reading follows a stronger one was not simulated, since each trim reading starts from rest.
+- The idle states and both supply orders were held at tt only, as static states, and no supply ramp was simulated.
+- The power-down mode with a defined wake-up is later work.
+- Device reliability (hot-carrier ageing, oxide stress at the drain peaks), electromigration beyond the hand sizing in doc/layout.md, and ESD were not checked.
