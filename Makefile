@@ -3,8 +3,10 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # parallel ngspice runs of the recorded runs
 JOBS ?= 2
+# commit that a recorded run names, marked when the circuit or its benches differ from it
+COMMIT = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- spice benches layout signoff skitra/post.py || echo +changes)
 
-.PHONY: test layout layout-plots pytest signoff pending driver tables idle-states trim-records lumped-records tank-reach driver-codes bench-corners detector-curve plots kh-window crossings model-compare
+.PHONY: test layout layout-plots pytest signoff pending driver tables idle-states trim-records lumped-records tank-reach driver-codes bench-corners detector-curve plots kh-window crossings model-compare waveforms driver-sweep
 
 test: layout pytest signoff pending
 
@@ -126,7 +128,7 @@ TRIM_RUNS := build/signoff/skitra.sim.trim/spec/trim
 
 model-compare: | $(RUNS)
 	out=$(RUNS)/model_compare.txt; \
-	echo "# recorded by make model-compare at commit $$(git rev-parse --short HEAD): signoff sim printout of the trim bench," \
+	echo "# recorded by make model-compare on commit $(COMMIT): signoff sim printout of the trim bench," \
 	    "then the summaries of python3 -m skitra.runs compare against $(RUNS)/trim_records_*.txt and of" \
 	    "python3 -m skitra.runs normal from each corner's command.log and model.csv" > $$out; \
 	signoff sim signoff/skitra.toml trim --corner $(LOCKED_CORNERS) --samples 0 -j $(JOBS) >> $$out; \
@@ -136,7 +138,7 @@ model-compare: | $(RUNS)
 	$(PYTHON) -m skitra.runs normal --corners $(LOCKED_CORNERS) --log '$(TRIM_RUNS)/{corner}/command.log' \
 	    --table '$(TRIM_RUNS)/{corner}/model.csv' >> $$out.summary || exit 1; \
 	cat $$out.summary >> $$out; cat $$out.summary; rm $$out.summary
-	$(PYTHON) -m skitra.plots model_compare
+	$(PYTHON) -m skitra.plots model-compare
 
 # detector conversion curve, a generated table
 detector-curve:
@@ -146,6 +148,22 @@ detector-curve:
 
 plots:
 	$(PYTHON) -m skitra.plots
+
+# drain and output waveforms at tt, code 7; the waveform stays in build/, only its picture is kept
+WAVE_RUN := build/signoff/skitra.sim.driver/spec/driver/tt_code_7.0
+
+waveforms:
+	-signoff sim signoff/skitra.toml driver --corner tt --samples 0 --at code=7
+	$(PYTHON) -m skitra.plots waveforms $(WAVE_RUN) --run "make waveforms, commit $(COMMIT)"
+
+# whole driver at every code and locked corner
+driver-sweep: | $(RUNS)
+	out=$(RUNS)/driver_sweep.txt; \
+	echo "# recorded by make driver-sweep on commit $(COMMIT): signoff sim printout, then the summary of python3 -m skitra.runs codes" > $$out; \
+	signoff sim signoff/skitra.toml driver --corner $(LOCKED_CORNERS) --samples 0 --at code=$(CODES) -j $(JOBS) >> $$out; \
+	$(PYTHON) -m skitra.runs codes $$out --corners $(LOCKED_CORNERS) > $$out.summary || exit 1; \
+	cat $$out.summary >> $$out; cat $$out.summary; rm $$out.summary
+	$(PYTHON) -m skitra.plots driver-sweep
 
 # doc/layout_pair.png and doc/layout_bank.png from the drawn core
 layout-plots: layout

@@ -1,8 +1,9 @@
-"""Tables from recorded runs: the transformer window, the crossings, and the
-model's trim records against the transistors'.
+"""Tables from recorded runs: the transformer window, the crossings, the driver at every
+code, and the model against the transistors.
 
-Run: python3 -m skitra.runs {tuned,window,crossings} FILE ...
+Run: python3 -m skitra.runs {tuned,window,crossings,codes} FILE ...
      python3 -m skitra.runs compare --corners C,... --model PATH --transistors PATH
+     python3 -m skitra.runs normal --corners C,... --log PATH --table PATH
 """
 
 import argparse
@@ -454,6 +455,20 @@ def read_model_codes(path):
     return tables
 
 
+CODE_FIGURES = ["pout_dbm", "drain_eff_pct", "h3_dbc", "vd_peak_v", "supply_mw", "drain_mw", "vdet_v",
+                "vdet_ref_v", "msb_min_v"]
+
+
+def codes(runs, corners):
+    """Driver figures at every code of each corner."""
+    rows = []
+    for corner in corners:
+        for code in range(CODES):
+            driver = find(runs, "driver", corner, code=code)
+            rows.append([corner, code] + [f"{figure(driver, name):.4g}" for name in CODE_FIGURES])
+    return table(["corner", "code"] + CODE_FIGURES, rows)
+
+
 def numbers(text):
     return [float(x) for x in text.split(",") if x]
 
@@ -487,6 +502,9 @@ def main(argv):
     driver.add_argument("--corners", type=names, required=True)
     driver.add_argument("--log", required=True)
     driver.add_argument("--table", required=True)
+    driver_codes = commands.add_parser("codes")
+    driver_codes.add_argument("file")
+    driver_codes.add_argument("--corners", type=names, required=True)
     args = parser.parse_args(argv[1:])
 
     try:
@@ -504,8 +522,10 @@ def main(argv):
             print(",".join(str(c) for c in neighbours(code)) if args.neighbours else code)
         elif args.command == "window":
             print("\n".join(window(runs, args.corners, args.kh, args.cm_corners)))
-        else:
+        elif args.command == "crossings":
             print("\n".join(crossings(runs, args.corners, args.short_corners)))
+        else:
+            print("\n".join(codes(runs, args.corners)))
     except (OSError, RunsError, tester.TesterError) as error:
         sys.exit(f"runs: {error}")
 
