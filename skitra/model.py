@@ -1,6 +1,6 @@
-"""Driver model, trim-mode part: the detector record a die gives at test.
+"""Driver model: the detector record a die gives at test, and the driver in normal mode.
 
-The injector steers its tail current I between dp and dn, a differential
+In trim mode the injector steers its tail current I between dp and dn, a differential
 square wave of +-I/2 whose odd harmonics are 2I/(n pi). Each reaches rfout
 through the transimpedance Zt(nf, code) of the tank's AC run at that code.
 The detector's diode sits near threshold, where it rectifies exponentially,
@@ -8,14 +8,17 @@ so its reading is K ln mean(exp(v/Vx)) over the rfout waveform v, which is
 K ln I0(A/Vx) for a sine of peak A. K and Vx are fitted to the detector's
 curve at the corner, so the harmonics count as the detector weighs them.
 
-In normal mode the pair steers the drain supply current I from one drain to
-the other, a differential square wave of +-I/2 whose transitions round its
-harmonics. Its fundamental 2I/pi sees the tank, the transformer's primary in
-parallel with the capacitance and loss of the bank and the devices at the
-drains, so the drains carry a half-sine of peak |V1| = 2I|Z1|/pi. The pair
-loses I Ron, so Vpa = Veff + I Ron with Veff I the fundamental's tank power,
-and the transitions draw a further loss from vdd_pa. The transformer takes
-its share of the tank power to the load through the network efficiency.
+In normal mode each drain is held at zero by its switch for half a period
+and follows the tank for the other half, a half-sine that the switch's body
+diode keeps from going below zero. The winding holds each drain's mean at
+Veff = Vpa - I Ron, which sets the half-sine's peak, pi Veff with the tank
+tuned. The tank is the transformer's primary in parallel with the
+capacitance and loss of the bank and the devices at the drains, and its
+conductance takes the power. With the tank capacitive a switch closes on a
+charged drain and discharges it. The square drive current's harmonics
+through the tank and the transitions' loss from vdd_pa come on top. The
+transformer takes its share of the tank power to the load through the
+network efficiency.
 """
 
 import math
@@ -160,6 +163,8 @@ def step_inv_f2(codes, fres_hz, f0=F0):
 
 PARAMETERS = ("vdd_pa_v", "ron_ohm", "transition_loss_w", "transition_s", "lscale")
 ORDERS = (1, 3, 5)
+# halves' coupling of the transformer in every bench
+KH = 0.55
 
 
 @dataclass(frozen=True)
@@ -198,18 +203,26 @@ def pair_from(parameters):
 
 @dataclass(frozen=True)
 class Tank:
-    """Differential capacitance and conductance across the drains besides the primary."""
+    """Differential capacitance and conductance across the drains besides the primary, and each drain's
+    own capacitance to vss."""
     c_farad: float
     g_siemens: float
+    c_drain_farad: float = 0.0
 
     def admittance(self, f):
         return self.g_siemens + 2j * math.pi * f * self.c_farad
 
 
-def tank_from_impedance(z_drains, transformer, f0=F0):
-    """Tank at a code from the differential impedance of its AC run at f0."""
+def tank_from_impedance(z_drains, transformer, f_cm=None, kh=KH, f0=F0):
+    """Tank at a code from the differential impedance of its AC run at f0, and from its common-mode
+    resonance f_cm, where each drain's capacitance meets Lh (1 - kh) to the centre tap."""
     rest = 1 / complex(z_drains) - 1 / xfmr.primary_impedance(transformer, f0)
-    return Tank(rest.imag / (2 * math.pi * f0), rest.real)
+    c_drain = 0.0
+    if f_cm is not None:
+        if not f_cm > 0:
+            raise ModelError("common-mode resonance must be positive")
+        c_drain = 1 / ((2 * math.pi * f_cm) ** 2 * xfmr.half_leakage(kh, transformer.lp))
+    return Tank(rest.imag / (2 * math.pi * f0), rest.real, c_drain)
 
 
 def drain_impedance(transformer, tank, f):
@@ -226,11 +239,63 @@ def current_shape(order, transition_s, f0=F0):
     return sinc(order * x) / (order * sinc(x))
 
 
-def drive_current(pair, z1):
-    """Supply current I: Vpa = Veff + I Ron with Veff I = (2I/pi)^2 Re(Z1) / 2."""
-    if not z1.real > 0:
+@dataclass(frozen=True)
+class Drains:
+    """Drain waveform at a tank phase, per volt of Veff, the drains' mean."""
+    peak: float
+    harmonics: dict
+
+
+def drains_at(phase):
+    """An open drain follows the tank, sin(theta + phase), held at zero by its switch's body diode.
+
+    A drain averages Veff, so the half-sine's peak is 2 pi Veff / (1 + cos phase), pi Veff when tuned.
+    The harmonics are those of the two drains' difference.
+    """
+    if not abs(phase) < math.pi / 2:
+        raise ModelError("tank phase must lie within 90 degrees")
+    # fine steps, because the closing drain jumps
+    steps = 16 * SAMPLES
+    theta = 2 * math.pi * (np.arange(steps) + 0.5) / steps
+    drain = np.where(theta < math.pi, np.maximum(0.0, np.sin(theta + phase)), 0.0)
+    difference = drain - np.roll(drain, steps // 2)
+    peak = 2 * math.pi / (1 + math.cos(phase))
+    harmonics = {n: peak * 2 * np.mean(difference * np.exp(-1j * n * theta)) for n in ORDERS}
+    return Drains(peak, harmonics)
+
+
+def hard_closing(tank, drains, phase, f0=F0):
+    """Conductance at the fundamental that stands for discharging each drain at its switch's closing.
+
+    With the tank capacitive the closing drain still holds peak sin|phase|, so each cycle loses
+    C_drain (peak sin phase)^2 f0 per volt of Veff squared.
+    """
+    if phase >= 0:
+        return 0.0
+    return 2 * tank.c_drain_farad * f0 * (drains.peak * math.sin(phase) / abs(drains.harmonics[1])) ** 2
+
+
+@dataclass(frozen=True)
+class Operating:
+    veff_v: float
+    current_a: float
+    v1: complex
+    drains: Drains
+
+
+def operating_point(pair, tank, transformer, f0=F0):
+    """Veff and the supply current I from Vpa = Veff + I Ron and Veff I = |V1|^2 (G1 + Ghard) / 2."""
+    z1 = drain_impedance(transformer, tank, f0)
+    g1 = (1 / z1).real
+    if not g1 > 0:
         raise ModelError("tank must absorb power at the carrier")
-    return pair.vdd_pa_v / (2 * z1.real / math.pi**2 + pair.ron_ohm)
+    phase = math.atan2(z1.imag, z1.real)
+    drains = drains_at(phase)
+    gain = abs(drains.harmonics[1])
+    conductance = g1 + hard_closing(tank, drains, phase, f0)
+    veff = pair.vdd_pa_v / (1 + 0.5 * gain**2 * conductance * pair.ron_ohm)
+    current = 0.5 * gain**2 * veff * conductance
+    return Operating(veff, current, gain * veff * np.exp(1j * phase), drains)
 
 
 @dataclass(frozen=True)
@@ -245,26 +310,24 @@ class Figures:
 def normal_mode(pair, tank, f0=F0, transformer=None):
     """Output power, drain efficiency, third harmonic at the load and drain peak for one tank."""
     transformer = pair.transformer if transformer is None else transformer
-    z1 = drain_impedance(transformer, tank, f0)
-    current = drive_current(pair, z1)
-    fundamental = 2 * current / math.pi
-    v1 = fundamental * z1
+    point = operating_point(pair, tank, transformer, f0)
 
     # load power from the primary's share of the tank
-    p_primary = 0.5 * abs(v1) ** 2 * (1 / xfmr.primary_impedance(transformer, f0)).real
+    p_primary = 0.5 * abs(point.v1) ** 2 * (1 / xfmr.primary_impedance(transformer, f0)).real
     p_out = p_primary * xfmr.network_efficiency(transformer, f0)
-    p_drain = pair.vdd_pa_v * current + pair.transition_loss_w
+    p_drain = pair.vdd_pa_v * point.current_a + pair.transition_loss_w
 
-    # harmonics at the load and across the drains
+    # clamped half-sines, and the square drive current's harmonics through the tank, taken in phase
     load = {}
     phase = 2 * math.pi * np.arange(SAMPLES) / SAMPLES
     drains = np.zeros(SAMPLES)
     for order in ORDERS:
         f = order * f0
-        drive = fundamental * current_shape(order, pair.transition_s, f0)
-        v = drive * drain_impedance(transformer, tank, f)
-        load[order] = v * xfmr.load_voltage_ratio(transformer, f)
-        drains += np.real(v * np.exp(1j * order * phase))
+        clamped = point.veff_v * point.drains.harmonics[order]
+        driven = 0.0 if order == 1 else (2 * point.current_a / math.pi * current_shape(order, pair.transition_s, f0)
+                                         * drain_impedance(transformer, tank, f))
+        load[order] = (abs(clamped) + abs(driven)) * abs(xfmr.load_voltage_ratio(transformer, f))
+        drains += np.real((clamped + driven) * np.exp(1j * order * phase))
 
     return Figures(
         pout_dbm=measure.dbm(p_out),
@@ -301,25 +364,30 @@ def fit_pair(vdd_pa_v, lscale, z_reference, v1_reference, drain_current_a, h3_re
 
     v1_reference is the drains' differential fundamental, drain_current_a the
     average vdd_pa current and h3_reference the load's third harmonic over its
-    fundamental, all from that run.
+    fundamental, all from that run. The reference is tuned, so it has no hard closing.
     """
     transformer = xfmr.Transformer().scaled(lscale)
-    tank = tank_from_impedance(z_reference, transformer, f0)
+    tank = tank_from_impedance(z_reference, transformer, f0=f0)
     z1 = complex(z_reference)
+    g1 = (1 / z1).real
+    if not g1 > 0:
+        raise ModelError("reference tank must absorb power at the carrier")
+    drains = drains_at(math.atan2(z1.imag, z1.real))
+    gain = abs(drains.harmonics[1])
 
-    # on-resistance from the fundamental
-    fundamental = abs(v1_reference) / abs(z1)
-    current = math.pi * fundamental / 2
-    p_tank = 0.5 * fundamental**2 * z1.real
-    ron = (vdd_pa_v - p_tank / current) / current
+    # on-resistance from the drains' fundamental
+    veff = abs(v1_reference) / gain
+    current = 0.5 * gain**2 * veff * g1
+    ron = (vdd_pa_v - veff) / current
 
     # the rest of the supply current goes in the transitions
     loss = vdd_pa_v * (drain_current_a - current)
 
-    # transition from the third harmonic a square wave would give
-    ideal = abs(drain_impedance(transformer, tank, 3 * f0) * xfmr.load_voltage_ratio(transformer, 3 * f0)) / (
-        3 * abs(z1 * xfmr.load_voltage_ratio(transformer, f0)))
-    transition = fit_transition(h3_reference, ideal)
+    # transition from the square drive current's third harmonic through the reference
+    ratio = abs(xfmr.load_voltage_ratio(transformer, 3 * f0) / xfmr.load_voltage_ratio(transformer, f0))
+    clamped = abs(drains.harmonics[3]) / gain * ratio
+    ideal = (2 * current / math.pi / 3) * abs(drain_impedance(transformer, tank, 3 * f0)) * ratio / abs(v1_reference)
+    transition = fit_transition(max(h3_reference - clamped, 1e-12), ideal)
     return Pair(vdd_pa_v, ron, loss, transition, lscale)
 
 

@@ -204,7 +204,7 @@ def trim_bench(folder, header, netlist):
     # model's normal-mode part at every code, from the reference run and the tank runs
     lscale = corner_value("LSCALE")
     pair, reference = reference_pair(simulator, corner_value("VDD_PA"), lscale)
-    tanks = {c: model.tank_from_impedance(drains[c], pair.transformer) for c in codes}
+    tanks = {c: model.tank_from_impedance(drains[c], pair.transformer, tank[c]["fcm_ghz"] * 1e9) for c in codes}
     normal, model_reading = model_table(pair, tanks, curve, Path(folder) / MODEL_TABLE)[code]
     if model_reading is None:
         raise BenchError(f"the model's {normal.pout_dbm:.2f} dBm at code {code} lies outside the detector's curve")

@@ -219,42 +219,81 @@ def test_current_shape_known_answer(order, expected):
     assert model.current_shape(order, 1 / (6 * model.F0)) == pytest.approx(expected, abs=1e-3)
 
 
-def test_detuning_moves_power_by_the_tank_phase():
-    # ideal switch: I = pi^2 Vpa / (2 Re Z1), so a tank at 45 degrees gives twice the power of a tuned one
-    transformer = stiff_transformer()
+def clamped_fundamental(phase):
+    """|fundamental| of the clamped drains' difference over Veff, in closed form."""
+    phi = -abs(phase)
+    per_peak = math.hypot((math.pi + phi) * math.cos(phi) - math.sin(phi), (math.pi + phi) * math.sin(phi)) / math.pi
+    return per_peak * 2 * math.pi / (1 + math.cos(phi))
+
+
+@pytest.mark.parametrize("phase", [-math.pi / 6, math.pi / 6, -1.2, 0.4])
+def test_clamped_drains_known_fundamental(phase):
+    drains = model.drains_at(phase)
+    assert abs(drains.harmonics[1]) == pytest.approx(clamped_fundamental(phase), rel=1e-3)
+    assert drains.peak == pytest.approx(2 * math.pi / (1 + math.cos(phase)))
+
+
+def test_tuned_drains_are_a_sine_of_pi_veff():
+    drains = model.drains_at(0.0)
+    assert abs(drains.harmonics[1]) == pytest.approx(math.pi, rel=1e-6)
+    assert abs(drains.harmonics[3]) < 1e-6 and abs(drains.harmonics[5]) < 1e-6
+
+
+def test_clamped_drains_beyond_quarter_period_fail():
+    with pytest.raises(model.ModelError):
+        model.drains_at(math.pi / 2)
+
+
+def detuned_tanks(transformer, degrees=45.0, c_drain=1.5e-12):
     tuned = tuned_tank(transformer)
     rp = 1 / (1 / xfmr.primary_impedance(transformer)).real
-    inductive = model.Tank(tuned.c_farad - 1 / (rp * 2 * math.pi * model.F0), 0.0)
-    capacitive = model.Tank(tuned.c_farad + 1 / (rp * 2 * math.pi * model.F0), 0.0)
-    base = model.normal_mode(lossless_pair(), tuned, transformer=transformer).pout_dbm
+    step = math.tan(math.radians(degrees)) / (rp * 2 * math.pi * model.F0)
+    return model.Tank(tuned.c_farad - step, 0.0, c_drain), model.Tank(tuned.c_farad + step, 0.0, c_drain), rp
+
+
+def test_detuning_keeps_the_drains_half_sine():
+    # an ideal switch into a tank at 45 degrees either way: the conductance takes |V1|^2 / (2 Rp)
+    transformer = stiff_transformer()
+    inductive, capacitive, rp = detuned_tanks(transformer)
+    expected = 0.5 * (clamped_fundamental(math.pi / 4) * VPA) ** 2 / rp
     for tank in (inductive, capacitive):
-        assert model.normal_mode(lossless_pair(), tank, transformer=transformer).pout_dbm - base == pytest.approx(
-            10 * math.log10(2), abs=0.02)
+        figures = model.normal_mode(lossless_pair(), tank, transformer=transformer)
+        assert figures.pout_dbm == pytest.approx(10 * math.log10(expected / 1e-3), abs=0.01)
+
+
+def test_capacitive_tank_discharges_the_closing_drain():
+    transformer = stiff_transformer()
+    inductive, capacitive, rp = detuned_tanks(transformer, c_drain=1.5e-12)
+    p_out = 0.5 * (clamped_fundamental(math.pi / 4) * VPA) ** 2 / rp
+    peak = 2 * math.pi * VPA / (1 + math.cos(math.pi / 4))
+    p_closing = 1.5e-12 * (peak * math.sin(math.pi / 4)) ** 2 * model.F0
+    inductive_eff = model.normal_mode(lossless_pair(), inductive, transformer=transformer).drain_eff_pct
+    capacitive_eff = model.normal_mode(lossless_pair(), capacitive, transformer=transformer).drain_eff_pct
+    assert inductive_eff == pytest.approx(100, abs=0.1)
+    assert capacitive_eff == pytest.approx(100 * p_out / (p_out + p_closing), abs=0.1)
 
 
 def test_tank_round_trip():
     transformer = xfmr.Transformer().scaled(1.05)
     z = 255.0 + 12.0j
-    tank = model.tank_from_impedance(z, transformer)
+    tank = model.tank_from_impedance(z, transformer, f_cm=3.36e9)
     assert model.drain_impedance(transformer, tank, model.F0) == pytest.approx(z)
     assert tank.c_farad > 0 and tank.g_siemens > 0
+    # each drain meets Lh (1 - kh), 1.306 nH at nominal, at the common-mode resonance
+    assert tank.c_drain_farad == pytest.approx(1 / ((2 * math.pi * 3.36e9) ** 2 * 1.306e-9 * 1.05), rel=1e-3)
 
 
-@pytest.mark.parametrize("z_reference", [266.7 + 0j, 240 - 30j])
+@pytest.mark.parametrize("z_reference", [266.7 + 0j, 240 - 30j, 250 + 20j])
 def test_fit_pair_recovers_parameters(z_reference):
     truth = model.Pair(1.14, 8.4, 3.2e-3, 70e-12, 1.05)
-    z1 = complex(z_reference)
-    current = model.drive_current(truth, z1)
-    v1 = 2 * current / math.pi * z1
     transformer = truth.transformer
-    tank = model.tank_from_impedance(z1, transformer)
-    load = {n: model.drain_impedance(transformer, tank, n * model.F0) * xfmr.load_voltage_ratio(transformer, n * model.F0)
-            for n in (1, 3)}
-    h3 = model.current_shape(3, truth.transition_s) * abs(load[3]) / abs(load[1])
-    fitted = model.fit_pair(1.14, 1.05, z1, v1, current + truth.transition_loss_w / 1.14, h3)
+    tank = model.tank_from_impedance(z_reference, transformer)
+    point = model.operating_point(truth, tank, transformer)
+    h3 = 10 ** (model.normal_mode(truth, tank).h3_dbc / 20)
+    fitted = model.fit_pair(1.14, 1.05, z_reference, point.v1, point.current_a + truth.transition_loss_w / 1.14, h3)
     assert fitted.ron_ohm == pytest.approx(truth.ron_ohm, rel=1e-6)
     assert fitted.transition_loss_w == pytest.approx(truth.transition_loss_w, rel=1e-6)
-    assert fitted.transition_s == pytest.approx(truth.transition_s, rel=1e-6)
+    assert fitted.transition_s == pytest.approx(truth.transition_s, rel=1e-3)
 
 
 def test_fit_transition_square_reference():

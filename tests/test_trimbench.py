@@ -85,8 +85,8 @@ def test_model_table_every_code(tmp_path):
     lines = (tmp_path / "model.csv").read_text().splitlines()
     assert lines[0] == "code,pout_dbm,drain_eff_pct,h3_dbc,vd_peak_v,reading_v"
     assert [int(line.split(",")[0]) for line in lines[1:]] == list(range(16))
-    # a detuned tank either way draws more power from an ideal switch than the tuned one
-    assert rows[7][0].pout_dbm < rows[0][0].pout_dbm and rows[7][0].pout_dbm < rows[15][0].pout_dbm
+    assert rows[3][0] == trimbench.model.normal_mode(pair, tanks[3])
+    assert float(lines[1 + 3].split(",")[1]) == pytest.approx(rows[3][0].pout_dbm, abs=1e-4)
 
 
 @pytest.mark.parametrize("value", [None, "", "1.2V", "nan"])
