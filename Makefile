@@ -6,7 +6,7 @@ JOBS ?= 2
 # commit that a recorded run names, marked when the circuit or its benches differ from it
 COMMIT = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- spice benches layout signoff skitra/post.py || echo +changes)
 
-.PHONY: test layout layout-plots pytest signoff pending driver tables idle-states trim-records lumped-records tank-reach driver-codes bench-corners detector-curve plots kh-window crossings model-compare waveforms driver-sweep
+.PHONY: test layout layout-plots pytest signoff pending driver tables idle-states trim-records lumped-records tank-reach driver-codes bench-corners detector-curve plots kh-window crossings model-compare model-gaps waveforms driver-sweep
 
 test: layout pytest signoff pending
 
@@ -139,6 +139,15 @@ model-compare: | $(RUNS)
 	    --table '$(TRIM_RUNS)/{corner}/model.csv' >> $$out.summary || exit 1; \
 	cat $$out.summary >> $$out; cat $$out.summary; rm $$out.summary
 	$(PYTHON) -m skitra.plots model-compare
+
+# model against the driver at every code, from the two recorded runs; no simulation
+model-gaps: | $(RUNS)
+	out=$(RUNS)/model_gaps.txt; \
+	echo "# recorded by make model-gaps on commit $(COMMIT): python3 -m skitra.runs gaps, the model's tables in" \
+	    "$(RUNS)/model_compare.txt against $(RUNS)/driver_sweep.txt, model minus transistors" > $$out; \
+	$(PYTHON) -m skitra.runs gaps $(RUNS)/driver_sweep.txt --model $(RUNS)/model_compare.txt \
+	    --corners $(LOCKED_CORNERS) >> $$out || exit 1; \
+	cat $$out
 
 # detector conversion curve, a generated table
 detector-curve:

@@ -110,3 +110,7 @@ The drawn gate bus and the fringe of the drain strips onto the gate fingers load
 Third harmonic at ff_hot_low over its design target
 ---------------------------------------------------
 With the pair and bank extracted, the crossing ff_hot_low (ff, 85 °C, vdd 1.62 V, vdd_pa 1.14 V, low passives) gives −26.6 dBc at its tuned code 12 and −26.1 dBc at code 13, against the −27 dBc design target (the limit is −25 dBc); on the schematic it gave −27.2 dBc at code 12 (`make crossings`, doc/crossings.rst). At the hot corners the third harmonic is lowest with the common-mode resonance near 3.5 GHz, above the 3.35 GHz that the fixed MIM and kh 0.55 give, which is where tt is best. The transformer window run shows the trade at ss hot and tt: kh 0.58 (resonance 3.51 to 3.55 GHz) gives −30.6 dBc at ss hot against −30.1 dBc at kh 0.55, and −31.6 against −32.6 dBc at tt (`make kh-window`). No change was tried at ff_hot_low itself, and none was kept: the crossing sits outside the locked corners, and raising the resonance for the hot corners costs tt and moves toward the window's upper edge.
+
+Model with a constant drain current rose with detuning
+------------------------------------------------------
+The first normal-mode model held the supply current constant through each half period, so the drains' fundamental was 2I/π through the tank's impedance, and an ideal switch then draws π²·Vpa/(2·Re Z1). It met the transistors within 0.12 dB at the fused code of every corner (model_err_db 0.064 to 0.118 dB, `make model-compare` on commit b9d891c), but its output power rose by up to 1.5 dB as the tank was detuned either way, while the transistors' falls on the capacitive side by up to 1 dB (`make driver-sweep`). Away from resonance the switches and their body diodes hold each drain at zero, so each drain stays a half-sine whose mean the winding holds at Veff, and with the tank capacitive a switch closes on a charged drain. The model now holds the drains as clamped half-sines at the tank's phase and discharges each drain's own capacitance, from the tank's common-mode resonance, at every hard closing (doc/model.rst).

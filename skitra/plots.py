@@ -152,7 +152,7 @@ def driver_sweep(path=DOC / "driver_sweep.png", printout=RUNS / "driver_sweep.tx
     axes[-1].set_xlabel("code")
     title = f"Driver, pair and bank extracted, grey lines at the limits\n{source_of(printout, 'make driver-sweep')}"
     if model_source:
-        title += f"; model from {model_source}"
+        title += f"\nmodel (dashed) from {model_source}"
     axes[0].set_title(title, fontsize=10)
     figure.tight_layout()
     figure.savefig(path, dpi=DPI)

@@ -4,6 +4,7 @@ code, and the model against the transistors.
 Run: python3 -m skitra.runs {tuned,window,crossings,codes} FILE ...
      python3 -m skitra.runs compare --corners C,... --model PATH --transistors PATH
      python3 -m skitra.runs normal --corners C,... --log PATH --table PATH
+     python3 -m skitra.runs gaps DRIVER_PRINTOUT --model COMPARISON --corners C,...
 """
 
 import argparse
@@ -469,6 +470,29 @@ def codes(runs, corners):
     return table(["corner", "code"] + CODE_FIGURES, rows)
 
 
+GAP_FIGURES = ["pout_dbm", "drain_eff_pct", "h3_dbc"]
+GAP_HEADER = ["corner", "figure", "rms", "largest", "at_code"]
+
+
+def model_gaps(model_tables, runs, corners):
+    """Model minus transistors at every code: rms and the largest magnitude, for each corner and over all."""
+    rows, every = [], {name: [] for name in GAP_FIGURES}
+    for corner in corners:
+        if corner not in model_tables:
+            raise RunsError(f"the model has no table at {corner}")
+        for name in GAP_FIGURES:
+            gaps = np.array([model_tables[corner][code][name] - figure(find(runs, "driver", corner, code=code), name)
+                             for code in range(CODES)])
+            every[name] += [(gap, corner, code) for code, gap in enumerate(gaps)]
+            worst = int(np.argmax(np.abs(gaps)))
+            rows.append([corner, name, f"{np.sqrt(np.mean(gaps ** 2)):.3g}", f"{gaps[worst]:+.3g}", worst])
+    for name in GAP_FIGURES:
+        gaps = np.array([gap for gap, _, _ in every[name]])
+        gap, corner, code = max(every[name], key=lambda item: abs(item[0]))
+        rows.append(["all", name, f"{np.sqrt(np.mean(gaps ** 2)):.3g}", f"{gap:+.3g}", f"{code}@{corner}"])
+    return table(GAP_HEADER, rows)
+
+
 def numbers(text):
     return [float(x) for x in text.split(",") if x]
 
@@ -505,6 +529,10 @@ def main(argv):
     driver_codes = commands.add_parser("codes")
     driver_codes.add_argument("file")
     driver_codes.add_argument("--corners", type=names, required=True)
+    gaps = commands.add_parser("gaps")
+    gaps.add_argument("file", help="driver printout at every code")
+    gaps.add_argument("--model", required=True, help="recorded comparison with the model's tables")
+    gaps.add_argument("--corners", type=names, required=True)
     args = parser.parse_args(argv[1:])
 
     try:
@@ -524,6 +552,8 @@ def main(argv):
             print("\n".join(window(runs, args.corners, args.kh, args.cm_corners)))
         elif args.command == "crossings":
             print("\n".join(crossings(runs, args.corners, args.short_corners)))
+        elif args.command == "gaps":
+            print("\n".join(model_gaps(read_model_codes(args.model), runs, args.corners)))
         else:
             print("\n".join(codes(runs, args.corners)))
     except (OSError, RunsError, tester.TesterError) as error:

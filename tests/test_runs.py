@@ -369,3 +369,34 @@ def test_codes_table_needs_every_code_and_figure():
     lines[5] = lines[5].replace("drain_eff_pct=50.5", "drain_eff_pct=nan")
     with pytest.raises(RunsError):
         runs.codes(runs.parse(lines), ["tt"])
+
+
+def test_model_gaps_known_answer(tmp_path):
+    comparison = tmp_path / "normal.txt"
+    comparison.write_text("\n".join(runs.normal_lines(runs.normal(["tt"], NORMAL_LOG, NORMAL_TABLE))) + "\n")
+    # transistors at 11.7 dBm everywhere: the model's 0.01 (code - 7)^2 is the gap, largest at code 15
+    printout = runs.parse([sweep_line("tt", code, 11.7) for code in range(16)])
+    rows = [line.split() for line in runs.model_gaps(runs.read_model_codes(comparison), printout, ["tt"])]
+    power = [row for row in rows if row[:2] == ["tt", "pout_dbm"]][0]
+    assert float(power[3]) == pytest.approx(0.64) and power[4] == "15"
+    efficiency = [row for row in rows if row[:2] == ["all", "drain_eff_pct"]][0]
+    assert float(efficiency[3]) == pytest.approx(-0.5)
+
+
+def test_model_gaps_worst_over_corners_either_order(tmp_path):
+    comparison = tmp_path / "normal.txt"
+    comparison.write_text("\n".join(runs.normal_lines(runs.normal(["tt", "ff_cold"], NORMAL_LOG, NORMAL_TABLE))) + "\n")
+    lines = [sweep_line("tt", code, 11.7) for code in range(16)] + [sweep_line("ff_cold", code, 12.0) for code in range(16)]
+    for corners in (["tt", "ff_cold"], ["ff_cold", "tt"]):
+        rows = [line.split() for line in runs.model_gaps(runs.read_model_codes(comparison), runs.parse(lines), corners)]
+        assert [row for row in rows if row[:2] == ["all", "pout_dbm"]][0][3:] == ["+1.54", "15@ff_cold"]
+
+
+def test_model_gaps_missing_corner_or_code_fails(tmp_path):
+    comparison = tmp_path / "normal.txt"
+    comparison.write_text("\n".join(runs.normal_lines(runs.normal(["tt"], NORMAL_LOG, NORMAL_TABLE))) + "\n")
+    tables = runs.read_model_codes(comparison)
+    with pytest.raises(RunsError):
+        runs.model_gaps(tables, runs.parse([sweep_line("tt", code, 11.7) for code in range(15)]), ["tt"])
+    with pytest.raises(RunsError):
+        runs.model_gaps(tables, runs.parse([sweep_line("ss_hot", code, 11.7) for code in range(16)]), ["ss_hot"])
