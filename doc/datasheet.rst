@@ -3,7 +3,7 @@ skitra datasheet
 
 skitra is a hard-macro transmit driver on SKY130 for the cellular link of a wearable health monitor. It delivers at least 10 dBm into 50 Ω at 1.8 GHz from a transformer-coupled inverse class-D (class-D⁻¹) stage. Two thick-oxide switches (nfet_g5v0d10v5) drive the ends of a centre-tapped primary in antiphase, and the centre tap takes the drain supply. The primary, the capacitance at the drains and the reflected load form a parallel tank at 1.8 GHz, so each drain carries a half-sine and the secondary delivers a sinusoid into the load. Process spread detunes the tank by up to 7 %, so a 4-bit MIM bank at the drains is trimmed once at production test from the reading of an on-chip peak detector, and the code is fused.
 
-Every figure in this datasheet comes from a recorded run or from the sign-off run, named beside it with its make target and commit. "Extracted" means that the switching pair and the tuning bank were simulated from their extracted layout and every other block from its schematic, with the kit's models, junction areas and estimated wire loads. "Schematic" means that every block was simulated from its schematic. Apart from the trim-mode crossings under Model figures, no figure comes from the driver model, whose normal-mode part is not built.
+Every figure in this datasheet comes from a recorded run or from the sign-off run, named beside it with its make target and commit. "Extracted" means that the switching pair and the tuning bank were simulated from their extracted layout and every other block from its schematic, with the kit's models, junction areas and estimated wire loads. "Schematic" means that every block was simulated from its schematic. "Model" marks a figure of the driver model (doc/model.rst), whose parameters come from block runs at the same corner.
 
 Block diagram
 -------------
@@ -453,7 +453,7 @@ Other characteristics at tt, code 7, extracted unless marked:
 Model figures
 -------------
 
-The driver model's figures at the fused code go in the table below. Its normal-mode part is not built, so the model columns are empty and the specification's row on the model's agreement with the transistors (within 0.5 dB of output power at each corner) stays open in signoff/pending. The transistor column repeats the characteristics above for the comparison.
+The driver model (doc/model.rst) gives the same figures from the block runs of each corner: the tank bench at every code, a transient of the pre-driver and the pair into a tuned reference tank, the injector's tail and the detector's curve. The trim bench of the sign-off run holds its output power to the transistors' within 0.5 dB at every corner (row model_agreement). The table gives the model's figures at the fused code from ``make model-compare`` on commit c0ef679 (doc/runs/model_compare.txt), which runs the same trim bench at the four corners, with the transistors' beside them.
 
 .. list-table::
    :header-rows: 1
@@ -464,37 +464,41 @@ The driver model's figures at the fused code go in the table below. Its normal-m
      - model minus transistors
      - drain efficiency, model
      - third harmonic, model
-     - vdet, model
+     - vdet − vdet_ref, model and transistors
    * - ss hot, 3
      - 10.96 dBm
-     - not built
-     - not built
-     - not built
-     - not built
-     - not built
+     - 10.85 dBm
+     - −0.11 dB
+     - 50.8 %
+     - −28.6 dBc
+     - 0.494, 0.492 V
    * - ss cold, 3
      - 11.24 dBm
-     - not built
-     - not built
-     - not built
-     - not built
-     - not built
+     - 11.12 dBm
+     - −0.12 dB
+     - 53.1 %
+     - −29.0 dBc
+     - 0.532, 0.531 V
    * - tt, 7
      - 11.87 dBm
-     - not built
-     - not built
-     - not built
-     - not built
-     - not built
+     - 11.79 dBm
+     - −0.08 dB
+     - 50.7 %
+     - −33.0 dBc
+     - 0.594, 0.597 V
    * - ff cold, 12
      - 12.65 dBm
-     - not built
-     - not built
-     - not built
-     - not built
-     - not built
+     - 12.58 dBm
+     - −0.07 dB
+     - 49.2 %
+     - −44.2 dBc
+     - 0.697, 0.708 V
 
-The model's trim-mode part is built and runs in the trim bench. Its two-frequency balance crossing lies within 0.04 codes of the transistors' at every corner (7.48 against 7.51 at tt, 3.82 against 3.84 at ss hot, 3.90 against 3.86 at ss cold, 12.63 against 12.65 at ff cold, sign-off run on commit 7808afa).
+Over every code the model's output power stays within 0.5 dB of the driver bench's at the four corners (rms 0.14 dB, `make model-gaps`, doc/runs/model_gaps.txt), and the dashed lines of the plot under Spread before trim are the model's. Far on the capacitive side (high codes at the slow corners) it gives up to 9.4 points less drain efficiency than the transistors.
+
+The model's two-frequency trim record at every code lies within 3.0 mV of the transistors' at every corner, and the two balance crossings within 0.035 codes, so both fuse the same code (7.48 against 7.51 at tt, 3.82 against 3.84 at ss hot, 3.90 against 3.86 at ss cold, 12.63 against 12.65 at ff cold).
+
+.. image:: model_compare.png
 
 Waveforms
 ---------
@@ -791,7 +795,7 @@ Both cells are clean in KLayout's deck and in Magic's full rules, and match thei
 Not verified
 ------------
 
-- The driver model's normal-mode part is not built, so the model's output power has not been compared with the transistors (the specification's row on model agreement is open in signoff/pending). The model's two-frequency record has been compared with the transistors' only at the fused code and its neighbours.
+- The driver model was compared with the transistors at the four locked corners only, and not at the crossings of the ranges. Its drain peak is the steady one, and the transistors' whole-run peak, with the carrier's start and stop, was not modelled.
 - The transformer is a lumped model with an assumed coupling between its halves. No transformer was drawn or extracted, and Magic extracts no inductance.
 - Only the pair and the bank are drawn. The pre-driver, injector, detector, bank bias cell and top level are schematics with estimated wire loads, and no layout of the whole macro has been checked by DRC or LVS.
 - Normal mode was simulated at 1.8 GHz into 50 Ω only. Bandwidth, load mismatch, harmonics other than the third at the load, spectral purity and noise were not simulated.
