@@ -51,7 +51,7 @@ The plan was reviewed for faults in ordinary operation, at limits, in mode chang
      - A symmetric last stage crosses at vdd/2, below the pair's threshold at ss, so both switches are off around each crossing.
      - costs margin, model agreement
      - The last stage is skewed to cross at 1.1 V or more.
-     - CI: row gate_crossing at every corner (1.31 V at ss hot, 1.41 V at tt, 1.58 V at ff cold).
+     - CI: row gate_crossing at every corner (1.31 V at ss hot, 1.41 V at tt, 1.58 V at ff cold), and row model_agreement, whose model takes Ron and the transition loss from a transient of the pre-driver and the pair at each corner (model_err_db 0.109 dB at ss hot and 0.120 dB at ss cold, pair and bank extracted, `make model-compare`).
    * - R9
      - rfout spans 0.50 to 1.26 V peak from 4 to 12 dBm, so a 1.8 V detector device can see about 2.5 V at ff cold.
      - breaks the pin range, device rating
@@ -66,7 +66,7 @@ The plan was reviewed for faults in ordinary operation, at limits, in mode chang
      - Trim mode was never simulated on transistors, and its signal lies below the detector's tested range, so a dead injector or a detector blind below 0 dBm would pass every row.
      - breaks the trim
      - A transistor trim-mode bench with injector, tank and detector, and a detector curve down to −12 dBm.
-     - CI: trimmode bench rows at every corner (reading 11.5 to 84.2 mV, pair and bank extracted), detector bench from −12 to 13 dBm. The comparison with the model comes with the model and is listed in signoff/pending.
+     - CI: trimmode bench rows at every corner (reading 11.5 to 84.2 mV, pair and bank extracted), detector bench from −12 to 13 dBm. The model's trim record at every code lies within 3.0 mV of the transistors' at every corner, and the balance crossings within 0.035 codes (pair and bank extracted, `make model-compare`, doc/model.rst).
    * - V1
      - A pick fitted to the typical single-frequency curve lands one to two codes low at the slow corners, where the amplitude peak lies below zero phase and neighbouring codes differ by less than 0.4 mV.
      - breaks fres_error

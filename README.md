@@ -29,7 +29,17 @@ The trim bench of `signoff run signoff/skitra.toml` (in CI) at each locked corne
 
 The peak drain voltage is taken over the whole run, with the carrier and en starting and stopping. Supply power is judged at tt only; the other corners are printed. The balance crossing of the transistors' readings lies within 0.04 codes of the model's at every corner (7.51 against 7.48 at tt, 3.84 against 3.82 at ss hot, 3.86 against 3.90 at ss cold, 12.65 against 12.63 at ff cold), and the difference of the two readings rises 2.49, 1.52, 1.79 and 3.27 mV a code around it.
 
-Under mismatch (tt, 10 fixed-seed samples, same run) every sample fuses code 7, with a resonance error of +0.015 to +0.023 %, 11.86 to 11.87 dBm, −32.2 to −32.9 dBc and a peak drain voltage of 3.67 to 3.70 V. Only the row model_agreement stays open (signoff/pending): the model's normal-mode part, which gives model_err_db, is not built.
+Under mismatch (tt, 10 fixed-seed samples, same run) every sample fuses code 7, with a resonance error of +0.015 to +0.023 %, 11.86 to 11.87 dBm, −32.2 to −32.9 dBc and a peak drain voltage of 3.67 to 3.70 V.
+
+The trim bench also prints model_err_db, the driver model's output power against the transistors' at the fused code, which the row model_agreement holds within 0.5 dB. `make model-compare` on commit c0ef679 runs the same trim bench at the four corners (doc/runs/model_compare.txt):
+
+| corner | model output power | transistors | model_err_db |
+|---|---|---|---|
+| tt | 11.79 dBm | 11.87 dBm | 0.079 dB |
+| ss hot | 10.85 dBm | 10.96 dBm | 0.109 dB |
+| ss cold | 11.12 dBm | 11.24 dBm | 0.120 dB |
+| ff cold | 12.58 dBm | 12.65 dBm | 0.065 dB |
+| limit | | | at most 0.5 dB (design target 0.3 dB) |
 
 ## Results at typical
 
@@ -62,7 +72,11 @@ Whole driver and block benches at tt, 25 °C, vdd 1.8 V, vdd_pa 1.2 V, code 7, w
 | trim mode | rfout and reading at code 7, at 1.71 and 1.89 GHz | 172 mV and 45.5 mV, 177 mV and 46.9 mV | | ext | `make trim-records` |
 | trim mode | code fused by the tester, code nearest 1.8 GHz | 7 (+0.02 %), 7 | within one code | ext | `make trim-records` |
 
-The predrv bench loads the pre-driver with the pair's gates as a schematic and its drains on resistors. The design failures met so far, with their causes and fixes, are in doc/design_failures.rst, and the review findings with the runs that cover them in doc/design_review.rst.
+The predrv bench loads the pre-driver with the pair's gates as a schematic and its drains on resistors. The datasheet (doc/datasheet.rst) gives the characteristics at every corner for a user of the macro. The design failures met so far, with their causes and fixes, are in doc/design_failures.rst, and the review findings with the runs that cover them in doc/design_review.rst.
+
+## Model
+
+The driver model (skitra/model.py, doc/model.rst) gives output power, drain efficiency, third harmonic, drain peak and detector output against code at a corner, and the trim-mode record that the tester trims. In normal mode each drain is a half-sine clamped at zero by its switch, whose mean the winding holds at Veff = Vpa − I·Ron, into the tank formed by the transformer calculator's network and the tank bench's AC run at each code. The pair's effective on-resistance, transition loss and transition time come from a transient of the pre-driver and the pair into a reference tank tuned to 1.8 GHz at the same corner (benches/pairref.sp). The trim bench builds the model at every corner and sample, and writes its table against code beside the record. Over every code and corner its output power lies within 0.5 dB of the driver bench's (`make model-gaps`).
 
 ## Operation
 
@@ -120,11 +134,15 @@ The project needs ngspice, the SKY130 kit under `$PDK_ROOT` (sky130A), Python 3 
 | `make test` | the test command: draws the core, runs pytest, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 | `make tables` | regenerates the sizing tables in skitra/tables/ (gm/ID, current density, Ron·W, Cgg/W, Cdd/W, inverter delay against fanout) |
 | `make driver-codes`, `tank-reach`, `trim-records`, `idle-states`, `bench-corners`, `detector-curve` | recorded runs outside CI, written to doc/runs/ (`trim-records` also writes the transistor trim records in tests/cases/) |
+| `make driver-sweep` | the driver at every code and locked corner (doc/runs/driver_sweep.txt, doc/driver_sweep.png) |
+| `make model-compare` | the trim bench at the four locked corners: the model's trim record at every code against the transistors' records, and the model's normal-mode figures against the transistors' at the fused code (doc/runs/model_compare.txt) |
+| `make model-gaps` | the model's table against the driver sweep at every code, from the two recorded runs (doc/runs/model_gaps.txt) |
+| `make waveforms` | the driver at tt, code 7, and the picture of its drain and output waveforms (doc/waveforms_tt.png) |
 | `make kh-window` | driver and common-mode resonance against the transformer's kh at the tuned code of tt, ss hot and ff cold (doc/transformer.rst) |
 | `make crossings` | the block benches at the crossings of the specification's ranges, from benches/crossings.toml outside CI (doc/crossings.rst) |
 | `make lumped-records` | regenerates the lumped-network trim records in tests/cases/ |
 | `python3 -m skitra.tester RECORD` | trims one die from its record (see Trim at test) |
-| `make plots` | redraws doc/trim_balance.png from the recorded trim runs |
+| `make plots` | redraws doc/trim_balance.png, doc/detector_curve.png, doc/model_compare.png and doc/driver_sweep.png from the recorded runs |
 | `make layout` | draws skitra_pair and skitra_bank into build/gds/ (doc/layout.md) |
 | `make layout-plots` | redraws doc/layout_pair.png and doc/layout_bank.png from the drawn cells |
 
@@ -133,9 +151,9 @@ The project needs ngspice, the SKY130 kit under `$PDK_ROOT` (sky130A), Python 3 
 | folder | holds |
 |---|---|
 | spice/ | one subcircuit a file: skitra_predrv, skitra_pair, skitra_bank, skitra_bank_bias, skitra_inj, skitra_det, skitra_xfmr (the lumped transformer, the only ideal elements), skitra_wires (estimated wire loads) and the top level skitra |
-| benches/ | ngspice decks: driver, tank, predrv, detector, trimmode, idle |
-| skitra/ | Python: transformer calculator, measurements, bench figures, detector curve, trim-mode model, trim bench, trim tester and its records, sizing tables, plots |
+| benches/ | ngspice decks: driver, tank, predrv, detector, trimmode, idle, pairref (pre-driver and pair into the model's reference tank) |
+| skitra/ | Python: transformer calculator, measurements, bench figures, detector curve, driver model, trim bench, trim tester and its records, recorded-run tables, sizing tables, plots |
 | layout/ | the gdstk script that draws skitra_pair and skitra_bank, and the script for their pictures |
 | signoff/ | the configurations (skitra for the driver, core for the drawn cells), the locked limits and the pending list |
 | tests/ | pytest; tests/cases/ holds the trim records, tests/faults/ the planted faults |
-| doc/ | design review, design failures, transformer window, crossing runs, the drawn core, recorded runs |
+| doc/ | datasheet, driver model, design review, design failures, transformer window, crossing runs, the drawn core, recorded runs |
