@@ -288,6 +288,13 @@ def compare_lines(balances, notes=()):
     return lines + list(notes)
 
 
+def read_lines(path):
+    try:
+        return Path(path).read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise RunsError(f"cannot read {path}: {error}") from None
+
+
 def table_rows(lines, header, path):
     """Rows under the line that reads exactly header, up to the first blank line."""
     starts = [i for i, line in enumerate(lines) if line.split() == header]
@@ -327,10 +334,7 @@ def recorded_code(text, path):
 
 def read_compare(path):
     """Balances from a recorded comparison, as written by compare_lines."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise RunsError(f"cannot read {path}: {error}") from None
+    lines = read_lines(path)
 
     differences = {}
     for corner, code, model, transistors, _ in table_rows(lines, BALANCE_HEADER, path):
@@ -362,10 +366,7 @@ PRINTED = re.compile(r"^(\w+) = (\S+)$")
 
 def printed_figures(path):
     """name = value lines of a command bench's log; a name printed twice or a value that is no number fails."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise RunsError(f"cannot read {path}: {error}") from None
+    lines = read_lines(path)
     figures = {}
     for line in lines:
         match = PRINTED.match(line.strip())
@@ -380,10 +381,7 @@ def printed_figures(path):
 
 def model_codes(path):
     """The model's table against code, as the trim bench writes it, every code once."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise RunsError(f"cannot read {path}: {error}") from None
+    lines = read_lines(path)
     if not lines or lines[0].split(",") != MODEL_HEADER[1:]:
         raise RunsError(f"{path}: header is not {','.join(MODEL_HEADER[1:])}")
     rows = {}
@@ -437,10 +435,7 @@ def normal_lines(results):
 
 def read_model_codes(path):
     """{corner: {code: {figure: value}}} from the model's table of a recorded normal-mode comparison."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise RunsError(f"cannot read {path}: {error}") from None
+    lines = read_lines(path)
     tables = {}
     for row in table_rows(lines, MODEL_HEADER, path):
         code = recorded_code(row[1], path)
