@@ -82,3 +82,27 @@ The plan was reviewed for faults in ordinary operation, at limits, in mode chang
      - breaks the trim at the low end
      - The range rule applies to the zero-phase code from the crossing, extrapolated from the end codes, and fails a die only where the end code would leave more than 2 %.
      - CI: lumped-network records with zero phase at 0.0, 3.3, 7, 12.8 and 15.0 fuse 0, 3, 7, 13 and 15, and at −1.5 and 16.5 fail (tests/test_tester.py).
+
+Planted faults
+--------------
+
+Each planted fault is a patch in tests/faults/ that the faults check applies to a copy of the project, where it must turn a passing item into a failing one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - patch
+     - slip
+     - what catches it
+   * - pair_width
+     - the pair's fingers drawn 1 µm wide instead of 10 µm in layout/core.py
+     - row function_typ of signoff/skitra.toml: 2.9 dBm at tt
+   * - bank_bit2_units
+     - bit 2 drawn with two MIM units a half instead of four
+     - LVS of signoff/core.toml, a size mismatch of the merged MIMs on swp2 and swn2
+   * - injector_ratio
+     - the injector's tail typed like its reference diode (60/0.5 µm, nf 6, for 600/0.5 µm, nf 60), a mirror ratio of 1 instead of 10
+     - row trim_reading of signoff/skitra.toml at every corner. The tail current, which the model takes as its trim-mode parameter (tail_ma), falls from 2.80, 1.98, 2.00 and 3.86 mA to 0.30, 0.22, 0.21 and 0.41 mA at tt, ss hot, ss cold and ff cold, and the readings at codes 0, 7 and 15 to 0.55 to 3.35 mV, against at least 5 mV
+
+The injector's figures under the fault come from the faults check of `signoff run signoff/skitra.toml --only faults` on the pair and bank extracted. The clean tail currents are the trim bench's tail_ma in `make model-compare` (doc/runs/model_compare.txt).
