@@ -41,6 +41,8 @@ The trim bench also prints model_err_db, the driver model's output power against
 | ff cold | 12.58 dBm | 12.65 dBm | 0.065 dB |
 | limit | | | at most 0.5 dB (design target 0.3 dB) |
 
+`signoff run --release` was run once on each configuration with the lock beside the project (doc/runs/release_skitra.txt on commit f9257a4, doc/runs/release_core.txt on commit 722259a). Both end with SIGNOFF PASS: skitra passes 26 of 26 spec items and catches both of its planted faults, with model_err_db 0.079, 0.109, 0.120 and 0.065 dB at tt, ss hot, ss cold and ff cold, and core passes DRC, LVS, its spec items and its planted fault. signoff/pending then holds only the power-down mode, which is later work.
+
 ## Results at typical
 
 Whole driver and block benches at tt, 25 °C, vdd 1.8 V, vdd_pa 1.2 V, code 7, with the kit's models, junction areas and estimated wire loads. Where a bench holds the pair or the bank, they come from their extracted layout (ext); the other blocks come from their schematic (sch). Each figure comes from the run named beside it; the runs' printouts are in doc/runs/.
