@@ -494,7 +494,7 @@ The driver model (doc/model.rst) gives the same figures from the block runs of e
      - −44.2 dBc
      - 0.697, 0.708 V
 
-Over every code the model's output power stays within 0.5 dB of the driver bench's at the four corners (rms 0.14 dB, `make model-gaps`, doc/runs/model_gaps.txt), and the dashed lines of the plot under Spread before trim are the model's. Far on the capacitive side (high codes at the slow corners) it gives up to 9.4 points less drain efficiency than the transistors.
+Over every code the model's output power stays within 0.5 dB of the driver bench's at the four corners (rms 0.14 dB, pair and bank extracted, `make model-gaps` on commit df011e7, doc/runs/model_gaps.txt), and the dashed lines of the plot under Spread before trim are the model's. Far on the capacitive side (high codes at the slow corners) it gives up to 9.4 points less drain efficiency than the transistors.
 
 The model's two-frequency trim record at every code lies within 3.0 mV of the transistors' at every corner, and the two balance crossings within 0.035 codes, so both fuse the same code (7.48 against 7.51 at tt, 3.82 against 3.84 at ss hot, 3.90 against 3.86 at ss cold, 12.63 against 12.65 at ff cold).
 

@@ -113,4 +113,8 @@ With the pair and bank extracted, the crossing ff_hot_low (ff, 85 °C, vdd 1.62 
 
 Model with a constant drain current rose with detuning
 ------------------------------------------------------
-The first normal-mode model held the supply current constant through each half period, so the drains' fundamental was 2I/π through the tank's impedance, and an ideal switch then draws π²·Vpa/(2·Re Z1). It met the transistors within 0.12 dB at the fused code of every corner (model_err_db 0.064 to 0.118 dB, `make model-compare` on commit b9d891c), but its output power rose by up to 1.5 dB as the tank was detuned either way, while the transistors' falls on the capacitive side by up to 1 dB (`make driver-sweep`). Away from resonance the switches and their body diodes hold each drain at zero, so each drain stays a half-sine whose mean the winding holds at Veff, and with the tank capacitive a switch closes on a charged drain. The model now holds the drains as clamped half-sines at the tank's phase and discharges each drain's own capacitance, from the tank's common-mode resonance, at every hard closing (doc/model.rst).
+The first normal-mode model held the supply current constant through each half period, so the drains' fundamental was 2I/π through the tank's impedance, and an ideal switch then draws π²·Vpa/(2·Re Z1). It met the transistors within 0.12 dB at the fused code of every corner (model_err_db 0.064 to 0.118 dB, `make model-compare` on commit b9d891c, pair and bank extracted), but its output power rose by up to 1.5 dB as the tank was detuned either way, while the transistors' falls on the capacitive side by up to 1 dB (`make driver-sweep` on commit 7a013f4, extracted). Away from resonance the switches and their body diodes hold each drain at zero, so each drain stays a half-sine whose mean the winding holds at Veff, and with the tank capacitive a switch closes on a charged drain. The model now holds the drains as clamped half-sines at the tank's phase and discharges each drain's own capacitance, from the tank's common-mode resonance, at every hard closing (doc/model.rst).
+
+Model's power above the detector's curve
+----------------------------------------
+The first model table against code stopped the trim bench at ff cold: at code 0 the constant-current model gave 14.13 dBm, above the detector bench's top level of 13 dBm, and the detector reading could not be taken (`make model-compare` on commit 9c36b35, pair and bank extracted). The table now leaves the reading empty above the curve, and the trim bench fails only when the fused code itself lies outside it.

@@ -105,4 +105,4 @@ Each planted fault is a patch in tests/faults/ that the faults check applies to 
      - the injector's tail typed like its reference diode (60/0.5 µm, nf 6, for 600/0.5 µm, nf 60), a mirror ratio of 1 instead of 10
      - row trim_reading of signoff/skitra.toml at every corner. The tail current, which the model takes as its trim-mode parameter (tail_ma), falls from 2.80, 1.98, 2.00 and 3.86 mA to 0.30, 0.22, 0.21 and 0.41 mA at tt, ss hot, ss cold and ff cold, and the readings at codes 0, 7 and 15 to 0.55 to 3.35 mV, against at least 5 mV
 
-The injector's figures under the fault come from the faults check of `signoff run signoff/skitra.toml --only faults` on the pair and bank extracted. The clean tail currents are the trim bench's tail_ma in `make model-compare` (doc/runs/model_compare.txt).
+The figures under the faults come from the faults check of `signoff run signoff/skitra.toml` in CI on commit a00f770, pair and bank extracted. The clean tail currents are the trim bench's tail_ma in `make model-compare` on commit c0ef679 (doc/runs/model_compare.txt, extracted).

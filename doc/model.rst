@@ -37,7 +37,7 @@ With the tank tuned these reduce to Veff = Vpa/(1 + π²·Ron/(2·Rp)) and Pout 
 
 The output network comes from the transformer calculator (skitra/xfmr.py) with the corner's lscale. It refers the secondary and its 50 Ω load to the primary (reflected load Rr = (RL + rs)·k²/n² across k²·Lp, behind the leakage (1 − k²)·Lp and rp). Its network efficiency is η = (1 − rp/Re Zp)·RL/(RL + rs), 74.3 % at nominal. The calculator's tests hold the referred network to a direct solution of the two coupled windings at 1.8 and 5.4 GHz.
 
-The tank at each code comes from the tank bench's AC run at that code and corner (pair gates low, injector off, drains at vdd_pa). The admittance beyond the primary, Y = 1/Z(f0) − 1/Zp(f0), gives the tank capacitance C = Im Y/ω0 and its loss G = Re Y. The bank's loss grows with code, and G with it (tt: 0.13 mS at code 0 to 0.37 mS at code 15). At a harmonic the tank is Z(n·f0) = 1/(1/Zp(n·f0) + G + j·n·ω0·C). Each drain's own capacitance to vss, Cd, comes from the same run's common-mode resonance fcm, where it meets Lh·(1 − kh) to the centre tap: Cd = 1/((2π·fcm)²·Lh·(1 − kh)), 1.35 pF at code 0 to 2.15 pF at code 15 at tt.
+The tank at each code comes from the tank bench's AC run at that code and corner (pair gates low, injector off, drains at vdd_pa). The admittance beyond the primary, Y = 1/Z(f0) − 1/Zp(f0), gives the tank capacitance C = Im Y/ω0 and its loss G = Re Y. The bank's loss grows with code, and G with it. At a harmonic the tank is Z(n·f0) = 1/(1/Zp(n·f0) + G + j·n·ω0·C). Each drain's own capacitance to vss, Cd, comes from the same run's common-mode resonance fcm, where it meets Lh·(1 − kh) to the centre tap: Cd = 1/((2π·fcm)²·Lh·(1 − kh)), which grows with code as the bank's bits switch in.
 
 Pair parameters
 ---------------
@@ -58,7 +58,7 @@ In trim mode the injector steers its tail current between the drains, a square w
 Agreement with the transistors
 ------------------------------
 
-The trim bench prints model_err_db, the magnitude of the model's output power minus the transistors' at the picked code, and the locked row model_agreement holds it to 0.5 dB at every corner (design target 0.3 dB). The table is from ``make model-compare`` on commit c0ef679 (doc/runs/model_compare.txt). The transistors' drain peak is taken over the whole run with the carrier's start and stop, and the model's is the steady peak.
+The trim bench prints model_err_db, the magnitude of the model's output power minus the transistors' at the picked code, and the locked row model_agreement holds it to 0.5 dB at every corner (design target 0.3 dB). The table is from ``make model-compare`` on commit c0ef679 (doc/runs/model_compare.txt), with the pair and bank extracted on both sides: the model from block runs, the transistors from the driver deck. The transistors' drain peak is taken over the whole run with the carrier's start and stop, and the model's is the steady peak.
 
 .. list-table::
    :header-rows: 1
@@ -99,7 +99,7 @@ The trim bench prints model_err_db, the magnitude of the model's output power mi
      - 3.58, 4.29 V
      - 0.697, 0.708 V
 
-The model's parameters at each corner in the same run:
+The model's parameters at each corner in the same run, from the reference bench with the pair extracted:
 
 .. list-table::
    :header-rows: 1
@@ -137,7 +137,7 @@ The model's two-frequency trim record at every code is set against the transisto
 Against code
 ------------
 
-The model's table at every code, in the same run, is set against the driver bench at every code (``make driver-sweep`` on commit 7a013f4, pair and bank extracted) by ``make model-gaps`` (doc/runs/model_gaps.txt). The output power stays within 0.5 dB of the transistors' at every code and corner (rms 0.14 dB), and its largest gap is −0.50 dB at ss hot and code 15. Far on the capacitive side the model is pessimistic on efficiency, by up to 9.4 points at code 15 of the slow corners, because it discharges each drain's whole capacitance at every closing, while the tank current discharges part of it during the switch's transition. The third harmonic follows the transistors' rise on both sides of the tuned code within 6.7 dB (rms 3.8 dB). The ff cold null of −50.6 dBc at code 12 is a cancellation that the model, which adds the two harmonic sources in phase, does not give.
+The model's table at every code, in the same run, is set against the driver bench at every code (``make driver-sweep`` on commit 7a013f4, pair and bank extracted) by ``make model-gaps`` on commit df011e7 (doc/runs/model_gaps.txt). The output power stays within 0.5 dB of the transistors' at every code and corner (rms 0.14 dB), and its largest gap is −0.50 dB at ss hot and code 15. Far on the capacitive side the model is pessimistic on efficiency, by up to 9.4 points at code 15 of the slow corners, because it discharges each drain's whole capacitance at every closing, while the tank current discharges part of it during the switch's transition. The third harmonic follows the transistors' rise on both sides of the tuned code within 6.7 dB (rms 3.8 dB). The ff cold null of −50.6 dBc at code 12 is a cancellation that the model, which adds the two harmonic sources in phase, does not give.
 
 .. image:: driver_sweep.png
 

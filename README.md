@@ -31,7 +31,7 @@ The peak drain voltage is taken over the whole run, with the carrier and en star
 
 Under mismatch (tt, 10 fixed-seed samples, same run) every sample fuses code 7, with a resonance error of +0.015 to +0.023 %, 11.86 to 11.87 dBm, −32.2 to −32.9 dBc and a peak drain voltage of 3.67 to 3.70 V.
 
-The trim bench also prints model_err_db, the driver model's output power against the transistors' at the fused code, which the row model_agreement holds within 0.5 dB. `make model-compare` on commit c0ef679 runs the same trim bench at the four corners (doc/runs/model_compare.txt):
+The trim bench also prints model_err_db, the driver model's output power against the transistors' at the fused code, which the row model_agreement holds within 0.5 dB. `make model-compare` on commit c0ef679 runs the same trim bench at the four corners, pair and bank extracted (doc/runs/model_compare.txt); the model's figure comes from block runs, the transistors' from the driver deck:
 
 | corner | model output power | transistors | model_err_db |
 |---|---|---|---|
@@ -78,7 +78,7 @@ The predrv bench loads the pre-driver with the pair's gates as a schematic and i
 
 ## Model
 
-The driver model (skitra/model.py, doc/model.rst) gives output power, drain efficiency, third harmonic, drain peak and detector output against code at a corner, and the trim-mode record that the tester trims. In normal mode each drain is a half-sine clamped at zero by its switch, whose mean the winding holds at Veff = Vpa − I·Ron, into the tank formed by the transformer calculator's network and the tank bench's AC run at each code. The pair's effective on-resistance, transition loss and transition time come from a transient of the pre-driver and the pair into a reference tank tuned to 1.8 GHz at the same corner (benches/pairref.sp). The trim bench builds the model at every corner and sample, and writes its table against code beside the record. Over every code and corner its output power lies within 0.5 dB of the driver bench's (`make model-gaps`).
+The driver model (skitra/model.py, doc/model.rst) gives output power, drain efficiency, third harmonic, drain peak and detector output against code at a corner, and the trim-mode record that the tester trims. In normal mode each drain is a half-sine clamped at zero by its switch, whose mean the winding holds at Veff = Vpa − I·Ron, into the tank formed by the transformer calculator's network and the tank bench's AC run at each code. The pair's effective on-resistance, transition loss and transition time come from a transient of the pre-driver and the pair into a reference tank tuned to 1.8 GHz at the same corner (benches/pairref.sp). The trim bench builds the model at every corner and sample, and writes its table against code beside the record. Over every code and corner its output power lies within 0.5 dB of the driver bench's, pair and bank extracted (`make model-gaps` on commit df011e7, from `make model-compare` on c0ef679 and `make driver-sweep` on 7a013f4).
 
 ## Operation
 
