@@ -42,7 +42,7 @@ The locked corners pair slow transistors with high passives, low supplies and a 
      - high
      - 1.05
 
-Every figure below comes from `make crossings` (doc/runs/crossings.txt), with the pair and bank simulated from their extracted layout and the other blocks from their schematic. The locked corners are run in the same way for comparison.
+Every figure below comes from `make crossings` on commit efca497 (doc/runs/crossings.txt), with the pair and bank simulated from their extracted layout and the other blocks from their schematic. The locked corners are run in the same way for comparison.
 
 Bank reach and driver at the tuned code
 ---------------------------------------
@@ -85,7 +85,7 @@ The tank bench runs at every code, and the tuned code is the one whose zero-phas
    * - ss_cold
      - 1.848, 1.537 GHz
      - 3, +0.69 %
-     - 3.40 GHz
+     - 3.39 GHz
      - 11.24 dBm
      - 55.6 %
      - −30.8 dBc
@@ -183,6 +183,6 @@ The third harmonic at the neighbouring codes is the thinnest figure, and its wor
 
 The finding of the first crossing runs, −24.9 dBc at ff_passive_high code 4 with the fixed MIM across the primary (schematic, `make crossings` as recorded in commit 774559b), is closed by the MIM from each drain to vss: the same code is now the tuned code and gives −44.0 dBc with the common-mode resonance at 3.37 GHz. The nulls below −40 dBc at ff_cold code 12 and ff_passive_high code 4 are narrow and should not be read as margin.
 
-Against the design targets, the output power at ss_passive_low (10.86 to 10.91 dBm over the tuned code and its neighbours) and ss hot (10.91 to 11.00 dBm) falls short of 11 dBm, since both have slow switches at 85 °C and 1.14 V. The whole-run drain peak at ff_passive_high is 4.36 V at the tuned code and 4.42 V at code 3, inside the 4.6 V design target, and the supply power there is 93.2 mW, where the specification sets no bound.
+Against the design targets, the output power at ss_passive_low (10.86 to 10.91 dBm over the tuned code and its neighbours) and ss hot (10.91 to 11.00 dBm) falls short of 11 dBm, since both have slow switches at 85 °C and 1.14 V. The whole-run drain peak at ff_passive_high is 4.36 V at the tuned code, inside the 4.4 V design target, and 4.42 V at code 3, just above it, which leaves 0.58 V to the 5.0 V limit. The supply power there is 93.2 mW, where the specification sets no bound.
 
 The previous recording of these runs, on the schematic before the pair and bank were drawn (commit b0eeb6c), gave the same verdicts: every block met its rows at every crossing, and the thinnest figure was −26.7 dBc at ff_hot_low code 13.

@@ -3,7 +3,7 @@ skitra datasheet
 
 skitra is a hard-macro transmit driver on SKY130 for the cellular link of a wearable health monitor. It delivers at least 10 dBm into 50 Ω at 1.8 GHz from a transformer-coupled inverse class-D (class-D⁻¹) stage. Two thick-oxide switches (nfet_g5v0d10v5) drive the ends of a centre-tapped primary in antiphase, and the centre tap takes the drain supply. The primary, the capacitance at the drains and the reflected load form a parallel tank at 1.8 GHz, so each drain carries a half-sine and the secondary delivers a sinusoid into the load. Process spread detunes the tank by up to 7 %, so a 4-bit MIM bank at the drains is trimmed once at production test from the reading of an on-chip peak detector, and the code is fused.
 
-Every figure in this datasheet comes from a recorded run or from the sign-off run, named beside it with its make target and commit. "Extracted" means that the switching pair and the tuning bank were simulated from their extracted layout and every other block from its schematic, with the kit's models, junction areas and estimated wire loads. "Schematic" means that every block was simulated from its schematic. "Model" marks a figure of the driver model (doc/model.rst), whose parameters come from block runs at the same corner.
+Every figure in this datasheet comes from a recorded run in doc/runs/, named beside it with its make target and commit. The figures under mismatch are the one exception (see Electrical characteristics). "Extracted" means that the switching pair and the tuning bank were simulated from their extracted layout and every other block from its schematic, with the kit's models, junction areas and estimated wire loads. "Schematic" means that every block was simulated from its schematic. "Model" marks a figure of the driver model (doc/model.rst), whose parameters come from block runs at the same corner.
 
 Block diagram
 -------------
@@ -288,7 +288,7 @@ The −25 dBc limit is reached at kh 0.47 at ss hot and 0.45 at tt below the win
 Electrical characteristics
 --------------------------
 
-The characteristics below hold after trim, at the code that the tester fuses at each corner. The sign-off run is the trim bench of `signoff run signoff/skitra.toml` on commit 7808afa. It picks the code with the tester from the model's two-frequency record and runs the driver deck and the tank deck at that code, and the transistors' own records (`make trim-records`) give the same codes. The circuit, benches and layout have not changed since. The driver bench at every code (`make driver-sweep`, commit 7a013f4) gives the same figures at the fused codes.
+The characteristics below hold after trim, at the code that the tester fuses at each corner. They come from the trim bench of `signoff run signoff/skitra.toml`, as printed by `make model-compare` on commit c0ef679 (doc/runs/model_compare.txt), which runs that bench at the four corners. The bench picks the code with the tester from the model's two-frequency record and runs the driver deck and the tank deck at that code, and the transistors' own records (`make trim-records`, commit a48e04c) give the same codes. The circuit, the layout and the decks of the driver, tank, trim-mode, idle, pre-driver and detector benches are the same at every commit named in this datasheet, from a48e04c to df011e7. The driver bench at every code (`make driver-sweep`, commit 7a013f4) gives the same figures at the fused codes.
 
 .. list-table::
    :header-rows: 1
@@ -310,7 +310,7 @@ The characteristics below hold after trim, at the code that the tester fuses at 
      -
      -
      -
-     - extracted, sign-off run
+     - extracted, make model-compare
    * - resonance error at the fused code
      - +0.49 %
      - +0.69 %
@@ -319,7 +319,7 @@ The characteristics below hold after trim, at the code that the tester fuses at 
      - +0.02 %
      - +0.69 %
      - within ±3 %
-     - extracted, sign-off run
+     - extracted, make model-compare
    * - output power into 50 Ω
      - 10.96 dBm
      - 11.24 dBm
@@ -328,7 +328,7 @@ The characteristics below hold after trim, at the code that the tester fuses at 
      - 10.96 dBm
      - 12.65 dBm
      - at least 10 dBm
-     - extracted, sign-off run
+     - extracted, make model-compare
    * - drain efficiency
      - 52.7 %
      - 55.6 %
@@ -337,7 +337,7 @@ The characteristics below hold after trim, at the code that the tester fuses at 
      - 50.1 %
      - 55.6 %
      - at least 30 %
-     - extracted, sign-off run
+     - extracted, make model-compare
    * - third harmonic at the load
      - −30.1 dBc
      - −30.8 dBc
@@ -346,7 +346,7 @@ The characteristics below hold after trim, at the code that the tester fuses at 
      - −50.6 dBc
      - −30.1 dBc
      - at most −25 dBc
-     - extracted, sign-off run
+     - extracted, make model-compare
    * - peak drain voltage, whole run with carrier and en start and stop
      - 3.13 V
      - 3.27 V
@@ -355,7 +355,7 @@ The characteristics below hold after trim, at the code that the tester fuses at 
      - 3.13 V
      - 4.29 V
      - at most 5.0 V
-     - extracted, sign-off run
+     - extracted, make model-compare
    * - supply power, all supplies
      - 62.0 mW
      - 61.2 mW
@@ -364,14 +364,14 @@ The characteristics below hold after trim, at the code that the tester fuses at 
      - 61.2 mW
      - 95.1 mW
      - at most 90 mW at tt
-     - extracted, sign-off run
+     - extracted, make model-compare
    * - common-mode resonance at the fused code
      - 3.39 GHz
-     - 3.40 GHz
+     - 3.39 GHz
      - 3.36 GHz
      - 3.35 GHz
      - 3.35 GHz
-     - 3.40 GHz
+     - 3.39 GHz
      -
      - extracted, make kh-window
 
@@ -410,7 +410,7 @@ The supply power divides between the drain supply and vdd as follows, from the d
 
 Most of the vdd power is the pre-driver's, which charges the pair's gates at 1.8 GHz (42.8 mW at tt with the pair's drains on resistors, schematic, `make bench-corners`, commit 7808afa).
 
-Under mismatch at tt (10 fixed-seed samples of the trim bench, same sign-off run) every sample fuses code 7, with a resonance error of +0.015 to +0.023 %, 11.86 to 11.87 dBm, −32.2 to −32.9 dBc and a peak drain voltage of 3.67 to 3.70 V.
+Under mismatch at tt (10 fixed-seed samples of the trim bench in the sign-off run on commit 7808afa, extracted, not recorded in doc/runs/) every sample fuses code 7, with a resonance error of +0.015 to +0.023 %, 11.86 to 11.87 dBm, −32.2 to −32.9 dBc and a peak drain voltage of 3.67 to 3.70 V.
 
 Other characteristics at tt, code 7, extracted unless marked:
 
@@ -453,7 +453,7 @@ Other characteristics at tt, code 7, extracted unless marked:
 Model figures
 -------------
 
-The driver model (doc/model.rst) gives the same figures from the block runs of each corner: the tank bench at every code, a transient of the pre-driver and the pair into a tuned reference tank, the injector's tail and the detector's curve. The trim bench of the sign-off run holds its output power to the transistors' within 0.5 dB at every corner (row model_agreement). The table gives the model's figures at the fused code from ``make model-compare`` on commit c0ef679 (doc/runs/model_compare.txt), which runs the same trim bench at the four corners, with the transistors' beside them.
+The driver model (doc/model.rst) gives the same figures from the block runs of each corner: the tank bench at every code, a transient of the pre-driver and the pair into a tuned reference tank, the injector's tail and the detector's curve. The trim bench holds its output power to the transistors' within 0.5 dB at every corner (row model_agreement). The table gives the model's figures at the fused code from ``make model-compare`` on commit c0ef679 (doc/runs/model_compare.txt), which runs the same trim bench at the four corners, with the transistors' beside them.
 
 .. list-table::
    :header-rows: 1
@@ -496,7 +496,7 @@ The driver model (doc/model.rst) gives the same figures from the block runs of e
 
 Over every code the model's output power stays within 0.5 dB of the driver bench's at the four corners (rms 0.14 dB, pair and bank extracted, `make model-gaps` on commit df011e7, doc/runs/model_gaps.txt), and the dashed lines of the plot under Spread before trim are the model's. Far on the capacitive side (high codes at the slow corners) it gives up to 9.4 points less drain efficiency than the transistors.
 
-The model's two-frequency trim record at every code lies within 3.0 mV of the transistors' at every corner, and the two balance crossings within 0.035 codes, so both fuse the same code (7.48 against 7.51 at tt, 3.82 against 3.84 at ss hot, 3.90 against 3.86 at ss cold, 12.63 against 12.65 at ff cold).
+The model's two-frequency trim record at every code lies within 3.0 mV of the transistors' records (`make trim-records`, commit a48e04c) at every corner, and the two balance crossings lie within 0.035 codes, so both fuse the same code. The model's crossings are 7.48, 3.82, 3.90 and 12.63 against the records' 7.51, 3.84, 3.86 and 12.65 at tt, ss hot, ss cold and ff cold (`make model-compare`, commit c0ef679). Within the trim bench, where the transistors read only the fused code and its neighbours, the crossings differ by at most 0.036 codes (row trim_crossing, ss cold, same run).
 
 .. image:: model_compare.png
 
@@ -569,13 +569,13 @@ Operating modes
      - any
      - any
      - off
-     - 0.02 mA
+     - 0.019 mA at most
    * - idle
      - high
      - any
      - both low
      - off
-     - 0.02 mA
+     - 0.019 mA at most
    * - trim
      - high
      - high
@@ -602,7 +602,7 @@ The tank is trimmed once at test, in trim mode. The pair's gates are held low, a
 
 .. image:: trim_balance.png
 
-The upper plot gives the difference against code at each corner, with its crossing dashed, and the lower plot the zero-phase resonance error of each code, with the ±3 % band shaded. The stars mark the code fused. Source: trim-mode bench at every code and both frequencies and tank bench at every code, extracted, `make trim-records`, commit a48e04c (doc/runs/trim_records_*.txt).
+The upper plot gives the difference against code at each corner, with its crossing dashed, and the lower plot the zero-phase resonance error of each code, with the ±3 % band shaded. The stars mark the code fused. Source: trim-mode bench at every code and both frequencies and tank bench at every code, extracted, `make trim-records`, commit a48e04c (doc/runs/trim_records_*.txt). The slope of the difference in the table below is fitted to the transistors' readings at the fused code and its neighbours in the trim bench (extracted, `make model-compare`, commit c0ef679).
 
 .. list-table::
    :header-rows: 1
@@ -643,7 +643,7 @@ The upper plot gives the difference against code at each corner, with its crossi
      - 12
      - 3.27 mV a code
 
-Over every code, both frequencies and the four corners the readings lie between 9.2 mV (ss hot, code 15, 1.89 GHz) and 90.5 mV (ff cold, code 7, 1.89 GHz), and the pair's gates stay below 6.1 mV (`make trim-records`, commit a48e04c). At tt and code 7 rfout carries 172 mV at 1.71 GHz and 177 mV at 1.89 GHz, and the readings are 45.5 and 46.9 mV. The difference is not monotonic far from its crossing at ff cold, where it dips by 0.20 mV from code 0 to code 1, which the tester accepts.
+The crossing lies 0.42 to 0.58 codes above the zero-phase code at these corners. Over every code, both frequencies and the four corners the readings lie between 9.2 mV (ss hot, code 15, 1.89 GHz) and 90.5 mV (ff cold, code 7, 1.89 GHz), and the pair's gates stay below 6.1 mV (`make trim-records`, commit a48e04c). At tt and code 7 rfout carries 172 mV at 1.71 GHz and 177 mV at 1.89 GHz, and the readings are 45.5 and 46.9 mV. The difference is not monotonic far from its crossing at ff cold, where it dips by 0.20 mV from code 0 to code 1, which the tester accepts.
 
 Record
 ~~~~~~
@@ -664,7 +664,7 @@ Tester
 
     python3 -m skitra.tester RECORD [--template FILE]
 
-The tester prints ``code = N`` and exits 0, or prints its reason and exits non-zero. The template (skitra/tables/trim_template.csv) holds the offset between the crossing and the zero-phase code (0.467 codes) and the step s by which (1.8 GHz/f)² of the zero-phase resonance grows a code near 1.8 GHz (0.0306). It is generated from the trim bench at tt, extracted, and the sign-off run fails when the model's offset at tt drifts from it by more than 0.1 codes.
+The tester prints ``code = N`` and exits 0, or prints its reason and exits non-zero. The template (skitra/tables/trim_template.csv) holds the offset between the crossing and the zero-phase code (0.467 codes) and the step s by which (1.8 GHz/f)² of the zero-phase resonance grows a code near 1.8 GHz (0.0306). It is generated from the log of the trim bench at tt, extracted (``python3 -m skitra.trimbench template LOG``), and the sign-off run fails (row trim_template) when the model's offset at tt drifts from it by more than 0.1 codes.
 
 A die fails when:
 

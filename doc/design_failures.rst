@@ -1,19 +1,19 @@
 Design failures
 ===============
 
-Each entry gives what failed, its cause and the fix. Every figure is from the schematic, at tt unless a corner is named. Figures of the design as it stands come from the recorded runs in doc/runs/ or from CI's rows, as named. Figures of a rejected variant come from scratch runs of a private copy of the block's deck, which were not kept and are marked as such.
+Each entry gives what failed, its cause and the fix. Figures are at tt unless a corner is named, and from the schematic unless marked as from the extracted pair and bank. Figures of the design as it stands come from the recorded runs in doc/runs/ or from CI's rows, as named. Figures of a rejected variant come from scratch runs of a private copy of the block's deck, which were not kept and are marked as such.
 
 Pre-driver last stage too weak
 ------------------------------
-With the planned last stage of Wn 100 µm and Wp 300 µm the gate rise was 65 ps at tt (scratch runs of the predrv bench), over the 60 ps allowed at ss. The pair's gate measures 1.70 pF with its drains moving, plus 40 fF of wire, and the pfet limits the rise. 140/450 µm still gave 59 ps at ss. The last stage is now 150/560 µm with stage 2 at 50/140 µm, which gives at most 51 ps at ss and raises the pre-driver power at tt from 32 to 41 mW (predrv_corners).
+With the planned last stage of Wn 100 µm and Wp 300 µm the gate rise was 65 ps at tt (scratch runs of the predrv bench), over the 60 ps allowed at ss. The pair's gate measures 1.70 pF with its drains moving, plus 40 fF of wire, and the pfet limits the rise. 140/450 µm still gave 59 ps at ss. The last stage is now 150/560 µm with stage 2 at 50/140 µm, which gave at most 51 ps at ss and raised the pre-driver power at tt from 32 to 41 mW (`make bench-corners` as first recorded, commit 152e33a). The present record gives 52 ps at ss hot and 42.8 mW at tt (`make bench-corners`, commit 7808afa, doc/runs/predrv_corners.txt).
 
 Supply power over its design target
 -----------------------------------
-The whole driver draws 76.9 mW at tt against the 75 mW design target (the specification's limit is 90 mW), 45.4 mW of it from vdd (driver_codes_tt). Scaling the last two pre-driver stages to 0.85 brought the total to 73.2 mW (`signoff sim` of the driver and predrv benches on that variant, not kept), but the slower edges worsened the third harmonic from −26.8 to −25.8 dBc and the gate rise at ss to 57 ps, so the full-size stage was kept. The third harmonic had the thinner margin to its limit then. After trim the driver draws 76.3 mW at tt (trim bench in CI). With the third harmonic now at −31.8 dBc the smaller stage could be reconsidered, but it would also lower the output power at ss hot, which is under its own target.
+The first circuit drew 76.9 mW at tt against the 75 mW design target (the specification's limit is 90 mW), 45.4 mW of it from vdd (`make driver-codes` as recorded on the schematic, commit 152e33a). Scaling the last two pre-driver stages to 0.85 brought the total to 73.2 mW (`signoff sim` of the driver and predrv benches on that variant, not kept), but the slower edges worsened the third harmonic from −26.8 to −25.8 dBc and the gate rise at ss to 57 ps, so the full-size stage was kept. The third harmonic had the thinner margin to its limit then. With the pair and bank extracted the driver draws 77.7 mW at tt and code 7, 48.0 mW of it from vdd, and gives −32.6 dBc (`make driver-codes`, commit 7808afa, doc/runs/driver_codes_tt.txt). The smaller stage could now be reconsidered, but it would also lower the output power at ss hot, which is under its own target.
 
 Third harmonic over its design target
 -------------------------------------
-The first circuit gave −26.8 dBc at tt and code 7 (driver_codes_tt, first circuit) against the −27 dBc design target, and −25.7 dBc at ss hot and code 3 (scratch runs, not kept). The common-mode resonance sat at 2.95 GHz, so the drains' even-harmonic half-sines saw less common-mode impedance than planned. The primary halves are now coupled at kh 0.55, which gives −28.8 dBc at tt (kh_window, first version). The fixed tank capacitance then moved from across the primary to each drain (see the entry on the neighbouring code), and the trim bench now gives −31.8 dBc at tt and −28.9 to −29.6 dBc at the slow corners after trim (CI, trim rows).
+The first circuit gave −26.8 dBc at tt and code 7 (`make driver-codes` as recorded on the schematic, commit 152e33a) against the −27 dBc design target, and −25.7 dBc at ss hot and code 3 (scratch runs, not kept). The common-mode resonance sat at 2.95 GHz, so the drains' even-harmonic half-sines saw less common-mode impedance than planned. The primary halves are now coupled at kh 0.55, which gives −28.8 dBc at tt (kh_window, first version). The fixed tank capacitance then moved from across the primary to each drain (see the entry on the neighbouring code). With the pair and bank extracted the trim bench gives −32.6 dBc at tt and −30.1 to −30.8 dBc at the slow corners after trim (`make model-compare`, commit c0ef679, doc/runs/model_compare.txt).
 
 Single-ended capacitance above its budget
 -----------------------------------------
@@ -25,7 +25,7 @@ With a 24 fF differential LSB step, ff cold crossed 1.8 GHz at code 13.4 (scratc
 
 Injector headroom at ss
 -----------------------
-Small mirror devices went into triode at ss with the tail node at 0.18 V. The mirror is now 60/600 µm and the steering pair 60 µm, and the tail node sits at 0.21 V at ss (scratch DC runs of the injector, not kept). The tail is 1.98 mA there (trim_sweep_ss_cold, i_pa_ma), just under the 2 mA planned, and the trim-mode reading is still 10.8 mV at its lowest (ss hot, code 15, row trim_reading in CI).
+Small mirror devices went into triode at ss with the tail node at 0.18 V. The mirror is now 60/600 µm and the steering pair 60 µm, and the tail node sits at 0.21 V at ss (scratch DC runs of the injector, not kept). With the pair and bank extracted the tail is 1.98 mA at ss hot and 2.00 mA at ss cold, about the 2 mA planned (tail_ma, `make model-compare`, commit c0ef679), and the weakest trim-mode reading is 9.2 mV (ss hot, code 15, 1.89 GHz, `make trim-records`, commit a48e04c).
 
 Trim pick from detector readings at ss cold
 -------------------------------------------
@@ -57,7 +57,7 @@ A first planted fault typed the pair's gate length as 5 µm. It did not fail the
 
 Idle bench reported the wrong worst case
 ----------------------------------------
-The first idle deck took its worst current and peak with ngspice's conditional expression inside the control loop, which kept a value from the wrong state (2.9 mA and 1.25 V, where the states listed 187 mA and 1.81 V). The deck now compares with if blocks, and reports the worst current over the legal idle states only (0.02 mA, idle_states_tt), while each state's own line keeps the rest.
+The first idle deck took its worst current and peak with ngspice's conditional expression inside the control loop, which kept a value from the wrong state (2.9 mA and 1.25 V, where the states listed 187 mA and 1.81 V). The deck now compares with if blocks, and reports the worst current over the legal idle states only (0.019 mA, idle_states_tt), while each state's own line keeps the rest.
 
 Sizing tables biased the pfet's body wrongly
 --------------------------------------------
@@ -65,15 +65,15 @@ The first table script tied the pfet's body to −vdd with its source at 0 V, wh
 
 Third harmonic one code off the tuned code
 ------------------------------------------
-At the crossing of fast transistors with high passives (ff_passive_high in benches/crossings.toml), the code one step above the tuned one gave −24.9 dBc, outside the −25 dBc limit, although its resonance lay only 1.1 % away and so within the trim's reach (`make crossings`, with the fixed MIM across the primary). A code lower removes bank capacitance and lifted the common-mode resonance to 3.70 GHz, and every recorded run showed the third harmonic worse than −27 dBc only with that resonance above 3.6 GHz or below 3.0 GHz. The fixed tank capacitance (0.105 pF across the primary) was replaced by a 10.1 µm square MIM from each drain to vss, which keeps the differential tuning and places the common-mode resonance near 3.35 GHz. At tt and code 7 the third harmonic improved from −28.8 to −31.8 dBc for 1.5 points of drain efficiency (`signoff sim` of the driver bench, and the trim rows in CI). The crossing runs after the change are in doc/crossings.rst.
+At the crossing of fast transistors with high passives (ff_passive_high in benches/crossings.toml), the code one step above the tuned one gave −24.9 dBc, outside the −25 dBc limit, although its resonance lay only 1.1 % away and so within the trim's reach (`make crossings`, with the fixed MIM across the primary). A code lower removes bank capacitance and lifted the common-mode resonance to 3.70 GHz, and every recorded run showed the third harmonic worse than −27 dBc only with that resonance above 3.6 GHz or below 3.0 GHz. The fixed tank capacitance (0.105 pF across the primary) was replaced by a 10.1 µm square MIM from each drain to vss, which keeps the differential tuning and places the common-mode resonance near 3.35 GHz. At tt and code 7 the third harmonic improved on the schematic from −28.8 to −31.8 dBc for 1.5 points of drain efficiency (`signoff sim` of the driver bench, not kept). The crossing runs after the change are in doc/crossings.rst.
 
 Output power under its design target at ss hot
 ----------------------------------------------
-After trim, ss hot gave 10.78 dBm on the schematic against the 11 dBm design target (the limit is 10 dBm), and gives 10.96 dBm with the pair and bank extracted (trim bench in CI, `signoff run signoff/skitra.toml` on commit 7808afa). The budget's ideal figure there is 11.2 dBm (1.14 V, effective on-resistance 8.1 Ω, network 74 %), and switching loss on the slow edges takes the rest. A wider pair or a stronger last pre-driver stage would recover some of it but raises the pre-driver power, which is already over its target at tt (see the supply power entry), and a smaller primary would move the reflected load that the transformer's requirements fix. No change was kept. The move of the fixed MIM cost 0.07 dB here.
+After trim, ss hot gave 10.78 dBm on the schematic against the 11 dBm design target (the limit is 10 dBm), and gives 10.96 dBm with the pair and bank extracted (trim bench, `make model-compare`, commit c0ef679, doc/runs/model_compare.txt). The budget's ideal figure there is 11.2 dBm (1.14 V, effective on-resistance 8.1 Ω, network 74 %), and switching loss on the slow edges takes the rest. A wider pair or a stronger last pre-driver stage would recover some of it but raises the pre-driver power, which is already over its target at tt (see the supply power entry), and a smaller primary would move the reflected load that the transformer's requirements fix. No change was kept. The move of the fixed MIM cost 0.07 dB here.
 
 Trim-mode model off by a third of a code
 ----------------------------------------
-The first trim-mode model drove the tank's transimpedance with the injector's fundamental alone and read it through the detector's curve at 1.8 GHz. Its balance crossing lay 0.29 codes (tt) to 0.68 codes (ff cold) above the transistors' (`signoff sim` of the trim bench at four corners, not kept). The injector's square-wave current puts a third harmonic of about 5 % on rfout, with a phase that differs at 1.71 and 1.89 GHz, and the detector's diode near threshold weighs the waveform's peaks. The model now sums the odd harmonics up to the fifth through the tank's AC runs up to 10 GHz, and reads the waveform through the exponential rectifier law K·ln mean(exp(v/Vx)) fitted to the detector's curve at the corner. The crossing agrees within 0.07 codes at every corner (row trim_crossing in CI).
+The first trim-mode model drove the tank's transimpedance with the injector's fundamental alone and read it through the detector's curve at 1.8 GHz. Its balance crossing lay 0.29 codes (tt) to 0.68 codes (ff cold) above the transistors' (`signoff sim` of the trim bench at four corners, not kept). The injector's square-wave current puts a third harmonic of about 5 % on rfout, with a phase that differs at 1.71 and 1.89 GHz, and the detector's diode near threshold weighs the waveform's peaks. The model now sums the odd harmonics up to the fifth through the tank's AC runs up to 10 GHz, and reads the waveform through the exponential rectifier law K·ln mean(exp(v/Vx)) fitted to the detector's curve at the corner. The crossing agreed within 0.07 codes at every corner on the schematic (row trim_crossing), and agrees within 0.036 codes with the pair and bank extracted (row trim_crossing, `make model-compare`, commit c0ef679).
 
 Detector law fitted under mismatch
 ----------------------------------
@@ -105,7 +105,7 @@ Once skitra_pair had its layout key, the planted fault that typed the pair's wid
 
 Pre-driver power with the drawn gate wiring
 -------------------------------------------
-The drawn gate bus and the fringe of the drain strips onto the gate fingers load each gate with about 150 fF more than the estimate, and the pre-driver's power rose from 45 to 48 mW at tt. The whole driver draws 77.7 mW after trim at tt on the extracted core (trim bench in CI), against the 75 mW design target (the limit is 90 mW). No change was kept, for the reasons under the supply power entry.
+The drawn gate bus and the fringe of the drain strips onto the gate fingers load each gate with about 150 fF more than the estimate, and the pre-driver's power in the driver bench rose from about 45 mW on the schematic to 48.0 mW at tt (`make driver-codes`, commit 7808afa). The whole driver draws 77.7 mW after trim at tt on the extracted core (`make model-compare`, commit c0ef679), against the 75 mW design target (the limit is 90 mW). No change was kept, for the reasons under the supply power entry.
 
 Third harmonic at ff_hot_low over its design target
 ---------------------------------------------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed for faults in ordinary operation, at limits, in mode changes and against its budgets, by hand calculation before any circuit work, and twice. The table keeps each finding in the project's terms with the test or run that covers it. "CI" means a row of signoff/skitra.toml that every landing runs; "recorded" means a make target whose printout is in doc/runs/. Figures marked "pair and bank extracted" come from runs with the drawn pair and bank; the others are from the schematic.
+The plan was reviewed for faults in ordinary operation, at limits, in mode changes and against its budgets, by hand calculation, once before any circuit work and once after the first circuit. The revision for power-down was reviewed a third time (see Power-down revision). The table keeps each finding in the project's terms with the test or run that covers it. "CI" means a row of signoff/skitra.toml that every landing runs; "recorded" means a make target whose printout is in doc/runs/. Figures marked "pair and bank extracted" come from runs with the drawn pair and bank; the others are from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed for faults in ordinary operation, at limits, in mode chang
      - A carrier stopped or parked with one input high, or a power-up with inputs parked, holds one switch on. vdd_pa then drives about 94 mA through half a winding, and the next edge releases it as a 7 to 9 V drain spike.
      - breaks vd_peak and idle
      - en with an internal pull-down gates both gates low, the chains have an even inversion count, the gates have pull-downs, and the carrier starts and stops with both inputs low.
-     - CI: driver bench starts idle, runs the carrier, stops and restarts it with en, stops it with both inputs low; rows idle_current (0.015 mA at tt) and vd_peak_mismatch over the whole run. Recorded: every static input state in both supply orders (idle_states_tt), 0.02 mA in every legal idle state and 94 mA with one input parked high and en high.
+     - CI: driver bench starts idle, runs the carrier, stops and restarts it with en, stops it with both inputs low; rows idle_current (0.018 mA at tt and code 7, pair and bank extracted, `make driver-codes`, doc/runs/driver_codes_tt.txt) and vd_peak_mismatch over the whole run. Recorded: every static input state in both supply orders (idle_states_tt), at most 0.019 mA in every legal idle state and 94 mA with one input parked high and en high.
    * - R2
      - Trim by weak drive of the main pair loads the drains through the gate-drain capacitance and moves the apparent resonance by up to 6 %.
      - breaks the trim
@@ -51,7 +51,7 @@ The plan was reviewed for faults in ordinary operation, at limits, in mode chang
      - A symmetric last stage crosses at vdd/2, below the pair's threshold at ss, so both switches are off around each crossing.
      - costs margin, model agreement
      - The last stage is skewed to cross at 1.1 V or more.
-     - CI: row gate_crossing at every corner (1.31 V at ss hot, 1.41 V at tt, 1.58 V at ff cold), and row model_agreement, whose model takes Ron and the transition loss from a transient of the pre-driver and the pair at each corner (model_err_db 0.109 dB at ss hot and 0.120 dB at ss cold, pair and bank extracted, `make model-compare`).
+     - CI: row gate_crossing at every corner (1.31 V at ss hot, 1.42 V at tt, 1.59 V at ff cold, `make bench-corners`, doc/runs/predrv_corners.txt), and row model_agreement, whose model takes Ron and the transition loss from a transient of the pre-driver and the pair at each corner (model_err_db 0.109 dB at ss hot and 0.120 dB at ss cold, pair and bank extracted, `make model-compare`).
    * - R9
      - rfout spans 0.50 to 1.26 V peak from 4 to 12 dBm, so a 1.8 V detector device can see about 2.5 V at ff cold.
      - breaks the pin range, device rating
@@ -60,13 +60,13 @@ The plan was reviewed for faults in ordinary operation, at limits, in mode chang
    * - C1
      - Using en to start or stop the carrier with an input parked high builds current in half the winding before the first edge, a 7 to 9 V spike.
      - breaks vd_peak
-     - en may change only while the carrier runs or both inputs are low, and must fall before the carrier parks (README, Operation).
+     - en may change only while the carrier runs or both inputs are low, and must fall before the carrier parks (doc/datasheet.rst, Operating modes).
      - CI: the driver bench drops en and raises it again while the carrier runs, inside the vd_peak run; 3.58 V around those edges at tt (pair and bank extracted).
    * - C2
      - Trim mode was never simulated on transistors, and its signal lies below the detector's tested range, so a dead injector or a detector blind below 0 dBm would pass every row.
      - breaks the trim
      - A transistor trim-mode bench with injector, tank and detector, and a detector curve down to −12 dBm.
-     - CI: trimmode bench rows at every corner (reading 11.5 to 84.2 mV, pair and bank extracted), detector bench from −12 to 13 dBm. The model's trim record at every code lies within 3.0 mV of the transistors' at every corner, and the balance crossings within 0.035 codes (pair and bank extracted, `make model-compare`, doc/model.rst).
+     - CI: rows trim_reading and trim_gates_low at codes 0, 7 and 15 at every corner, detector bench from −18 to 13 dBm. Recorded: every code at 1.71 and 1.89 GHz at every corner, with readings of 9.2 to 90.5 mV (pair and bank extracted, trim_records_*). The model's trim record at every code lies within 3.0 mV of these records at every corner, and the balance crossings within 0.035 codes (pair and bank extracted, `make model-compare`, doc/model.rst).
    * - V1
      - A pick fitted to the typical single-frequency curve lands one to two codes low at the slow corners, where the amplitude peak lies below zero phase and neighbouring codes differ by less than 0.4 mV.
      - breaks fres_error
@@ -82,6 +82,48 @@ The plan was reviewed for faults in ordinary operation, at limits, in mode chang
      - breaks the trim at the low end
      - The range rule applies to the zero-phase code from the crossing, extrapolated from the end codes, and fails a die only where the end code would leave more than 2 %.
      - CI: lumped-network records with zero phase at 0.0, 3.3, 7, 12.8 and 15.0 fuse 0, 3, 7, 13 and 15, and at −1.5 and 16.5 fail (tests/test_tester.py).
+
+Power-down revision
+-------------------
+
+The revision adds a power-down mode, the wake-up sequencer skitra_seq with the pins wake, ref_clk, rst_n and ready, and the wake, pd, seq and flow benches with their rows. It was reviewed once more by reading the specification, the plan, the landed decks and the run records, with scratch runs of the landed driver deck and operating point, and scratch leakage runs of the landed circuit for the figures at ff and 85 °C. Scratch runs were not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and status
+   * - W1
+     - ready fell one ref_clk cycle before bias_on, and the OFF state showed at no pin. A transceiver that stops ref_clk once ready is low then leaves the sequencer with bias_on high, and the detector draws 0.44 mA for the whole of power-down.
+     - breaks pd_current in use, seen by no row
+     - bias_on, drive_on and ready fall on the same ref_clk edge, and ref_clk may stop once ready is low.
+     - CI: the wake bench stops ref_clk on the first edge after ready falls, and row pd_current holds the current at 1 µA at every corner. The seq bench's random run stops ref_clk right after ready falls (rows logic_bench and logic_checks).
+   * - W2
+     - A wake bench clocked at 26 MHz gives the detector 615 ns to settle instead of the 417 ns at 38.4 MHz, so the worst settling is never run. The wake time follows from the sequencer's count and the bench's clock alone, so a one-cycle slip would pass a 1 µs row. vdet_ref moves by 5 to 17 mV while the carrier runs (0.74 V per volt of vdd), so a settled value read during the burst fails for reasons unrelated to settling.
+     - settling untested, wake time row vacuous
+     - The wake bench runs ref_clk at 38.4 MHz. The wake time is held to 18 or 19 ref_clk cycles on the seq bench. The settled value of vdet_ref is its mean over a carrier-free standby window after ready.
+     - CI: row wake_settle on the wake bench at 38.4 MHz at every corner, against the mean over a carrier-free standby window after ready. Rows wake_cycles_min and wake_cycles_max on the seq bench.
+   * - W3
+     - pd_ua taken from a transient leaves out the sequencer, which runs in Icarus and draws no current. A 10 µA row at every locked corner sat 30 times above the estimates there, while the worst case, ff at vdd 1.98 V and 85 °C (41 µA, from the pre-driver's last-stage pfets), lay at no locked corner.
+     - rows wrong as defined, margin unchecked
+     - pd_ua adds the sequencer's Liberty leakage at the nearest hd corner, stated as an estimate. pd_current holds 1 µA at every locked corner, and a short pd bench at 85 °C holds pd_current_hot at 10 µA. The last-stage pfets become pfet_01v8_hvt, which lowers the current at ff and 85 °C from 41 to 5.2 µA in scratch runs.
+     - CI: rows pd_current (wake bench) and pd_current_hot (pd bench at 85 °C at every process corner), with pd_ua including the sequencer's Liberty leakage at the nearest hd corner. Row gate_crossing at every corner with the pre-driver's last-stage pfets as pfet_01v8_hvt.
+   * - W4
+     - The recorded release runs already take about 31 minutes (1311 s and 158 s for skitra, 377 s for core, doc/runs/release_*.txt). ngspice caps its step at the deck's TSTEP, so a 1.2 µs wake deck at the driver deck's TSTEP of 2 ps takes about 600,000 points, 10 to 20 minutes a corner. With a TSTEP of 1 ns the driver deck's output power moved by 0.014 dB and its drain peak by about 20 mV.
+     - breaks the 30-minute aim of CI
+     - The wake deck runs a short burst with a TSTEP of about 1 ns. The core configuration's trim bench leaves out the model's normal-mode part. The benches' steps are checked against their accuracy.
+     - CI: the wake deck at a TSTEP of 1 ns, and the core configuration's trim bench running only the pick, tank and driver decks. Recorded: the time of the whole CI run in a fresh clone, in doc/runs/.
+   * - W5
+     - The reset test counted unknown outputs only from the first ref_clk edge after rst_n fell. With the oscillator not yet started, or the clock stopped in OFF, that window is empty, so a synchronous clear would pass while bias_on and drive_on stay unknown.
+     - untestable
+     - Every output is checked for unknowns and for its reset value 1 ns after every fall of rst_n, with a directed case where ref_clk is stopped. The planted logic fault is a synchronous clear.
+     - CI: the seq bench's reset test, with a directed case with ref_clk stopped at power-up (row logic_reset). Planted fault seq_sync_clear, a synchronous clear that logic_reset catches with 18 unknown outputs against 0.
+
+The flow's antenna violations have their own row (antenna_violations) beside the routing violations. The wake bench's drain peak (row wake_vd_peak) sees one phase of drive_on falling at each corner, and the budget leaves it about 0.5 V of margin at ff cold (4.48 V at code 7 in the driver sweep).
 
 Planted faults
 --------------
@@ -104,5 +146,8 @@ Each planted fault is a patch in tests/faults/ that the faults check applies to 
    * - injector_ratio
      - the injector's tail typed like its reference diode (60/0.5 µm, nf 6, for 600/0.5 µm, nf 60), a mirror ratio of 1 instead of 10
      - row trim_reading of signoff/skitra.toml at every corner. The tail current, which the model takes as its trim-mode parameter (tail_ma), falls from 2.80, 1.98, 2.00 and 3.86 mA to 0.30, 0.22, 0.21 and 0.41 mA at tt, ss hot, ss cold and ff cold, and the readings at codes 0, 7 and 15 to 0.55 to 3.35 mV, against at least 5 mV
+   * - seq_sync_clear
+     - every flop of skitra_seq cleared at a rising edge of ref_clk instead of at once, when rst_n falls
+     - row logic_reset of signoff/skitra.toml, through the seq bench's directed case with ref_clk stopped at power-up: 18 unknown outputs against 0 on the clean sequencer
 
-The figures under the faults come from the faults check of `signoff run signoff/skitra.toml` in CI on commit a00f770, pair and bank extracted. The clean tail currents are the trim bench's tail_ma in `make model-compare` on commit c0ef679 (doc/runs/model_compare.txt, extracted).
+The figures under the analog and layout faults come from the faults check of `signoff run signoff/skitra.toml` in CI on commit a00f770, pair and bank extracted, and those under seq_sync_clear from the seq bench in Icarus on the patched and the clean RTL. The clean tail currents are the trim bench's tail_ma in `make model-compare` on commit c0ef679 (doc/runs/model_compare.txt, extracted).

@@ -21,9 +21,9 @@ Each drain is held at zero by its switch for half a period and follows the tank 
    * - closing loss as a conductance
      - Gc = 2·Cd·f0·(peak·sin φ/(c1·Veff))² for φ < 0, else 0
    * - drain fundamental
-     - |V1| = c1·Veff
+     - \|V1\| = c1·Veff
    * - output power
-     - Pout = ½·|V1|²·Re(1/Zp)·η, with η the network efficiency
+     - Pout = ½·\|V1\|²·Re(1/Zp)·η, with η the network efficiency
    * - drain supply power
      - Pdc = Vpa·I + Ptr
    * - third harmonic
@@ -44,7 +44,7 @@ Pair parameters
 
 The pair's effective on-resistance Ron, its transition loss Ptr and its transition time ttr come from the reference bench (benches/pairref.sp). It holds the pre-driver, the pair, the injector (off), the gate and drain wire loads and the lumped transformer with its 50 Ω load, with an ideal capacitor from each drain to vss in place of the bank and the fixed MIM. An AC run of the same deck tunes that capacitor so the reference tank's zero phase lies at 1.8 GHz at the corner, and a transient of 20 carrier cycles follows. From its last ten cycles, with Zref the reference tank's impedance at 1.8 GHz:
 
-- Veff = |V1|/c1, I = ½·c1²·Veff·Re(1/Zref) and Ron = (Vpa − Veff)/I, from the drains' differential fundamental V1,
+- Veff = \|V1\|/c1, I = ½·c1²·Veff·Re(1/Zref) and Ron = (Vpa − Veff)/I, from the drains' differential fundamental V1,
 - Ptr = Vpa·(Idc − I), from the average vdd_pa current Idc,
 - ttr from the third harmonic at the load against that of a square drive current into the same tank.
 
@@ -130,7 +130,7 @@ The model's parameters at each corner in the same run, from the reference bench 
      - 164 ps
      - 12.66 dBm
 
-The model's two-frequency trim record at every code is set against the transistors' (``make trim-records``) in the same file. Their balance crossings differ by 0.035 codes at most (ss cold), and both fuse the same code at every corner.
+The model's two-frequency trim record at every code is set against the transistors' records (``make trim-records``, commit a48e04c) in the same file. Their balance crossings differ by 0.035 codes at most (ss cold), and both fuse the same code at every corner. The crossings at each corner are listed in doc/datasheet.rst (Model figures).
 
 .. image:: model_compare.png
 

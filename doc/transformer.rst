@@ -43,13 +43,13 @@ The common-mode resonance at kh 0.55 and the tuned code of each corner (the code
    * - ss cold
      - 3
      - +0.69 %
-     - 3.40 GHz
+     - 3.39 GHz
    * - ff cold
      - 12
      - +0.26 %
      - 3.35 GHz
 
-Source: tank bench at every code with the pair and bank extracted and the rest schematic, `make kh-window` (doc/runs/kh_window.txt).
+Source: tank bench at every code with the pair and bank extracted and the rest schematic, `make kh-window`, commit efca497 (doc/runs/kh_window.txt).
 
 Inside and outside the window
 -----------------------------
@@ -236,7 +236,7 @@ The driver bench was run at the tuned code of tt, ss hot and ff cold with kh fro
      - −17.1 dBc
      - 4.24 V
 
-Source: driver and tank benches with the pair and bank extracted and the rest schematic, `make kh-window` (doc/runs/kh_window.txt). Lh·(1 − kh) is given at lscale 1.
+Source: driver and tank benches with the pair and bank extracted and the rest schematic, `make kh-window`, commit efca497 (doc/runs/kh_window.txt). Lh·(1 − kh) is given at lscale 1.
 
 Across the window the output power moves by less than 0.1 dB, the drain efficiency stays between 48.2 and 52.8 %, and the peak drain voltage moves by less than 0.03 V. The third harmonic is the figure that the window protects. At the nominal kh 0.55 it is −32.6 dBc at tt and −30.1 dBc at ss hot. The −50.6 dBc at ff cold is a narrow null and should not be read as margin. At ss hot the lowest third harmonic lies higher in kh (−30.6 dBc at kh 0.58, resonance 3.55 GHz) than at tt and ff cold.
 

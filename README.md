@@ -10,28 +10,26 @@ skitra is a hard-macro transmit driver on SKY130 for the cellular link of a wear
                    └── ip, in (trim mode) ──► inj
 ```
 
-In trim mode the pair's gates are held low and a small current-steering pair (inj) switches a fixed tail current between the drains, so the secondary voltage follows the tank impedance at the carrier frequency. The tester reads every code at 1.71 GHz and at 1.89 GHz and fuses the code where the two readings balance (see Trim at test).
+In trim mode the pair's gates are held low and a small current-steering pair (inj) switches a fixed tail current between the drains, so the secondary voltage follows the tank impedance at the carrier frequency. The tester reads every code at 1.71 GHz and at 1.89 GHz and fuses the code where the two readings balance (doc/datasheet.rst, Production trim).
 
 ![Difference of the trim-mode readings at 1.71 and 1.89 GHz, and zero-phase resonance error, against code at four corners](doc/trim_balance.png)
 
 ## Results after trim
 
-The trim bench of `signoff run signoff/skitra.toml` (in CI) at each locked corner: the model gives the die's two-frequency record, the tester picks the code, and the transistors confirm it with the trim-mode deck at the picked code and its neighbours, the driver deck and the tank deck at that code. The pair and the bank are simulated from their extracted layout, every other block from its schematic. Figures of the run on commit 7808afa (build/signoff/skitra/spec/table.md).
+The trim bench of `signoff run signoff/skitra.toml` (in CI) runs at each locked corner. The model gives the die's two-frequency record, the tester picks the code, and the transistors confirm it with the trim-mode deck at the picked code and its neighbours, and with the driver deck and the tank deck at that code. The pair and the bank are simulated from their extracted layout, every other block from its schematic. The figures are the trim bench's printout in `make model-compare` on commit c0ef679 (doc/runs/model_compare.txt), which runs the same bench at the four corners.
 
 | corner | resonance at code 7 (before trim) | code fused | resonance error | output power | drain efficiency | third harmonic | peak drain voltage | supply power |
 |---|---|---|---|---|---|---|---|---|
 | tt | 1.8003 GHz (+0.02 %) | 7 | +0.02 % | 11.87 dBm | 51.7 % | −32.6 dBc | 3.69 V | 77.7 mW |
-| ss hot | 1.6852 GHz (−6.38 %) | 3 | +0.49 % | 10.96 dBm | 52.7 % | −30.1 dBc | 3.13 V | 62.0 mW |
+| ss hot | 1.6851 GHz (−6.38 %) | 3 | +0.49 % | 10.96 dBm | 52.7 % | −30.1 dBc | 3.13 V | 62.0 mW |
 | ss cold | 1.6871 GHz (−6.27 %) | 3 | +0.69 % | 11.24 dBm | 55.6 % | −30.8 dBc | 3.27 V | 61.2 mW |
 | ff cold | 1.9279 GHz (+7.11 %) | 12 | +0.26 % | 12.65 dBm | 50.1 % | −50.6 dBc | 4.29 V | 95.1 mW |
 | limit | | | at most 3 % | at least 10 dBm | at least 30 % | at most −25 dBc | at most 5 V | at most 90 mW at tt |
-| design target | | | | at least 11 dBm (missed at ss hot) | at least 45 % at tt | at most −27 dBc | at most 4.6 V at ff cold | at most 75 mW at tt (missed) |
+| design target | | | | at least 11 dBm (missed at ss hot) | at least 45 % at tt | at most −27 dBc | at most 4.4 V at ff cold | at most 75 mW at tt (missed) |
 
-The peak drain voltage is taken over the whole run, with the carrier and en starting and stopping. Supply power is judged at tt only; the other corners are printed. The balance crossing of the transistors' readings lies within 0.04 codes of the model's at every corner (7.51 against 7.48 at tt, 3.84 against 3.82 at ss hot, 3.86 against 3.90 at ss cold, 12.65 against 12.63 at ff cold), and the difference of the two readings rises 2.49, 1.52, 1.79 and 3.27 mV a code around it.
+The peak drain voltage is taken over the whole run, with the carrier and en starting and stopping. Supply power is bounded at tt only. The balance crossings, the picks of the transistors' own trim records and the figures under mismatch are given in doc/datasheet.rst (Production trim, Electrical characteristics).
 
-Under mismatch (tt, 10 fixed-seed samples, same run) every sample fuses code 7, with a resonance error of +0.015 to +0.023 %, 11.86 to 11.87 dBm, −32.2 to −32.9 dBc and a peak drain voltage of 3.67 to 3.70 V.
-
-The trim bench also prints model_err_db, the driver model's output power against the transistors' at the fused code, which the row model_agreement holds within 0.5 dB. `make model-compare` on commit c0ef679 runs the same trim bench at the four corners, pair and bank extracted (doc/runs/model_compare.txt); the model's figure comes from block runs, the transistors' from the driver deck:
+The trim bench also prints model_err_db, the driver model's output power against the transistors' at the fused code, which the row model_agreement holds within 0.5 dB. In the same run the model's figure comes from block runs and the transistors' from the driver deck:
 
 | corner | model output power | transistors | model_err_db |
 |---|---|---|---|
@@ -41,38 +39,38 @@ The trim bench also prints model_err_db, the driver model's output power against
 | ff cold | 12.58 dBm | 12.65 dBm | 0.065 dB |
 | limit | | | at most 0.5 dB (design target 0.3 dB) |
 
-`signoff run --release` was run once on each configuration with the lock beside the project (doc/runs/release_skitra.txt on commit f9257a4, doc/runs/release_core.txt on commit 722259a). Both end with SIGNOFF PASS: skitra passes 26 of 26 spec items and catches both of its planted faults, with model_err_db 0.079, 0.109, 0.120 and 0.065 dB at tt, ss hot, ss cold and ff cold, and core passes DRC, LVS, its spec items and its planted fault. signoff/pending then holds only the power-down mode, which is later work.
+`signoff run --release` was run once on each configuration with the lock beside the project (doc/runs/release_skitra.txt on commit f9257a4, doc/runs/release_core.txt on commit 722259a). Both end with SIGNOFF PASS. skitra passes 26 of 26 spec items and catches both of its planted faults, and core passes DRC, LVS, its spec items and its planted fault. At those commits signoff/pending held only the power-down mode.
 
 ## Results at typical
 
-Whole driver and block benches at tt, 25 °C, vdd 1.8 V, vdd_pa 1.2 V, code 7, with the kit's models, junction areas and estimated wire loads. Where a bench holds the pair or the bank, they come from their extracted layout (ext); the other blocks come from their schematic (sch). Each figure comes from the run named beside it; the runs' printouts are in doc/runs/.
+Whole driver and block benches at tt, 25 °C, vdd 1.8 V, vdd_pa 1.2 V, code 7, with the kit's models, junction areas and estimated wire loads. Where a bench holds the pair or the bank, they come from their extracted layout (ext); the other blocks come from their schematic (sch). Each figure comes from the run named beside it, and the runs' printouts are in doc/runs/.
 
-| bench | figure | value | design target | source | run |
+| bench | figure | value | design target or limit | source | run |
 |---|---|---|---|---|---|
-| driver | output power into 50 Ω | 11.87 dBm | at least 11.5 dBm | ext | `make driver-codes` |
-| driver | drain efficiency | 51.7 % | at least 45 % | ext | `make driver-codes` |
-| driver | third harmonic at the load | −32.6 dBc | at most −27 dBc | ext | `make driver-codes` |
-| driver | peak drain voltage, whole run with carrier and en start and stop | 3.69 V | at most 4.6 V at ff cold | ext | `make driver-codes` |
-| driver | peak drain voltage around the en stop and start | 3.58 V | | ext | `make driver-codes` |
-| driver | supply power (vdd_pa 29.7 mW, vdd 48.0 mW) | 77.7 mW | at most 75 mW (missed) | ext | `make driver-codes` |
-| driver | idle vdd_pa current, before and after the bursts | 0.018 mA | under 1 mA | ext | `make driver-codes` |
-| driver | vdet, vdet_ref while transmitting | 0.978 V, 0.381 V | | ext | `make driver-codes` |
-| driver | MSB switch node, code 0 (bit off) | 1.07 to 3.46 V | above −0.3 V | ext | `make driver-codes` |
-| driver | MSB switch node, code 15 (bit on) | −0.15 to 0.10 V | above −0.3 V | ext | `make driver-codes` |
-| tank | zero-phase resonance, code 7 | 1.8003 GHz (+0.02 %) | | ext | `make tank-reach` |
-| tank | zero-phase resonance, codes 0 and 15 | 2.026 GHz (+12.6 %), 1.612 GHz (−10.4 %) | | ext | `make tank-reach` |
-| tank | common-mode resonance, code 7 | 3.36 GHz | inside the window of doc/transformer.rst | ext | `make tank-reach` |
-| tank | impedance at resonance, code 7 | 255 Ω | | ext | `make tank-reach` |
-| predrv | gate crossing voltage | 1.42 V | at least 1.1 V | sch | `make bench-corners` |
-| predrv | gate rise and fall, 20 to 80 % | 40 ps, 38 ps | within 60 ps at ss | sch | `make bench-corners` |
-| predrv | power, pair drains on resistors | 42.8 mW | at most 45 mW | sch | `make bench-corners` |
-| detector | vdet at 4 and 12 dBm, vdet_ref | 0.588 V, 0.993 V, 0.387 V | rise at least 0.3 V | sch | `make bench-corners` |
-| detector | attack, −12 to 12 dBm | 3.1 ns | under 5 ns | sch | `make bench-corners` |
-| detector | loading of rfout | 0.047 dB | under 0.1 dB | sch | `make bench-corners` |
-| detector | largest 1.8 V device voltage at 13 dBm (gate-source, gate-drain, drain-source) | 1.07 V, 0.75 V, 1.43 V | at most 1.8 V | sch | `make bench-corners` |
-| detector | conversion error, 4 to 12 dBm, −20 to 85 °C | 0.41 dB | at most 1.5 dB (stretch) | sch | `make bench-corners` |
-| trim mode | rfout and reading at code 7, at 1.71 and 1.89 GHz | 172 mV and 45.5 mV, 177 mV and 46.9 mV | | ext | `make trim-records` |
-| trim mode | code fused by the tester, code nearest 1.8 GHz | 7 (+0.02 %), 7 | within one code | ext | `make trim-records` |
+| driver | output power into 50 Ω | 11.87 dBm | at least 11 dBm | ext | `make driver-codes`, commit 7808afa |
+| driver | drain efficiency | 51.7 % | at least 45 % | ext | `make driver-codes`, commit 7808afa |
+| driver | third harmonic at the load | −32.6 dBc | at most −27 dBc | ext | `make driver-codes`, commit 7808afa |
+| driver | peak drain voltage, whole run with carrier and en start and stop | 3.69 V | at most 4.4 V at ff cold | ext | `make driver-codes`, commit 7808afa |
+| driver | peak drain voltage around the en stop and start | 3.58 V | | ext | `make driver-codes`, commit 7808afa |
+| driver | supply power (vdd_pa 29.7 mW, vdd 48.0 mW) | 77.7 mW | at most 75 mW (missed) | ext | `make driver-codes`, commit 7808afa |
+| driver | idle vdd_pa current, before and after the bursts | 0.018 mA | under 1 mA | ext | `make driver-codes`, commit 7808afa |
+| driver | vdet, vdet_ref while transmitting | 0.978 V, 0.381 V | | ext | `make driver-codes`, commit 7808afa |
+| driver | MSB switch node, code 0 (bit off) | 1.07 to 3.46 V | above −0.3 V | ext | `make driver-codes`, commit 7808afa |
+| driver | MSB switch node, code 15 (bit on) | −0.15 to 0.10 V | above −0.3 V | ext | `make driver-codes`, commit 7808afa |
+| tank | zero-phase resonance, code 7 | 1.8003 GHz (+0.02 %) | | ext | `make tank-reach`, commit 7808afa |
+| tank | zero-phase resonance, codes 0 and 15 | 2.026 GHz (+12.6 %), 1.612 GHz (−10.4 %) | | ext | `make tank-reach`, commit 7808afa |
+| tank | common-mode resonance, code 7 | 3.36 GHz | inside the window of doc/transformer.rst | ext | `make tank-reach`, commit 7808afa |
+| tank | impedance at resonance, code 7 | 255 Ω | | ext | `make tank-reach`, commit 7808afa |
+| predrv | gate crossing voltage | 1.42 V | at least 1.1 V | sch | `make bench-corners`, commit 7808afa |
+| predrv | gate rise and fall, 20 to 80 % | 40 ps, 38 ps | within 60 ps at ss | sch | `make bench-corners`, commit 7808afa |
+| predrv | power, pair drains on resistors | 42.8 mW | at most 45 mW | sch | `make bench-corners`, commit 7808afa |
+| detector | vdet at 4 and 12 dBm, vdet_ref | 0.588 V, 0.993 V, 0.387 V | rise at least 0.3 V | sch | `make bench-corners`, commit 7808afa |
+| detector | attack, −12 to 12 dBm | 3.1 ns | under 5 ns | sch | `make bench-corners`, commit 7808afa |
+| detector | loading of rfout | 0.047 dB | under 0.1 dB | sch | `make bench-corners`, commit 7808afa |
+| detector | largest 1.8 V device voltage at 13 dBm (gate-source, gate-drain, drain-source) | 1.07 V, 0.75 V, 1.43 V | at most 1.8 V | sch | `make bench-corners`, commit 7808afa |
+| detector | conversion error, 4 to 12 dBm, −20 to 85 °C | 0.41 dB | at most 1.5 dB (stretch) | sch | `make bench-corners`, commit 7808afa |
+| trim mode | rfout and reading at code 7, at 1.71 and 1.89 GHz | 172 mV and 45.5 mV, 177 mV and 46.9 mV | | ext | `make trim-records`, commit a48e04c |
+| trim mode | code fused by the tester, code nearest 1.8 GHz | 7 (+0.02 %), 7 | within one code | ext | `make trim-records`, commit a48e04c |
 
 The predrv bench loads the pre-driver with the pair's gates as a schematic and its drains on resistors. The datasheet (doc/datasheet.rst) gives the characteristics at every corner for a user of the macro. The design failures met so far, with their causes and fixes, are in doc/design_failures.rst, and the review findings with the runs that cover them in doc/design_review.rst.
 
@@ -82,49 +80,7 @@ The driver model (skitra/model.py, doc/model.rst) gives output power, drain effi
 
 ## Operation
 
-Normal mode has en high and tmode low. The complementary carrier comes in on rfin_p and rfin_n, and the pre-driver drives the pair's gates rail to rail with a crossing above the switch threshold. Idle has both inputs low, or en low, and then no current flows from vdd_pa. The carrier must start and stop with both inputs low. en may change only while the carrier runs or while both inputs are low, and it must fall before the carrier parks. A carrier parked with one input high and en high holds one switch on, and vdd_pa then drives 94 mA through half a winding (doc/runs/idle_states_tt.txt), which the next edge would release as a drain spike (pair and bank extracted).
-
-Trim mode has en and tmode high with the carrier running. The pair stays off and the injector draws about 2.8 mA from the tank at tt (pair and bank extracted, doc/runs/trim_records_tt.txt).
-
-## Trim at test
-
-The tank is trimmed once at test, in trim mode. Every code from 0 to 15 is read twice, with the carrier at 1.71 GHz and at 1.89 GHz (1.8 GHz ± 5 %), and each reading is vdet − vdet_ref. The difference of the two readings (1.71 GHz minus 1.89 GHz) rises through zero with code, because the low codes resonate high and read more at 1.89 GHz. The tester interpolates the difference against code to its zero crossing, subtracts the typical offset between the crossing and the zero-phase code, and fuses the nearest code. An offset of vdet against vdet_ref and the detector's gain and law cancel in the balance, since the detector is monotonic.
-
-    python3 -m skitra.tester RECORD [--template FILE]
-
-The tester prints `code = N` and exits 0, or prints its reason and exits non-zero. The record is a CSV file with the header `code,freq_hz,vdet_v,vdet_ref_v` and one row for each code at each of the two frequencies, in any order. Lines starting with `#` may precede the header. The template (skitra/tables/trim_template.csv) gives the offset in codes and the step s by which (1.8 GHz/f)² of the zero-phase resonance grows a code near 1.8 GHz. The committed template is generated from the trim bench at tt on the extracted pair and bank (`python3 -m skitra.trimbench template LOG`, offset 0.467 codes, s 0.0306), and the trim bench at tt fails (row trim_template) when the model's offset drifts from it by more than 0.1 codes.
-
-A die fails when:
-
-- the difference crosses zero more than once, or falls through zero,
-- the readings at both frequencies span less than 1 mV over the codes (injector dead),
-- the zero-phase code z lies below −0.5 or above 15.5 (with no sign change the crossing is extrapolated from the two end codes) and the end code e would resonate more than 2 % away from 1.8 GHz, at f = 1.8 GHz · (1 + (e − z)·s)^−1/2,
-- the record or the template is missing or garbled.
-
-A zero-phase code beyond the range but within 2 % fuses the end code. The transistor records of `make trim-records` give these picks (pair and bank extracted, doc/runs/trim_records_summary.txt):
-
-| corner | zero-phase code | crossing | code fused | its resonance error | code nearest 1.8 GHz |
-|---|---|---|---|---|---|
-| tt | 7.01 | 7.51 | 7 | +0.02 % | 7 |
-| ss hot | 3.26 | 3.84 | 3 | +0.49 % | 3 |
-| ss cold | 3.35 | 3.86 | 3 | +0.69 % | 3 |
-| ff cold | 12.22 | 12.65 | 12 | +0.26 % | 12 |
-
-The crossing lies 0.42 to 0.58 codes above the zero-phase code at these corners. At ff cold the difference is not monotonic far from its crossing (it dips by 0.20 mV from code 0 to code 1).
-
-## Ports
-
-| pin | direction | level | use |
-|---|---|---|---|
-| rfin_p, rfin_n | input | 0 to vdd, 1.8 GHz | complementary carrier, both low when idle |
-| en | input | static, vdd | enable, pulled down inside |
-| tmode | input | static, vdd | trim mode, pulled down inside |
-| trim0 to trim3 | input | static, vdd | tuning code, trim0 the least significant bit |
-| rfout | output | RF | hot end of the secondary, into 50 Ω |
-| vdet, vdet_ref | output | DC | detector reading and its replica |
-| vdd | supply | 1.62 to 1.98 V | pre-driver, bank control, injector, detector |
-| vdd_pa | supply | 1.14 to 1.26 V | drain supply through the centre tap |
-| vss | ground | | |
+Normal mode has en high and tmode low, with the complementary carrier on rfin_p and rfin_n. The macro is idle with en low or with both inputs low, and then draws no current from vdd_pa. Trim mode has en and tmode high with the carrier running, and is used only at production test. The pins, the mode table, the rules for starting and stopping the carrier and the current in each mode are given in doc/datasheet.rst (Pins, Operating modes), and the trim procedure, the tester and its record in Production trim.
 
 ## Use
 
@@ -143,7 +99,8 @@ The project needs ngspice, the SKY130 kit under `$PDK_ROOT` (sky130A), Python 3 
 | `make kh-window` | driver and common-mode resonance against the transformer's kh at the tuned code of tt, ss hot and ff cold (doc/transformer.rst) |
 | `make crossings` | the block benches at the crossings of the specification's ranges, from benches/crossings.toml outside CI (doc/crossings.rst) |
 | `make lumped-records` | regenerates the lumped-network trim records in tests/cases/ |
-| `python3 -m skitra.tester RECORD` | trims one die from its record (see Trim at test) |
+| `python3 -m skitra.tester RECORD` | trims one die from its record (doc/datasheet.rst, Tester) |
+| `python3 -m skitra.trimbench template LOG` | writes the tester's template (skitra/tables/trim_template.csv) from the log of the trim bench at tt |
 | `make plots` | redraws doc/trim_balance.png, doc/detector_curve.png, doc/model_compare.png and doc/driver_sweep.png from the recorded runs |
 | `make layout` | draws skitra_pair and skitra_bank into build/gds/ (doc/layout.md) |
 | `make layout-plots` | redraws doc/layout_pair.png and doc/layout_bank.png from the drawn cells |
