@@ -1,0 +1,15 @@
+import pya
+
+gds = globals()["gds"]
+layers = globals()["layers"]
+png = globals()["png"]
+
+view = pya.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+view.load_layout(gds, 0)
+view.load_layer_props(layers)
+view.max_hier()
+view.zoom_fit()
+view.save_image(png, 700, 700)
