@@ -6,13 +6,27 @@ JOBS ?= 2
 # commit that a recorded run names, marked when the circuit or its benches differ from it
 COMMIT = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- spice benches layout signoff skitra/post.py || echo +changes)
 
-.PHONY: test layout layout-plots pytest signoff pending driver tables idle-states trim-records lumped-records tank-reach driver-codes bench-corners detector-curve plots kh-window crossings model-compare model-gaps waveforms driver-sweep
+.PHONY: test layout rtl seq-layout layout-plots pytest signoff pending driver tables idle-states trim-records lumped-records tank-reach driver-codes bench-corners detector-curve plots kh-window crossings model-compare model-gaps waveforms driver-sweep
 
-test: layout pytest signoff pending
+test: layout rtl pytest signoff pending
 
 # drawn core into build/gds
 layout:
 	$(PYTHON) layout/core.py
+
+# sequencer rtl for d_cosim in the wake and pd decks
+RTL_SIM := build/rtl/skitra_seq.vvp
+
+rtl: $(RTL_SIM)
+
+$(RTL_SIM): rtl/skitra_seq.sv benches/skitra_seq_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -s skitra_seq_cosim -o $@ $^
+
+# sequencer through the stock flow, and its picture
+seq-layout:
+	-signoff sim signoff/skitra.toml flow --corner tt --out build/seq_flow
+	$(PYTHON) -m skitra.flow picture build/seq_flow
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -31,13 +45,14 @@ pending:
 # a sim exits non-zero when a row is judged at another code, so the table checks instead that every figure was printed
 TYPICAL := build/typical
 
-driver:
+driver: layout rtl
 	mkdir -p $(TYPICAL)
 	signoff sim signoff/skitra.toml driver --corner tt --samples 0 --at code=7 > $(TYPICAL)/driver.log || true
 	signoff sim signoff/skitra.toml tank --corner tt --at code=7 > $(TYPICAL)/tank.log || true
 	signoff sim signoff/skitra.toml predrv --corner tt > $(TYPICAL)/predrv.log || true
 	signoff sim signoff/skitra.toml detector --corner tt --at temp=25 > $(TYPICAL)/detector.log || true
-	$(PYTHON) -m skitra.typical build/signoff
+	signoff sim signoff/skitra.toml wake --corner tt > $(TYPICAL)/wake.log || true
+	$(PYTHON) -m skitra.typical build/signoff --logs $(TYPICAL)
 
 tables:
 	$(PYTHON) -m skitra.tables

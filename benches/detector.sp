@@ -14,7 +14,9 @@ vsource source_low 0 dc 0 ac 1 sin(0 {2*vpk} {freq})
 vstep source source_low sin(0 {2*(vpk_high-vpk_low)*step_on} {freq} 20n)
 rsource source rfout 50
 rload rfout 0 50
-xdet rfout vdet vdet_ref vdd 0 skitra_det
+vbias_on bias_on_drive 0 {vdd}
+rbias_on bias_on_drive bias_on 1k
+xdet rfout vdet vdet_ref bias_on vdd 0 skitra_det
 cpin vdet 0 10p
 cpinref vdet_ref 0 10p
 
@@ -82,8 +84,11 @@ foreach name $names
 
     * each diode has its gate on its drain
     compose gate_source values $&diode_vgs_v $&diode_ref_vgs_v $&follow_vgs_v $&follow_ref_vgs_v
-    compose gate_drain values 0 $&follow_vgd_v $&follow_ref_vgd_v
-    compose drain_source values $&diode_vgs_v $&diode_ref_vgs_v $&follow_vds_v $&follow_ref_vds_v
+    * the output pull-downs have gate and source at vss while biased
+    let pulldown_v = vecmax(abs(v(vdet)))
+    let pulldown_ref_v = vecmax(abs(v(vdet_ref)))
+    compose gate_drain values 0 $&follow_vgd_v $&follow_ref_vgd_v $&pulldown_v $&pulldown_ref_v
+    compose drain_source values $&diode_vgs_v $&diode_ref_vgs_v $&follow_vds_v $&follow_ref_vds_v $&pulldown_v $&pulldown_ref_v
     let vgs_max_v = vecmax(gate_source)
     let vgd_max_v = vecmax(gate_drain)
     let vds_max_v = vecmax(drain_source)

@@ -3,9 +3,13 @@ skitra idle: static input states and supply orders
 .param t_dd={1n+pa_first*3n}
 .param t_pa={4n-pa_first*3n}
 
-.include spice/skitra.spice
+.include spice/skitra_rf.spice
 
-xdut rfin_p rfin_n en tmode trim0 trim1 trim2 trim3 rfout vdet vdet_ref vdd vdd_pa 0 skitra
+xdut rfin_p rfin_n en tmode trim0 trim1 trim2 trim3 bias_on drive_on rfout vdet vdet_ref vdd vdd_pa 0 skitra_rf lscale={lscale}
+
+* sequencer ready: bias_on and drive_on high, as its output buffers hold them
+rbias_on vdd bias_on 1k
+rdrive_on vdd drive_on 1k
 
 * supplies ramp in 1 ns, in either order
 vdd_src vdd_s 0 pwl(0 0 {t_dd} 0 {t_dd+1n} {vdd})

@@ -12,10 +12,10 @@ skitra pairref: pre-driver and pair into the reference tank
 .include spice/skitra_xfmr.spice
 .include spice/skitra_wires.spice
 
-xpredrv rfin_p rfin_n en tmode gp gn ip in vdd 0 skitra_predrv
+xpredrv rfin_p rfin_n en tmode drive_on gp gn ip in trim vdd 0 skitra_predrv
 xpair dp dn gp gn 0 skitra_pair
-xinj dp dn ip in tmode vdd 0 skitra_inj
-xxfmr dp dn vdd_pa rfout 0 skitra_xfmr kh={kh}
+xinj dp dn ip in trim vdd 0 skitra_inj
+xxfmr dp dn vdd_pa rfout 0 skitra_xfmr kh={kh} lscale={lscale}
 xwires gp gn dp dn vdd_pa rfout 0 skitra_wires
 
 * reference tank: ideal capacitance from each drain in place of the bank and fixed mim
@@ -45,6 +45,8 @@ ven en_s 0 {vdd}
 ren en_s en 1k
 vtm tm_s 0 0
 rtm tm_s tmode 1k
+vdrive_on drive_on_s 0 {vdd}
+rdrive_on drive_on_s drive_on 1k
 
 * differential drive for the ac run only
 idiff dn dp dc 0 ac 1

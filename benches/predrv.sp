@@ -3,6 +3,7 @@ skitra predrv: pre-driver into the switching pair, 1.8 GHz
 .param tmode_level=0
 .param en_level=1
 .param en_source_ohm=1k
+.param drive_on_level=1
 
 * supplies
 vsupply vdd 0 {vdd}
@@ -17,10 +18,12 @@ rrf_n rf_n rfin_n 100
 * static controls through 1 kohm
 ven en_drive 0 {en_level*vdd}
 vtmode tmode_drive 0 {tmode_level*vdd}
+vdrive_on drive_on_drive 0 {drive_on_level*vdd}
 ren en_drive en {en_source_ohm}
 rtmode tmode_drive tmode 1k
+rdrive_on drive_on_drive drive_on 1k
 
-xdut rfin_p rfin_n en tmode gp gn ip in vdd 0 skitra_predrv
+xdut rfin_p rfin_n en tmode drive_on gp gn ip in trim vdd 0 skitra_predrv
 
 * pair with a resistive stand-in for the tank, 130 ohm from vdd_pa to each drain
 xpair dp dn gp gn 0 skitra_pair
@@ -28,12 +31,14 @@ rdp vdd_pa dp 130
 rdn vdd_pa dn 130
 xwires gp gn dp dn vdd_pa 0 0 skitra_wires
 
-* injector steering gates as the tap's load
-xinj_p dp ip inj_tail 0 sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=5 ad=24 as=24 pd=64.8 ps=64.8
-xinj_n dn in inj_tail 0 sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=5 ad=24 as=24 pd=64.8 ps=64.8
+* injector steering gates as the tap's load, and its trim inverter
+xinj_p dp ip inj_tail 0 sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 nf=12 ad=24 as=28 pd=69.6 ps=81.2
+xinj_n dn in inj_tail 0 sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 nf=12 ad=24 as=28 pd=69.6 ps=81.2
 rinj_tail inj_tail 0 400
+xtrim_load_n trim_bar trim 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtrim_load_p trim_bar trim vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-.save v(gp) v(gn) v(ip) v(in) v(vdd) i(vsupply)
+.save v(gp) v(gn) v(ip) v(in) v(trim) v(vdd) i(vsupply)
 
 .control
 let period = 1/1.8e9
@@ -69,6 +74,7 @@ echo predrv_mw = $&predrv_mw
 
 meas tran ip_normal_peak_v max v(ip) from=$&window_start to=$&window_end
 meas tran in_normal_peak_v max v(in) from=$&window_start to=$&window_end
+meas tran trim_normal_peak_v max v(trim) from=$&window_start to=$&window_end
 
 * trim mode: the pair's gates stay low while the tap swings
 alterparam tmode_level=1
@@ -80,6 +86,7 @@ meas tran ip_trim_max max v(ip) from=$&window_start to=$&window_end
 meas tran ip_trim_min min v(ip) from=$&window_start to=$&window_end
 let ip_trim_swing_v = ip_trim_max - ip_trim_min
 echo ip_trim_swing_v = $&ip_trim_swing_v
+meas tran trim_trim_low_v min v(trim) from=$&window_start to=$&window_end
 
 * en left open: the internal pull-down must disable both chains
 alterparam tmode_level=0
@@ -88,5 +95,17 @@ reset
 tran 0.5p 3n 0 1p
 meas tran gp_open_en_peak_v max v(gp) from=$&period to=3n
 meas tran gn_open_en_peak_v max v(gn) from=$&period to=3n
+
+* drive_on low with en and tmode high: gates, taps and trim stay low
+alterparam en_source_ohm=1k
+alterparam tmode_level=1
+alterparam drive_on_level=0
+reset
+tran 0.5p 3n 0 1p
+meas tran gp_drive_off_peak_v max v(gp) from=$&period to=3n
+meas tran gn_drive_off_peak_v max v(gn) from=$&period to=3n
+meas tran ip_drive_off_peak_v max v(ip) from=$&period to=3n
+meas tran in_drive_off_peak_v max v(in) from=$&period to=3n
+meas tran trim_drive_off_peak_v max v(trim) from=$&period to=3n
 .endc
 .end

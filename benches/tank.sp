@@ -1,9 +1,13 @@
 skitra tank: impedance at the drains with the pair and the injector off
 .param code=7
 .param kh=0.55
-.include spice/skitra.spice
+.include spice/skitra_rf.spice
 
-xdut rfin_p rfin_n en tmode trim0 trim1 trim2 trim3 rfout vdet vdet_ref vdd vdd_pa 0 skitra kh={kh}
+xdut rfin_p rfin_n en tmode trim0 trim1 trim2 trim3 bias_on drive_on rfout vdet vdet_ref vdd vdd_pa 0 skitra_rf kh={kh} lscale={lscale}
+
+* sequencer ready: bias_on and drive_on high, as its output buffers hold them
+rbias_on vdd bias_on 1k
+rdrive_on vdd drive_on 1k
 
 * supplies
 vdd vdd 0 {vdd}

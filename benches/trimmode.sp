@@ -5,9 +5,13 @@ skitra trimmode: whole driver in trim mode, injector driving the tank, detector 
 .param edge=40p
 .param t_end={54*period}
 
-.include spice/skitra.spice
+.include spice/skitra_rf.spice
 
-xdut rfin_p rfin_n en tmode trim0 trim1 trim2 trim3 rfout vdet vdet_ref vdd vdd_pa 0 skitra
+xdut rfin_p rfin_n en tmode trim0 trim1 trim2 trim3 bias_on drive_on rfout vdet vdet_ref vdd vdd_pa 0 skitra_rf lscale={lscale}
+
+* sequencer ready: bias_on and drive_on high, as its output buffers hold them
+rbias_on vdd bias_on 1k
+rdrive_on vdd drive_on 1k
 
 vdd_src vdd_s 0 {vdd}
 rdd_src vdd_s vdd 0.2

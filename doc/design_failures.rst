@@ -118,3 +118,19 @@ The first normal-mode model held the supply current constant through each half p
 Model's power above the detector's curve
 ----------------------------------------
 The first model table against code stopped the trim bench at ff cold: at code 0 the constant-current model gave 14.13 dBm, above the detector bench's top level of 13 dBm, and the detector reading could not be taken (`make model-compare` on commit 9c36b35, pair and bank extracted). The table now leaves the reading empty above the curve, and the trim bench fails only when the fused code itself lies outside it.
+
+High-threshold pfets too weak for the last stage
+------------------------------------------------
+Power-down leaves vdd across every pfet that is off, and the pre-driver's 2 × 560 µm last stage at l 0.15 leaked about 40 µA at ff, 1.98 V and 85 °C. As pfet_01v8_hvt of the same size it leaked far less, but the kit's ff hvt model gives about a third of the drive of pfet_01v8, so the gates crossed at 1.091 V at ff cold (row gate_crossing needs 1.1 V) and rose in 60 and 65 ps at ss hot and ss cold (scratch runs of the predrv bench, not kept). Every pfet that sits off with vdd across it in power-down (last stage, stage 1, tap and mode inverters, the injector's reference switch) is now pfet_01v8 at l 0.18, which keeps 0.78 of its drive at every corner and leaks about 400 times less at ff and 85 °C. Stage 1 and the tap pfets were widened and the stage-2 nfet raised from 50 to 60 µm to hold the edges. The predrv bench then gives a crossing of 1.34 to 1.63 V and rises of 56 ps at most at ss (`signoff sim` of the predrv bench at each locked corner, schematic).
+
+Stage 2 skewed too far
+----------------------
+A 70 µm stage-2 nfet gave the last stage 54 ps of rise at ss but lifted the gate crossing to 1.49 V at tt, and the pre-driver and pair into the reference tank lost drain efficiency from 56.3 to 54.0 % (scratch pairref runs, not kept). The nfet is 60 µm, with a crossing of 1.44 V at tt and 55.7 % in the same run.
+
+Detector feed switch slowed the attack
+--------------------------------------
+A 20 µm switch in series with each 2.8 kΩ sense feed, added so that power-down leaves no path from vdd, slowed the attack at ss hot from 4.27 to 4.51 ns against the 5 ns target (scratch runs of the detector bench, not kept). The switch is now 40 µm and the feed resistor shorter (l 1.73), so resistor and switch still make about 2.8 kΩ and the attack is 4.36 ns at ss hot (`signoff sim` of the detector bench, schematic).
+
+Wake deck held to the carrier's step while idle
+-----------------------------------------------
+The first wake deck gated an always-running 1.8 GHz carrier, as the driver deck does. Its pulse corners are breakpoints, so ngspice kept a step of about 25 ps through the whole microsecond, carrier or not, and one run at tt took 12.7 minutes (scratch run with the circuit before its power-down changes, not kept). The carrier is now a counted pulse train that starts and ends with the burst, and the reference clock a counted train that ends after the edge following power-down.

@@ -136,6 +136,25 @@ def magnitude_peak(f, z):
     return -b / (2 * a)
 
 
+def crossings(t, v, level, rising=True, t_start=None, t_end=None):
+    """Times at which v crosses level in one direction, linearly interpolated, inside [t_start, t_end]."""
+    t, v = _clean(t, v)
+    above = v >= level
+    index = np.nonzero(~above[:-1] & above[1:] if rising else above[:-1] & ~above[1:])[0]
+    times = t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
+    low = -np.inf if t_start is None else t_start
+    high = np.inf if t_end is None else t_end
+    return times[(times >= low) & (times <= high)]
+
+
+def first_crossing(t, v, level, rising=True, t_start=None, t_end=None):
+    found = crossings(t, v, level, rising, t_start, t_end)
+    if not found.size:
+        edge = "rise" if rising else "fall"
+        raise MeasureError(f"no {edge} through {level:g} in the window")
+    return float(found[0])
+
+
 def read_wrdata(path, names):
     """Columns of an ngspice wrdata file: the abscissa and one array per name."""
     try:

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from skitra import detector, measure
+from skitra import detector, leakage, measure
 
 F0 = 1.8e9
 RLOAD = 50.0
@@ -56,7 +56,9 @@ def driver_figures(folder):
     t_begin = t_end - CYCLES / F0
 
     a1 = measure.harmonic(t, w["rfout"], F0, 1, t_end, CYCLES)
+    a2 = measure.harmonic(t, w["rfout"], F0, 2, t_end, CYCLES)
     a3 = measure.harmonic(t, w["rfout"], F0, 3, t_end, CYCLES)
+    a5 = measure.harmonic(t, w["rfout"], F0, 5, t_end, CYCLES)
     p_out = measure.load_power(a1, RLOAD)
     i_pa = measure.average(t, w["i_pa"], t_begin, t_end)
     v_pa = float(os.environ.get("SIGNOFF_VDD_PA", "nan"))
@@ -71,7 +73,10 @@ def driver_figures(folder):
     return {
         "pout_dbm": measure.dbm(p_out),
         "drain_eff_pct": measure.drain_efficiency(p_out, p_drain),
+        "h2_dbc": measure.dbc(a2, a1),
         "h3_dbc": measure.dbc(a3, a1),
+        "h5_dbc": measure.dbc(a5, a1),
+        "total_eff_pct": 100 * p_out / (p_drain + p_logic),
         "vd_peak_v": measure.peak(t, drains),
         "vd_peak_en_v": measure.peak(t, drains, *en_window),
         "supply_mw": 1e3 * (p_drain + p_logic),
@@ -154,8 +159,84 @@ def detector_figures(folder):
     return {"err_db": detector.error_db(detector.load_curve(), reading, power)}
 
 
+WAKE_SIGNALS = ["rfout", "i_pa", "i_dd", "dp", "dn", "vdet_ref", "ref_clk", "wake", "bias_on", "drive_on", "ready"]
+# standby window after ready, ahead of en rising 130 ns after it
+STANDBY_WINDOW = (20e-9, 120e-9)
+PD_WINDOW = 100e-9
+
+
+def corner_supply():
+    try:
+        process = os.environ["SIGNOFF_PROCESS"]
+        temp = float(os.environ["SIGNOFF_TEMP"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise measure.MeasureError("SIGNOFF_PROCESS, SIGNOFF_TEMP and SIGNOFF_VDD must be set") from None
+    return process, temp, vdd
+
+
+def power_down_current(folder, t, w):
+    """vdd and vdd_pa current over the last 100 ns, and the sequencer's Liberty leakage, in amperes."""
+    t_end = t[-1]
+    simulated = (measure.average(t, w["i_dd"], t_end - PD_WINDOW, t_end)
+                 + measure.average(t, w["i_pa"], t_end - PD_WINDOW, t_end))
+    process, temp, vdd = corner_supply()
+    sequencer, liberty = leakage.sequencer_leakage(process, temp, vdd, folder)
+    return simulated, sequencer, liberty
+
+
+def wake_figures(folder):
+    t, w = measure.read_wrdata(folder / "wake.txt", WAKE_SIGNALS)
+    t_wake, t_start, t_wake_fall, t_stop, t_end = read_run_times(folder / "times.txt", 5)
+    vdd = corner_supply()[2]
+    half = vdd / 2
+
+    t_wake = measure.first_crossing(t, w["wake"], half)
+    t_ready = measure.first_crossing(t, w["ready"], half, t_start=t_wake)
+    edges = measure.crossings(t, w["ref_clk"], half, t_start=t_wake, t_end=t_ready)
+    standby = (t_ready + STANDBY_WINDOW[0], t_ready + STANDBY_WINDOW[1])
+    if standby[1] > t_start:
+        raise measure.MeasureError("the standby window runs into the burst")
+    vdet_ref_ready = float(np.interp(t_ready, t, w["vdet_ref"]))
+    vdet_ref_standby = measure.average(t, w["vdet_ref"], *standby)
+
+    t_off = measure.first_crossing(t, w["drive_on"], half, rising=False, t_start=t_start)
+    t_bias_off = measure.first_crossing(t, w["bias_on"], half, rising=False, t_start=t_start)
+    t_ready_off = measure.first_crossing(t, w["ready"], half, rising=False, t_start=t_start)
+    a1 = measure.harmonic(t, w["rfout"], F0, 1, t_off, CYCLES)
+    simulated, sequencer, liberty = power_down_current(folder, t, w)
+    return {
+        "wake_us": 1e6 * (t_ready - t_wake),
+        "wake_edges": len(edges),
+        "settle_mv": 1e3 * abs(vdet_ref_ready - vdet_ref_standby),
+        "vdet_ref_v": vdet_ref_standby,
+        "standby_ma": 1e3 * measure.average(t, w["i_dd"], *standby),
+        "standby_pa_ma": 1e3 * measure.average(t, w["i_pa"], *standby),
+        "pout_dbm": measure.dbm(measure.load_power(a1, RLOAD)),
+        "off_after_wake_ns": 1e9 * (t_off - t_wake_fall),
+        "off_skew_ns": 1e9 * (max(t_off, t_bias_off, t_ready_off) - min(t_off, t_bias_off, t_ready_off)),
+        "vd_peak_v": measure.peak(t, np.maximum(w["dp"], w["dn"])),
+        "pd_sim_ua": 1e6 * simulated,
+        "pd_seq_ua": 1e6 * sequencer,
+        "pd_ua": 1e6 * (simulated + sequencer),
+    }
+
+
+PD_SIGNALS = ["i_pa", "i_dd"]
+
+
+def pd_figures(folder):
+    t, w = measure.read_wrdata(folder / "pd.txt", PD_SIGNALS)
+    simulated, sequencer, liberty = power_down_current(folder, t, w)
+    return {
+        "pd_sim_ua": 1e6 * simulated,
+        "pd_seq_ua": 1e6 * sequencer,
+        "pd_ua": 1e6 * (simulated + sequencer),
+    }
+
+
 BENCHES = {"driver": driver_figures, "trimmode": trimmode_figures, "tank": tank_figures,
-           "detector": detector_figures}
+           "detector": detector_figures, "wake": wake_figures, "pd": pd_figures}
 
 
 def main(argv):
@@ -164,7 +245,7 @@ def main(argv):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         figures = BENCHES[argv[1]](folder)
-    except (measure.MeasureError, detector.DetectorError, OSError, KeyError) as error:
+    except (measure.MeasureError, detector.DetectorError, leakage.LeakageError, OSError, KeyError) as error:
         sys.exit(f"{argv[1]}: {error}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

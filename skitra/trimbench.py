@@ -2,9 +2,10 @@
 die's record, the tester picks the code, and the transistors confirm it.
 
 Run by signoff as a command bench at each corner and sample:
-python3 -m skitra.trimbench (works in $SIGNOFF_DIR). Also
-python3 -m skitra.trimbench template LOG writes the tester's typical template
-from the printout of the trim bench at tt.
+python3 -m skitra.trimbench (works in $SIGNOFF_DIR). A mismatch sample, and
+python3 -m skitra.trimbench pick for the drawn core, run the pick with the tank
+and driver decks only. python3 -m skitra.trimbench template LOG writes the
+tester's typical template from the printout of the trim bench at tt.
 """
 
 import os
@@ -51,7 +52,7 @@ class Simulator:
             if len(hits) != 1:
                 raise BenchError(f"{bench}: parameter {name} is not set once in the deck")
             body[hits[0]] = f".param {name}={value:.10g}"
-        includes = [self.header, self.netlist, *self.schematics, ROOT / "spice" / "skitra.spice"]
+        includes = [self.header, self.netlist, *self.schematics, ROOT / "spice" / "skitra_rf.spice"]
         body = [line for line in body if not line.startswith(".include spice/")]
         return "\n".join([title] + [f'.include "{path}"' for path in includes] + body) + "\n"
 
@@ -170,7 +171,9 @@ def neighbours(code):
     return [low, low + 1, low + 2]
 
 
-def trim_bench(folder, header, netlist):
+def trim_bench(folder, header, netlist, confirm=True):
+    """The pick at this corner, the tank and driver decks at the picked code and, with confirm,
+    the transistors' balance crossing and the model's normal-mode figures beside them."""
     simulator = Simulator(folder, header, netlist)
 
     # model's trim-mode part from block runs at this corner
@@ -194,36 +197,18 @@ def trim_bench(folder, header, netlist):
         model_readings[c][freq] = vdet - ref
     zero_phase = model.zero_phase_code(codes, fres)
     offset = pick.crossing - zero_phase
-
-    # transistors at the picked code
-    confirm = trim_readings(simulator, neighbours(code))
-    transistor_codes, transistor_difference = balance_difference(confirm)
-    transistor_crossing = crossing(transistor_codes, transistor_difference)
     driver = post.driver_figures(simulator.run("driver", "driver", code=code))
 
-    # model's normal-mode part at every code, from the reference run and the tank runs
-    lscale = corner_value("LSCALE")
-    pair, reference = reference_pair(simulator, corner_value("VDD_PA"), lscale)
-    tanks = {c: model.tank_from_impedance(drains[c], pair.transformer, tank[c]["fcm_ghz"] * 1e9) for c in codes}
-    normal, model_reading = model_table(pair, tanks, curve, Path(folder) / MODEL_TABLE)[code]
-    if model_reading is None:
-        raise BenchError(f"the model's {normal.pout_dbm:.2f} dBm at code {code} lies outside the detector's curve")
-
     low, high = model.TRIM_FREQUENCIES
-    return {
+    figures = {
         "code": code,
         "zero_phase_code": zero_phase,
         "crossing_model": pick.crossing,
-        "crossing_transistors": transistor_crossing,
-        "crossing_diff_codes": abs(transistor_crossing - pick.crossing),
         "offset_codes": offset,
         "step_inv_f2": model.step_inv_f2(codes, fres),
         "template_drift_codes": abs(offset - tester.read_template()["offset_codes"]),
-        "diff_slope_mv": 1e3 * np.polyfit(transistor_codes, transistor_difference, 1)[0],
         "tail_ma": 1e3 * tail,
         "detector_vx_mv": 1e3 * rectifier.vx_v,
-        "reading_low_mv": 1e3 * confirm[code][low],
-        "reading_high_mv": 1e3 * confirm[code][high],
         "model_reading_low_mv": 1e3 * model_readings[code][low],
         "model_reading_high_mv": 1e3 * model_readings[code][high],
         "fres_code7_ghz": tank[NOMINAL_CODE]["fres_ghz"],
@@ -234,6 +219,29 @@ def trim_bench(folder, header, netlist):
         **{name: driver[name] for name in ["pout_dbm", "drain_eff_pct", "h3_dbc", "vd_peak_v", "supply_mw",
                                              "drain_mw", "predrv_mw", "msb_min_v"]},
         "reading_v": driver["vdet_v"] - driver["vdet_ref_v"],
+    }
+    if not confirm:
+        return figures
+
+    # transistors' balance crossing at the picked code and its neighbours
+    readings = trim_readings(simulator, neighbours(code))
+    transistor_codes, transistor_difference = balance_difference(readings)
+    transistor_crossing = crossing(transistor_codes, transistor_difference)
+
+    # model's normal-mode part at every code, from the reference run and the tank runs
+    lscale = corner_value("LSCALE")
+    pair, reference = reference_pair(simulator, corner_value("VDD_PA"), lscale)
+    tanks = {c: model.tank_from_impedance(drains[c], pair.transformer, tank[c]["fcm_ghz"] * 1e9) for c in codes}
+    normal, model_reading = model_table(pair, tanks, curve, Path(folder) / MODEL_TABLE)[code]
+    if model_reading is None:
+        raise BenchError(f"the model's {normal.pout_dbm:.2f} dBm at code {code} lies outside the detector's curve")
+
+    return figures | {
+        "crossing_transistors": transistor_crossing,
+        "crossing_diff_codes": abs(transistor_crossing - pick.crossing),
+        "diff_slope_mv": 1e3 * np.polyfit(transistor_codes, transistor_difference, 1)[0],
+        "reading_low_mv": 1e3 * readings[code][low],
+        "reading_high_mv": 1e3 * readings[code][high],
         "model_pout_dbm": normal.pout_dbm,
         "model_err_db": abs(normal.pout_dbm - driver["pout_dbm"]),
         "model_drain_eff_pct": normal.drain_eff_pct,
@@ -269,10 +277,13 @@ def main(argv):
         except (BenchError, OSError) as error:
             sys.exit(f"trim: {error}")
         return
-    if len(argv) != 1:
-        sys.exit("usage: python3 -m skitra.trimbench [template LOG]")
+    if len(argv) > 2 or len(argv) == 2 and argv[1] != "pick":
+        sys.exit("usage: python3 -m skitra.trimbench [pick | template LOG]")
+    # a mismatch sample or the drawn core needs the pick and its decks, not the crossing or the model
+    confirm = len(argv) == 1 and not os.environ.get("SIGNOFF_SEED")
     try:
-        figures = trim_bench(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+        figures = trim_bench(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                             confirm)
     except KeyError as error:
         sys.exit(f"trim: {error} is not set")
     except (BenchError, model.ModelError, measure.MeasureError, detector.DetectorError, tester.TesterError,

@@ -1,6 +1,6 @@
 """Figures at typical from the run folders that `make driver` leaves, as a table.
 
-Run: python3 -m skitra.typical [BUILD]
+Run: python3 -m skitra.typical [BUILD] [--logs FOLDER]
 """
 
 import math
@@ -9,12 +9,14 @@ import sys
 from pathlib import Path
 
 FIGURES = {
-    "driver": ["pout_dbm", "drain_eff_pct", "h3_dbc", "vd_peak_v", "vd_peak_en_v", "supply_mw", "drain_mw",
+    "driver": ["pout_dbm", "drain_eff_pct", "total_eff_pct", "h2_dbc", "h3_dbc", "h5_dbc", "vd_peak_v", "vd_peak_en_v", "supply_mw", "drain_mw",
                "predrv_mw", "idle_pa_ma", "vdet_v", "vdet_ref_v", "msb_min_v", "msb_max_v"],
     "tank": ["fres_ghz", "fres_err_pct", "zmag_ohm", "fcm_ghz"],
     "predrv": ["vcross_v", "gp_rise_ps", "gp_fall_ps", "predrv_mw"],
     "detector": ["vdet_4dbm", "vdet_12dbm", "vref_v", "rise_v", "attack_ns", "rfout_loss_db", "vgs_max_v",
                  "vgd_max_v", "vds_max_v", "err_db"],
+    "wake": ["wake_us", "wake_edges", "settle_mv", "vdet_ref_v", "standby_ma", "pout_dbm", "vd_peak_v", "pd_sim_ua",
+             "pd_seq_ua", "pd_ua"],
 }
 VALUE_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 
@@ -60,13 +62,27 @@ def table(build):
 
 
 def main(argv):
-    if len(argv) > 2:
-        sys.exit("usage: python3 -m skitra.typical [BUILD]")
-    build = Path(argv[1] if len(argv) == 2 else "build/signoff")
+    args = argv[1:]
+    logs = None
+    if "--logs" in args:
+        at = args.index("--logs")
+        if at + 1 >= len(args):
+            sys.exit("usage: python3 -m skitra.typical [BUILD] [--logs FOLDER]")
+        logs = Path(args[at + 1])
+        del args[at:at + 2]
+    if len(args) > 1:
+        sys.exit("usage: python3 -m skitra.typical [BUILD] [--logs FOLDER]")
+    build = Path(args[0] if args else "build/signoff")
     try:
         print("\n".join(table(build)))
     except (OSError, TypicalError) as error:
-        sys.exit(f"typical: {error}")
+        hint = ""
+        if logs is not None:
+            bench = str(error).split(":")[0]
+            printout = logs / f"{bench}.log"
+            last = printout.read_text(errors="replace").strip().splitlines()[-1:] if printout.exists() else []
+            hint = f"; signoff sim said: {last[0]}" if last else f"; {printout} holds no printout"
+        sys.exit(f"typical: {error}{hint}")
 
 
 if __name__ == "__main__":

@@ -1,20 +1,10 @@
-* skitra: transformer-coupled inverse class-d transmit driver
-.subckt skitra rfin_p rfin_n en tmode trim0 trim1 trim2 trim3 rfout vdet vdet_ref vdd vdd_pa vss kh=0.55
-xpredrv rfin_p rfin_n en tmode gp gn ip in vdd vss skitra_predrv
-xpair dp dn gp gn vss skitra_pair
-xbank dp dn trim0 trim1 trim2 trim3 swp0 swp1 swp2 swp3 swn0 swn1 swn2 swn3 vss skitra_bank
-xbias trim0 trim1 trim2 trim3 swp0 swp1 swp2 swp3 swn0 swn1 swn2 swn3 vdd vss skitra_bank_bias
-xinj dp dn ip in tmode vdd vss skitra_inj
-xxfmr dp dn vdd_pa rfout vss skitra_xfmr kh={kh}
-xdet rfout vdet vdet_ref vdd vss skitra_det
-xwires gp gn dp dn vdd_pa rfout vss skitra_wires
+* skitra: the transmit driver with its wake-up sequencer
+.subckt skitra rfin_p rfin_n en tmode trim0 trim1 trim2 trim3 wake ref_clk rst_n rfout vdet vdet_ref ready vdd vdd_pa vss
++ kh=0.55 lscale=1
+xrf rfin_p rfin_n en tmode trim0 trim1 trim2 trim3 bias_on drive_on rfout vdet vdet_ref vdd vdd_pa vss skitra_rf
++ kh={kh} lscale={lscale}
+xseq wake ref_clk rst_n bias_on drive_on ready vdd vss skitra_seq
 
-* fixed tank from each drain to vss, 0.2 pF each, the rest of 0.89 pF after the bank halves
-* single-ended rather than across, so the common-mode resonance sits near 3.35 GHz, where h3 is lowest
-xcsep dp vss sky130_fd_pr__cap_mim_m3_1 w=8.52 l=8.52
-xcsen dn vss sky130_fd_pr__cap_mim_m3_1 w=8.52 l=8.52
-
-* vdd_pa decoupling, 20 pF against the 2f0 centre-tap current
-xcpa1 vdd_pa vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-xcpa2 vdd_pa vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+* wake pull-down, about 100 kohm, as on en and tmode
+xwake_pulldown wake vss vss sky130_fd_pr__res_high_po w=0.35 l=100
 .ends skitra

@@ -1,7 +1,7 @@
 * skitra_xfmr: lumped centre-tapped step-down transformer
-.subckt skitra_xfmr dp dn ct rfout vss kh=0.55
+.subckt skitra_xfmr dp dn ct rfout vss kh=0.55 lscale=1
 * primary halves, 9.0 nH differential for any kh: 2 lh (1 + kh)
-* kh 0.55 leaves lh (1 - kh) = 1.31 nH per drain to the tap, common-mode resonance near 2f0 with 1.5 pF a drain
+* kh 0.55 leaves lh (1 - kh) = 1.31 nH per drain to the tap, common-mode resonance near 3.36 GHz with 1.5 pF a drain
 lpa dp pa {4.5n/(1+kh)*lscale}
 rpa pa ct {3.635*lscale}
 lpb ct pb {4.5n/(1+kh)*lscale}
