@@ -1,6 +1,8 @@
 skitra pd: power-down, every input low, no clock
 .param code=7
 .param t_end=300n
+* en_level=1 holds en high, for the current of a pulled-down pin
+.param en_level=0
 
 .include spice/skitra_rf.spice
 .include spice/skitra_seq.spice
@@ -24,7 +26,8 @@ rrst low rst_n 1k
 rwake low wake 1k
 rrfp low rfin_p 50
 rrfn low rfin_n 50
-ren low en 1k
+ven en_s 0 {en_level*vdd}
+ren en_s en 1k
 rtm low tmode 1k
 vb0 b0 0 {vdd*(code-2*floor(code/2))}
 vb1 b1 0 {vdd*(floor(code/2)-2*floor(code/4))}
@@ -43,8 +46,8 @@ cready ready 0 1p
 
 .tran 1n {t_end}
 .control
-save i(vmpa) i(vmdd)
+save i(vmpa) i(vmdd) i(ven)
 run
-wrdata pd.txt i(vmpa) i(vmdd)
+wrdata pd.txt i(vmpa) i(vmdd) i(ven)
 .endc
 .end

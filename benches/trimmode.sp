@@ -14,7 +14,8 @@ rbias_on vdd bias_on 1k
 rdrive_on vdd drive_on 1k
 
 vdd_src vdd_s 0 {vdd}
-rdd_src vdd_s vdd 0.2
+rdd_src vdd_s vdd_m 0.2
+vmdd vdd_m vdd 0
 vpa_src vpa_s 0 {vdd_pa}
 rpa_src vpa_s vpa_m 0.2
 vmpa vpa_m vdd_pa 0
@@ -46,9 +47,9 @@ cref vdet_ref 0 10p
 .csparam freq={freq}
 .tran 2p {t_end} 0 5p
 .control
-save v(rfout) v(vdet) v(vdet_ref) v(xdut.gp) v(xdut.gn) i(vmpa)
+save v(rfout) v(vdet) v(vdet_ref) v(xdut.gp) v(xdut.gn) i(vmpa) i(vmdd)
 run
-wrdata trimmode.txt v(rfout) v(vdet) v(vdet_ref) v(xdut.gp) v(xdut.gn) i(vmpa)
+wrdata trimmode.txt v(rfout) v(vdet) v(vdet_ref) v(xdut.gp) v(xdut.gn) i(vmpa) i(vmdd)
 echo "$&t_end $&freq" > times.txt
 .endc
 .end

@@ -110,8 +110,8 @@ The revision adds a power-down mode, the wake-up sequencer skitra_seq with the p
    * - W3
      - pd_ua taken from a transient leaves out the sequencer, which runs in Icarus and draws no current. A 10 µA row at every locked corner sat 30 times above the estimates there, while the worst case, ff at vdd 1.98 V and 85 °C (41 µA, from the pre-driver's last-stage pfets), lay at no locked corner.
      - rows wrong as defined, margin unchecked
-     - pd_ua adds the sequencer's Liberty leakage at the nearest hd corner, stated as an estimate. pd_current holds 1 µA at every locked corner, and a short pd bench at 85 °C holds pd_current_hot at 10 µA. The last-stage pfets become pfet_01v8_hvt, which lowers the current at ff and 85 °C from 41 to 5.2 µA in scratch runs.
-     - CI: rows pd_current (wake bench) and pd_current_hot (pd bench at 85 °C at every process corner), with pd_ua including the sequencer's Liberty leakage at the nearest hd corner. Row gate_crossing at every corner with the pre-driver's last-stage pfets as pfet_01v8_hvt.
+     - pd_ua adds the sequencer's Liberty leakage at the nearest hd corner, stated as an estimate. pd_current holds 1 µA at every locked corner, and a short pd bench at 85 °C holds pd_current_hot at 10 µA. Every pfet that sits off with vdd across it in power-down, the last stage among them, is drawn at l 0.18 instead of 0.15. pfet_01v8_hvt, the plan's fix, gave the gates too little drive at ff cold (doc/design_failures.rst, High-threshold pfets too weak for the last stage).
+     - CI: rows pd_current (wake bench) and pd_current_hot (pd bench at 85 °C at every process corner), with pd_ua including the sequencer's Liberty leakage at the nearest hd corner. Row gate_crossing at every corner with those pfets at l 0.18.
    * - W4
      - The recorded release runs already take about 31 minutes (1311 s and 158 s for skitra, 377 s for core, doc/runs/release_*.txt). ngspice caps its step at the deck's TSTEP, so a 1.2 µs wake deck at the driver deck's TSTEP of 2 ps takes about 600,000 points, 10 to 20 minutes a corner. With a TSTEP of 1 ns the driver deck's output power moved by 0.014 dB and its drain peak by about 20 mV.
      - breaks the 30-minute aim of CI

@@ -4,6 +4,7 @@ Run: python3 -m skitra.plots                      (every plot drawn from doc/run
      python3 -m skitra.plots driver-sweep
      python3 -m skitra.plots model-compare
      python3 -m skitra.plots waveforms RUN_FOLDER --run "make waveforms, commit ..."
+     python3 -m skitra.plots wake RUN_FOLDER --run "make wake-plot, commit ..."
 """
 
 import argparse
@@ -273,6 +274,35 @@ def waveforms(folder, run, path=DOC / "waveforms_tt.png", cycles=WAVE_CYCLES):
     plt.close(figure)
 
 
+# wake run at tt
+
+WAKE_LOGIC = ("ref_clk", "wake", "bias_on", "drive_on", "ready")
+
+
+def wake(folder, run, path=DOC / "wake_tt.png"):
+    t, waves = measure.read_wrdata(Path(folder) / "wake.txt", post.WAKE_SIGNALS)
+    us = 1e6 * t
+    figure, (logic, reference, drains) = plt.subplots(3, 1, figsize=(6, 6), sharex=True,
+                                                      gridspec_kw={"height_ratios": (2, 1, 1.4)})
+    swing = max(float(np.max(waves["wake"])), 1e-3)
+    for row, name in enumerate(reversed(WAKE_LOGIC)):
+        logic.plot(us, row * 1.5 + waves[name] / swing, linewidth=0.8)
+    logic.set_yticks([row * 1.5 + 0.5 for row in range(len(WAKE_LOGIC))], list(reversed(WAKE_LOGIC)))
+    reference.plot(us, 1e3 * waves["vdet_ref"], color="C2")
+    reference.set_ylabel("vdet_ref (mV)")
+    drains.plot(us, waves["dp"], linewidth=0.4, label="dp")
+    drains.plot(us, waves["dn"], linewidth=0.4, label="dn")
+    drains.set_ylabel("drain (V)")
+    drains.set_xlabel("time (µs)")
+    drains.legend(loc="upper left", fontsize=8)
+    for axis in (logic, reference, drains):
+        axis.grid(True, color="0.85", linewidth=0.5)
+    logic.set_title(f"Wake run at tt, code 7, sequencer rtl with hd buffers, pair and bank extracted\n{run}", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m skitra.plots")
     commands = parser.add_subparsers(dest="command")
@@ -281,10 +311,15 @@ def main(argv=None):
     wave = commands.add_parser("waveforms")
     wave.add_argument("folder", type=Path)
     wave.add_argument("--run", required=True, help="make target and commit that made the run")
+    wake_run = commands.add_parser("wake")
+    wake_run.add_argument("folder", type=Path)
+    wake_run.add_argument("--run", required=True, help="make target and commit that made the run")
     args = parser.parse_args(argv)
     try:
         if args.command == "waveforms":
             waveforms(args.folder, args.run)
+        elif args.command == "wake":
+            wake(args.folder, args.run)
         elif args.command == "driver-sweep":
             driver_sweep(model=model_sweep(), model_source=source_of(RUNS / "model_compare.txt", "make model-compare"))
         elif args.command == "model-compare":

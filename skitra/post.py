@@ -90,7 +90,7 @@ def driver_figures(folder):
     }
 
 
-TRIM_SIGNALS = ["rfout", "vdet", "vdet_ref", "gp", "gn", "i_pa"]
+TRIM_SIGNALS = ["rfout", "vdet", "vdet_ref", "gp", "gn", "i_pa", "i_dd"]
 
 
 def trimmode_figures(folder):
@@ -106,6 +106,7 @@ def trimmode_figures(folder):
         "reading_mv": 1e3 * measure.average(t, w["vdet"] - w["vdet_ref"], t_begin, t_end),
         "gate_peak_v": max(measure.peak(t, w["gp"]), measure.peak(t, w["gn"])),
         "i_pa_ma": 1e3 * measure.average(t, w["i_pa"], t_begin, t_end),
+        "i_dd_ma": 1e3 * measure.average(t, w["i_dd"], t_begin, t_end),
     }
 
 
@@ -222,16 +223,20 @@ def wake_figures(folder):
     }
 
 
-PD_SIGNALS = ["i_pa", "i_dd"]
+PD_SIGNALS = ["i_pa", "i_dd", "i_en"]
 
 
 def pd_figures(folder):
     t, w = measure.read_wrdata(folder / "pd.txt", PD_SIGNALS)
     simulated, sequencer, liberty = power_down_current(folder, t, w)
+    t_end = t[-1]
     return {
+        "pd_dd_ua": 1e6 * measure.average(t, w["i_dd"], t_end - PD_WINDOW, t_end),
+        "pd_pa_ua": 1e6 * measure.average(t, w["i_pa"], t_end - PD_WINDOW, t_end),
         "pd_sim_ua": 1e6 * simulated,
         "pd_seq_ua": 1e6 * sequencer,
         "pd_ua": 1e6 * (simulated + sequencer),
+        "en_pin_ua": -1e6 * measure.average(t, w["i_en"], t_end - PD_WINDOW, t_end),
     }
 
 

@@ -216,8 +216,9 @@ def trim_bench(folder, header, netlist, confirm=True):
         "fres_err_signed_pct": tank[code]["fres_err_pct"],
         "fres_err_pct": abs(tank[code]["fres_err_pct"]),
         "fcm_ghz": tank[code]["fcm_ghz"],
-        **{name: driver[name] for name in ["pout_dbm", "drain_eff_pct", "h3_dbc", "vd_peak_v", "supply_mw",
-                                             "drain_mw", "predrv_mw", "msb_min_v"]},
+        **{name: driver[name] for name in ["pout_dbm", "drain_eff_pct", "h2_dbc", "h3_dbc", "h5_dbc",
+                                             "total_eff_pct", "vd_peak_v", "supply_mw", "drain_mw",
+                                             "predrv_mw", "msb_min_v"]},
         "reading_v": driver["vdet_v"] - driver["vdet_ref_v"],
     }
     if not confirm:

@@ -1,6 +1,7 @@
 """Figures at typical from the run folders that `make driver` leaves, as a table.
 
 Run: python3 -m skitra.typical [BUILD] [--logs FOLDER]
+     python3 -m skitra.typical record SPEC_FOLDER    every figure of every run of a signoff run
 """
 
 import math
@@ -28,7 +29,7 @@ class TypicalError(ValueError):
 def figures_of(folder):
     """Last value printed under each name in a run's logs."""
     values = {}
-    for log in ("run.log", "post.log"):
+    for log in ("run.log", "post.log", "command.log"):
         path = folder / log
         if not path.exists():
             continue
@@ -61,8 +62,30 @@ def table(build):
     return lines
 
 
+def record(spec):
+    """One line per run folder of a signoff run's spec folder: bench, run and every figure printed."""
+    lines = []
+    for bench in sorted(path for path in Path(spec).iterdir() if path.is_dir()):
+        for run in sorted(path for path in bench.iterdir() if path.is_dir()):
+            values = figures_of(run)
+            if not values:
+                raise TypicalError(f"{bench.name}/{run.name}: no figure printed")
+            lines.append(f"{bench.name} {run.name}: " + ", ".join(f"{k}={v:.6g}" for k, v in values.items()))
+    if not lines:
+        raise TypicalError(f"{spec}: no run folder")
+    return lines
+
+
 def main(argv):
     args = argv[1:]
+    if args[:1] == ["record"]:
+        if len(args) != 2:
+            sys.exit("usage: python3 -m skitra.typical record SPEC_FOLDER")
+        try:
+            print("\n".join(record(Path(args[1]))))
+        except (OSError, TypicalError) as error:
+            sys.exit(f"typical: {error}")
+        return
     logs = None
     if "--logs" in args:
         at = args.index("--logs")

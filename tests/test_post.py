@@ -138,7 +138,8 @@ def test_trimmode_figures(tmp_path, freq):
     ref = np.full(t.shape, 0.39)
     gates = np.where(t > 10 * period, 0.004, 0.0)
     i_pa = np.full(t.shape, 2.8e-3)
-    columns = [rfout, vdet, ref, gates, gates, i_pa]
+    i_dd = np.where(t > 10 * period, 1.1e-3, 0.0)
+    columns = [rfout, vdet, ref, gates, gates, i_pa, i_dd]
     np.savetxt(tmp_path / "trimmode.txt", np.column_stack([x for c in columns for x in (t, c)]))
     (tmp_path / "times.txt").write_text(f"{54 * period} {freq}")
     figures = post.trimmode_figures(tmp_path)
@@ -146,11 +147,12 @@ def test_trimmode_figures(tmp_path, freq):
     assert figures["reading_mv"] == pytest.approx(40, rel=1e-6)
     assert figures["gate_peak_v"] == pytest.approx(0.004)
     assert figures["i_pa_ma"] == pytest.approx(2.8)
+    assert figures["i_dd_ma"] == pytest.approx(1.1)
 
 
 def test_trimmode_missing_frequency_fails(tmp_path):
     t = np.linspace(0, 54 * PERIOD, 54 * 200 + 1)
-    columns = [np.sin(2 * math.pi * F0 * t)] + [np.zeros(t.shape)] * 5
+    columns = [np.sin(2 * math.pi * F0 * t)] + [np.zeros(t.shape)] * 6
     np.savetxt(tmp_path / "trimmode.txt", np.column_stack([x for c in columns for x in (t, c)]))
     (tmp_path / "times.txt").write_text(str(54 * PERIOD))
     with pytest.raises(measure.MeasureError):

@@ -46,3 +46,22 @@ def test_garbled_value_is_not_a_figure(tmp_path):
     (folder / "run.log").write_text("vcross_v = high\n")
     with pytest.raises(typical.TypicalError):
         typical.bench_figures(tmp_path, "predrv")
+
+
+def test_record_lists_every_run(tmp_path):
+    for bench, run, text in [("wake", "tt", "wake_us = 0.46\npd_ua = 0.2\n"), ("trim", "ss_hot", "code = 3\n"),
+                             ("trim", "tt", "code = 7\n")]:
+        folder = tmp_path / bench / run
+        folder.mkdir(parents=True)
+        (folder / ("command.log" if bench == "trim" else "post.log")).write_text(text)
+    lines = typical.record(tmp_path)
+    assert lines == ["trim ss_hot: code=3", "trim tt: code=7", "wake tt: wake_us=0.46, pd_ua=0.2"]
+
+
+def test_record_needs_figures(tmp_path):
+    with pytest.raises(typical.TypicalError):
+        typical.record(tmp_path)
+    (tmp_path / "wake" / "tt").mkdir(parents=True)
+    (tmp_path / "wake" / "tt" / "post.log").write_text("wake: no wake.txt\n")
+    with pytest.raises(typical.TypicalError):
+        typical.record(tmp_path)

@@ -100,10 +100,23 @@ def test_pd_figures(tmp_path, corner):
     t = np.linspace(0, 300e-9, 301)
     i_pa = np.full_like(t, 0.05e-6)
     i_dd = np.where(t < 150e-9, 5e-6, 0.3e-6)
-    np.savetxt(tmp_path / "pd.txt", np.column_stack([t, i_pa, t, i_dd]))
+    i_en = np.full_like(t, -18e-6)
+    np.savetxt(tmp_path / "pd.txt", np.column_stack([t, i_pa, t, i_dd, t, i_en]))
     figures = post.pd_figures(tmp_path)
     assert figures["pd_sim_ua"] == pytest.approx(0.35)
+    assert figures["pd_dd_ua"] == pytest.approx(0.3)
+    assert figures["pd_pa_ua"] == pytest.approx(0.05)
+    assert figures["en_pin_ua"] == pytest.approx(18)
     assert figures["pd_ua"] == pytest.approx(0.55)
+
+
+def test_pd_needs_every_column(tmp_path, corner):
+    with pytest.raises(measure.MeasureError):
+        post.pd_figures(tmp_path)
+    t = np.linspace(0, 300e-9, 301)
+    np.savetxt(tmp_path / "pd.txt", np.column_stack([t, t, t, t]))
+    with pytest.raises(measure.MeasureError):
+        post.pd_figures(tmp_path)
 
 
 def test_crossings_rising_and_falling():
@@ -114,3 +127,14 @@ def test_crossings_rising_and_falling():
     assert measure.first_crossing(t, v, 0.5, t_start=1.0) == pytest.approx(2 + 1 / 6, abs=1e-3)
     with pytest.raises(measure.MeasureError):
         measure.first_crossing(t, v, 1.5)
+
+
+def test_wake_plot_from_record(tmp_path):
+    from skitra import plots
+    write_wake(tmp_path)
+    plots.wake(tmp_path, "a test", tmp_path / "wake.png")
+    assert (tmp_path / "wake.png").stat().st_size > 1000
+    (tmp_path / "wake.txt").write_text("0 1\n")
+    with pytest.raises(measure.MeasureError):
+        plots.wake(tmp_path, "a test", tmp_path / "bad.png")
+    assert not (tmp_path / "bad.png").exists()
