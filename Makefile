@@ -6,7 +6,7 @@ JOBS ?= 2
 # commit that a recorded run names, marked when the circuit or its benches differ from it
 COMMIT = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- spice benches layout signoff skitra/post.py || echo +changes)
 
-.PHONY: test layout rtl seq-layout layout-plots pytest signoff pending driver tables idle-states trim-records lumped-records tank-reach driver-codes bench-corners detector-curve plots kh-window crossings model-compare model-gaps waveforms driver-sweep wake-plot ci-record
+.PHONY: test layout rtl seq-layout layout-plots pytest signoff pending driver tables idle-states trim-records lumped-records tank-reach driver-codes bench-corners detector-curve plots kh-window crossings model-compare model-gaps waveforms driver-sweep wake-plot ci-record supply-currents
 
 test: layout rtl pytest signoff pending
 
@@ -179,6 +179,16 @@ WAVE_RUN := build/signoff/skitra.sim.driver/spec/driver/tt_code_7.0
 waveforms:
 	-signoff sim signoff/skitra.toml driver --corner tt --samples 0 --at code=7
 	$(PYTHON) -m skitra.plots waveforms $(WAVE_RUN) --run "make waveforms, commit $(COMMIT)"
+
+# supply current of each pin in power-down (en low and held high) and in trim mode, one corner at a time
+supply-currents: rtl layout | $(RUNS)
+	out=$(RUNS)/supply_currents.txt; \
+	echo "# recorded by make supply-currents on commit $(COMMIT): signoff sim printouts" > $$out; \
+	for corner in $(RECORD_CORNERS); do \
+	    signoff sim signoff/skitra.toml pd --corner $$corner --at en_level=0,1 -j 1 >> $$out; \
+	    signoff sim signoff/skitra.toml trimmode --corner $$corner --samples 0 --at code=7 -j 1 >> $$out; \
+	done; true
+	cat $(RUNS)/supply_currents.txt
 
 # every figure of the last `signoff run signoff/skitra.toml`, one line a run (doc/runs/ci_skitra.txt)
 ci-record: | $(RUNS)
