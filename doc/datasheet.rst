@@ -1,9 +1,11 @@
 skitra datasheet
 ================
 
-skitra is a hard-macro transmit driver on SKY130 for the cellular link of a wearable health monitor. It delivers at least 10 dBm into 50 Ω at 1.8 GHz from a transformer-coupled inverse class-D (class-D⁻¹) stage. Two thick-oxide switches (nfet_g5v0d10v5) drive the ends of a centre-tapped primary in antiphase, and the centre tap takes the drain supply. The primary, the capacitance at the drains and the reflected load form a parallel tank at 1.8 GHz, so each drain carries a half-sine and the secondary delivers a sinusoid into the load. Process spread detunes the tank by up to 7 %, so a 4-bit MIM bank at the drains is trimmed once at production test from the reading of an on-chip peak detector, and the code is fused.
+skitra is a hard-macro transmit driver on SKY130 for the cellular link of a wearable health monitor. It delivers at least 10 dBm into 50 Ω at 1.8 GHz from a transformer-coupled inverse class-D (class-D⁻¹) stage. Two thick-oxide switches (nfet_g5v0d10v5) drive the ends of a centre-tapped primary in antiphase, and the centre tap takes the drain supply. The primary, the capacitance at the drains and the reflected load form a parallel tank at 1.8 GHz, so each drain carries a half-sine and the secondary delivers a sinusoid into the load. Process spread detunes the tank by up to 7 %, so a 4-bit MIM bank at the drains is trimmed once at production test from the reading of an on-chip peak detector, and the code is fused. A wake-up sequencer clocked from the transceiver's reference clock holds the macro in a power-down mode below 1 µA while wake is low, and raises ready 18 reference-clock cycles after wake, once the bias has settled.
 
 Every figure in this datasheet comes from a recorded run in doc/runs/, named beside it with its make target and commit. The figures under mismatch are the one exception (see Electrical characteristics). "Extracted" means that the switching pair and the tuning bank were simulated from their extracted layout and every other block from its schematic, with the kit's models, junction areas and estimated wire loads. "Schematic" means that every block was simulated from its schematic. "Model" marks a figure of the driver model (doc/model.rst), whose parameters come from block runs at the same corner.
+
+The pre-driver gained the drive_on gate and drew its off-state pfets at l 0.18 at commit 3cf4f94, and the detector and injector gained their power-down switches (doc/design_failures.rst). Figures named "CI, commit 3cf4f94" come from the present circuit: every run of `signoff run signoff/skitra.toml` in a fresh clone on that commit, one line a run in doc/runs/ci_skitra.txt (`make ci-record`). Figures from recorded runs on earlier commits come from the circuit before that change. Between the two, the output power after trim rose by 0.03 to 0.07 dB at the four corners, the supply power by 1.0 to 4.0 mW, and the third harmonic fell by 3.3 to 3.9 dB at ss and tt and rose at ff cold from a narrow null of −50.6 dBc to −38.7 dBc.
 
 Block diagram
 -------------
@@ -14,7 +16,11 @@ Block diagram
              ├──┤  predrv   ├────┤ pair │      │ bank │ inj │ xfmr ├── rfout ──┬── 50 Ω
     rfin_n ──┘  │ en, tmode ├────┤      │ dn ──┴──────┴─────┴──┬───┘           │
                 └─────┬─────┘ gn └──────┘    trim[3:0]          ct = vdd_pa     det ── vdet, vdet_ref
-                      └── ip, in (trim mode) ──► inj
+                      │   ▲ drive_on                                             ▲ bias_on
+                      └── ip, in, trim (trim mode) ──► inj                       │
+    wake, rst_n ──┐  ┌─────┴──────────────────────────────────────────────────────┴─┐
+    ref_clk ──────┴──┤ seq                                                          ├── ready
+                     └──────────────────────────────────────────────────────────────┘
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +31,7 @@ Block diagram
      - view
    * - pre-driver
      - skitra_predrv
-     - two matched inverter chains on 1.8 V devices with an even inversion count, gating on en and tmode, the injector's drive, pull-downs on en, tmode and both gates
+     - two matched inverter chains on 1.8 V devices with an even inversion count, gating on en, tmode and drive_on, the injector's drive and its trim signal, pull-downs on en, tmode and both gates
      - schematic
    * - switching pair
      - skitra_pair
@@ -37,19 +43,23 @@ Block diagram
      - drawn (bias cell schematic)
    * - injector
      - skitra_inj
-     - a current-steering pair that switches a fixed tail current between dp and dn in trim mode, off in normal mode
+     - a current-steering pair that switches a fixed tail current between dp and dn in trim mode, its reference switched by the pre-driver's trim signal, off in every other mode
      - schematic
    * - detector
      - skitra_det
-     - capacitive divider from rfout, diode-connected MOS rectifier with hold MIM and bleed, source follower, and an identical replica without RF for vdet_ref
+     - capacitive divider from rfout, diode-connected MOS rectifier with hold MIM and bleed, source follower, and an identical replica without RF for vdet_ref; bias_on switches its bias reference and sense feeds, and holds vdet and vdet_ref at vss when low
      - schematic
+   * - sequencer
+     - skitra_seq
+     - synthesisable SystemVerilog (rtl/skitra_seq.sv) on sky130_fd_sc_hd: reset and wake synchronisers, a cycle counter, registered bias_on, drive_on and ready; 33 cells, 11 flip-flops after the stock flow
+     - RTL in Icarus between hd buffer cells at transistor level (spice/skitra_seq.spice); routed apart from the core
    * - transformer
      - skitra_xfmr
      - lumped centre-tapped step-down transformer, outside the drawn core (see Transformer)
      - lumped model
    * - top level
      - skitra
-     - fixed tank MIM of 8.52 × 8.52 µm from each drain to vss, 20 pF of vdd_pa decoupling MIM
+     - fixed tank MIM of 8.52 × 8.52 µm from each drain to vss, 20 pF of vdd_pa decoupling MIM, the wake pull-down
      - schematic
 
 Pins
@@ -74,6 +84,22 @@ Pins
      - input
      - static, vdd
      - trim mode, high only at production test, pulled down inside (about 100 kΩ)
+   * - wake
+     - input
+     - static, vdd
+     - power-down when low, wake-up and standby when high, pulled down inside (about 100 kΩ)
+   * - ref_clk
+     - input
+     - 0 to vdd, 19.2 to 38.4 MHz
+     - the transceiver's reference clock; may stop once ready is low
+   * - rst_n
+     - input
+     - vdd
+     - asynchronous clear of the sequencer, low at power-on; released through a two-flop synchroniser
+   * - ready
+     - output
+     - vdd, hd buf_4
+     - high once the bias has settled and drive_on is high; falls with bias_on and drive_on
    * - trim0 to trim3
      - input
      - static, vdd
@@ -103,7 +129,7 @@ Pins
      -
      - the only net that taps the substrate
 
-The macro holds no clocked logic. The code arrives as static levels from the fuse block, and the tester drives the same pins through the SoC's test access before the fuses are blown.
+The sequencer is the only clocked logic. The code arrives as static levels from the fuse block, and the tester drives the same pins through the SoC's test access before the fuses are blown.
 
 Operating conditions
 --------------------
@@ -288,7 +314,7 @@ The −25 dBc limit is reached at kh 0.47 at ss hot and 0.45 at tt below the win
 Electrical characteristics
 --------------------------
 
-The characteristics below hold after trim, at the code that the tester fuses at each corner. They come from the trim bench of `signoff run signoff/skitra.toml`, as printed by `make model-compare` on commit c0ef679 (doc/runs/model_compare.txt), which runs that bench at the four corners. The bench picks the code with the tester from the model's two-frequency record and runs the driver deck and the tank deck at that code, and the transistors' own records (`make trim-records`, commit a48e04c) give the same codes. The circuit, the layout and the decks of the driver, tank, trim-mode, idle, pre-driver and detector benches are the same at every commit named in this datasheet, from a48e04c to df011e7. The driver bench at every code (`make driver-sweep`, commit 7a013f4) gives the same figures at the fused codes.
+The characteristics below hold after trim, at the code that the tester fuses at each corner, with the pair and the bank extracted (CI, commit 3cf4f94, doc/runs/ci_skitra.txt). The trim bench picks the code with the tester from the model's two-frequency record and runs the driver deck and the tank deck at that code, and the transistors' own trim-mode readings at the picked code and its neighbours cross within 0.19 codes of the model's (row trim_crossing). The second and fifth harmonics and the overall efficiency at the fused codes come from the same run's driver waveforms, read by `python3 -m skitra.post driver`; the trim bench prints them itself from commit 23989c9 on.
 
 .. list-table::
    :header-rows: 1
@@ -301,7 +327,6 @@ The characteristics below hold after trim, at the code that the tester fuses at 
      - minimum
      - maximum
      - limit
-     - source
    * - code fused
      - 3
      - 3
@@ -310,7 +335,6 @@ The characteristics below hold after trim, at the code that the tester fuses at 
      -
      -
      -
-     - extracted, make model-compare
    * - resonance error at the fused code
      - +0.49 %
      - +0.69 %
@@ -319,98 +343,100 @@ The characteristics below hold after trim, at the code that the tester fuses at 
      - +0.02 %
      - +0.69 %
      - within ±3 %
-     - extracted, make model-compare
    * - output power into 50 Ω
-     - 10.96 dBm
-     - 11.24 dBm
-     - 11.87 dBm
-     - 12.65 dBm
-     - 10.96 dBm
-     - 12.65 dBm
+     - 11.03 dBm
+     - 11.31 dBm
+     - 11.90 dBm
+     - 12.69 dBm
+     - 11.03 dBm
+     - 12.69 dBm
      - at least 10 dBm
-     - extracted, make model-compare
    * - drain efficiency
-     - 52.7 %
+     - 51.9 %
      - 55.6 %
-     - 51.7 %
-     - 50.1 %
-     - 50.1 %
+     - 51.1 %
+     - 48.6 %
+     - 48.6 %
      - 55.6 %
      - at least 30 %
-     - extracted, make model-compare
-   * - third harmonic at the load
-     - −30.1 dBc
-     - −30.8 dBc
-     - −32.6 dBc
-     - −50.6 dBc
-     - −50.6 dBc
-     - −30.1 dBc
-     - at most −25 dBc
-     - extracted, make model-compare
-   * - peak drain voltage, whole run with carrier and en start and stop
-     - 3.13 V
-     - 3.27 V
-     - 3.69 V
-     - 4.29 V
-     - 3.13 V
-     - 4.29 V
-     - at most 5.0 V
-     - extracted, make model-compare
-   * - supply power, all supplies
-     - 62.0 mW
-     - 61.2 mW
-     - 77.7 mW
-     - 95.1 mW
-     - 61.2 mW
-     - 95.1 mW
-     - at most 90 mW at tt
-     - extracted, make model-compare
-   * - common-mode resonance at the fused code
-     - 3.39 GHz
-     - 3.39 GHz
-     - 3.36 GHz
-     - 3.35 GHz
-     - 3.35 GHz
-     - 3.39 GHz
+   * - overall efficiency, output over all supplies
+     - 19.9 %
+     - 21.7 %
+     - 19.3 %
+     - 18.7 %
+     - 18.7 %
+     - 21.7 %
      -
-     - extracted, make kh-window
-
-The typical column is tt. The supply power is bounded at tt only, and the other corners are given for information. The −50.6 dBc third harmonic at ff cold is a narrow null and should not be read as margin (see Transformer). The common-mode resonances come from the tank bench at every code (`make kh-window`, commit efca497).
-
-The supply power divides between the drain supply and vdd as follows, from the driver bench at the fused code (`make driver-sweep`, commit 7a013f4, extracted, doc/runs/driver_sweep.txt).
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner, code
-     - vdd_pa power
-     - vdd power
-     - vdet while transmitting
-     - vdet_ref while transmitting
-   * - ss hot, 3
-     - 23.7 mW
+   * - second harmonic at the load
+     - −83.0 dBc
+     - −83.9 dBc
+     - −82.0 dBc
+     - −80.9 dBc
+     - −83.9 dBc
+     - −80.9 dBc
+     -
+   * - third harmonic at the load
+     - −33.9 dBc
+     - −34.7 dBc
+     - −35.9 dBc
+     - −38.7 dBc
+     - −38.7 dBc
+     - −33.9 dBc
+     - at most −25 dBc
+   * - fifth harmonic at the load
+     - −34.5 dBc
+     - −34.4 dBc
+     - −32.0 dBc
+     - −32.2 dBc
+     - −34.5 dBc
+     - −32.0 dBc
+     -
+   * - peak drain voltage, whole run with carrier and en start and stop
+     - 3.15 V
+     - 3.28 V
+     - 3.75 V
+     - 4.39 V
+     - 3.15 V
+     - 4.39 V
+     - at most 5.0 V
+   * - supply power, all supplies
+     - 63.6 mW
+     - 62.2 mW
+     - 80.2 mW
+     - 99.1 mW
+     - 62.2 mW
+     - 99.1 mW
+     - at most 90 mW at tt
+   * - vdd_pa power
+     - 24.4 mW
+     - 24.3 mW
+     - 30.3 mW
      - 38.3 mW
-     - 0.743 V
-     - 0.251 V
-   * - ss cold, 3
-     - 23.9 mW
-     - 37.3 mW
-     - 0.667 V
-     - 0.137 V
-   * - tt, 7
-     - 29.7 mW
-     - 48.0 mW
-     - 0.978 V
-     - 0.381 V
-   * - ff cold, 12
-     - 36.7 mW
-     - 58.4 mW
-     - 1.280 V
-     - 0.572 V
+     - 24.3 mW
+     - 38.3 mW
+     -
+   * - vdd power
+     - 39.2 mW
+     - 37.9 mW
+     - 49.8 mW
+     - 60.8 mW
+     - 37.9 mW
+     - 60.8 mW
+     -
+   * - vdet − vdet_ref while transmitting
+     - 0.498 V
+     - 0.536 V
+     - 0.600 V
+     - 0.715 V
+     - 0.498 V
+     - 0.715 V
+     -
 
-Most of the vdd power is the pre-driver's, which charges the pair's gates at 1.8 GHz (42.8 mW at tt with the pair's drains on resistors, schematic, `make bench-corners`, commit 7808afa).
+The typical column is tt. The supply power is bounded at tt only, and the other corners are given for information. The common-mode resonance at the fused code is 3.36 GHz at tt and 3.35 to 3.39 GHz over the corners (trim bench, fcm_ghz).
 
-Under mismatch at tt (10 fixed-seed samples of the trim bench in the sign-off run on commit 7808afa, extracted, not recorded in doc/runs/) every sample fuses code 7, with a resonance error of +0.015 to +0.023 %, 11.86 to 11.87 dBm, −32.2 to −32.9 dBc and a peak drain voltage of 3.67 to 3.70 V.
+Most of the vdd power is the pre-driver's, which charges the pair's gates at 1.8 GHz (44.1 mW at tt with the pair's drains on resistors, predrv bench, schematic, CI, commit 3cf4f94).
+
+Under mismatch at tt (10 fixed-seed samples of the trim bench, CI, commit 3cf4f94) every sample fuses code 7, with a resonance error of +0.010 to +0.026 %, 11.89 to 11.91 dBm, −34.9 to −36.5 dBc and a peak drain voltage of 3.74 to 3.77 V.
 
 Other characteristics at tt, code 7, extracted unless marked:
 
@@ -422,33 +448,33 @@ Other characteristics at tt, code 7, extracted unless marked:
      - source
      - run
    * - vdd_pa current while idle, before and after the bursts
-     - 0.018 mA
+     - 0.027 mA
      - extracted
-     - `make driver-codes`, commit 7808afa
+     - CI, commit 3cf4f94
    * - vdd_pa current in every legal idle state, both supply orders
      - 0.019 mA at most
-     - extracted
+     - extracted, circuit before 3cf4f94
      - `make idle-states`, commit 7808afa
    * - peak drain voltage around the en stop and start
-     - 3.58 V
+     - 3.59 V
      - extracted
-     - `make driver-codes`, commit 7808afa
+     - CI, commit 3cf4f94
    * - lowest MSB switch node of the bank, codes 0 and 15
-     - 1.07 V (bit off), −0.15 V (bit on)
+     - 1.06 V (bit off), −0.14 V (bit on)
      - extracted
-     - `make driver-codes`, commit 7808afa
+     - CI, commit 3cf4f94
    * - impedance at resonance, differential
      - 255 Ω
      - extracted
      - `make tank-reach`, commit 7808afa
    * - gate crossing voltage of the pair (ss hot, tt, ff cold)
-     - 1.31 V, 1.42 V, 1.59 V
+     - 1.34 V, 1.44 V, 1.63 V
      - schematic
-     - `make bench-corners`, commit 7808afa
-   * - gate rise and fall, 20 to 80 % (slowest at ss hot)
-     - 40 ps and 38 ps (52 ps)
+     - CI, commit 3cf4f94
+   * - gate rise and fall, 20 to 80 % (slowest, at ss)
+     - 46 ps and 39 ps (56 ps)
      - schematic
-     - `make bench-corners`, commit 7808afa
+     - CI, commit 3cf4f94
 
 Model figures
 -------------
@@ -553,37 +579,49 @@ Operating modes
    :header-rows: 1
 
    * - mode
+     - wake
+     - sequencer, ready
      - en
      - tmode
      - rfin_p, rfin_n
      - pair
-     - vdd_pa current
+   * - power-down
+     - low
+     - OFF, low
+     - low
+     - low
+     - both low
+     - off, gates held low; injector and detector off, vdet and vdet_ref at vss
+   * - wake-up
+     - high
+     - BIAS (counting), low
+     - any
+     - any
+     - any
+     - off; detector and references settle
+   * - standby
+     - high
+     - ON, high
+     - low, or high with both inputs low
+     - any
+     - any
+     - off, detector biased
    * - normal
+     - high
+     - ON, high
      - high
      - low
      - complementary carrier
      - switching
-     - 24.8 mA at tt, code 7
-   * - idle
-     - low
-     - any
-     - any
-     - off
-     - 0.019 mA at most
-   * - idle
-     - high
-     - any
-     - both low
-     - off
-     - 0.019 mA at most
    * - trim
+     - high
+     - ON, high
      - high
      - high
      - complementary carrier
      - off, injector on
-     - 2.8 mA at tt, 2.0 to 3.9 mA over the corners
 
-The idle currents come from `make idle-states`, commit 7808afa, which holds every static input state in both supply orders at tt (extracted), and the trim current from `make trim-records`, commit a48e04c. The normal-mode current is the vdd_pa power of the driver bench at tt over vdd_pa (`make driver-sweep`, commit 7a013f4).
+The supply currents of each mode are given under Power-down and wake-up. Power-down is specified with wake, en and tmode low: each of them is pulled down inside, and a pin held high draws the pull-down's current (see there). In wake-up the pre-driver holds the gates low whatever en and tmode are, since both mode gates need drive_on.
 
 These rules hold at all times:
 
@@ -592,8 +630,192 @@ These rules hold at all times:
 - en must fall before the carrier parks.
 - tmode is high only at production test. Trim mode also needs en high, and with en low the macro is idle whatever tmode is.
 - The code changes only while idle or in trim mode. A code change while the pair switches was not simulated.
+- rst_n is low at power-on, and wake rises at least two ref_clk edges after rst_n rises, so that the reset synchroniser has released the sequencer before the count starts.
+- ref_clk may stop once ready is low. Stopped in wake-up or standby, the sequencer holds its state.
+- wake may fall at any time. bias_on, drive_on and ready then fall together on a ref_clk edge 2 to 3 cycles later, asynchronous to the carrier, and the pair stops mid-cycle; the wake bench covers this at every corner (row wake_vd_peak).
 
 A carrier parked with one input high while en is high holds one switch on. vdd_pa then drives 94 mA through half a winding at tt (187 mA with both inputs high, `make idle-states`), and the next edge releases the stored current as a drain spike that the design review puts at 7 to 9 V, above the 5.0 V limit (doc/design_review.rst, R1). With en low or with both inputs low, both gates are held low by the pre-driver, and the gates' own pull-downs hold them low while vdd is absent. The driver bench drops en and raises it again while the carrier runs, and the drain peaks at 3.58 V around those edges at tt.
+
+Power-down and wake-up
+----------------------
+
+The sequencer (rtl/skitra_seq.sv) passes wake through a two-flop synchroniser on ref_clk. rst_n clears every flop at once, with no clock running, and is released through its own two-flop synchroniser. When the synchronised wake is high, bias_on rises and a counter counts ref_clk cycles; drive_on and ready rise together on the 18th or 19th rising edge after wake rises, which is 0.47 to 0.49 µs at 38.4 MHz, 0.69 to 0.73 µs at 26 MHz and 0.94 to 0.99 µs at 19.2 MHz. When the synchronised wake is low, bias_on, drive_on and ready fall together 2 to 3 cycles after wake falls. Every output is registered and reaches the core through an hd buffer cell.
+
+.. image:: wake_tt.png
+
+The wake bench runs the whole circuit on transistors with the sequencer's RTL in Icarus through d_cosim, and ref_clk at 38.4 MHz from a 50 Ω source: rst_n is pulsed, wake rises, standby runs with no carrier until vdet_ref has been read, a burst at code 7 is cut by wake falling 3 ns before a ref_clk edge, the carrier stops with both inputs low, and ref_clk stops on the first edge after ready falls. Figures from CI, commit 3cf4f94, pair and bank extracted; the plot is its run at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - ss hot
+     - ss cold
+     - tt
+     - ff cold
+     - limit
+   * - ref_clk edges from wake to ready, the first edge after wake counted as 1
+     - 18
+     - 18
+     - 18
+     - 18
+     - 18 to 19
+   * - wake to ready at 38.4 MHz
+     - 0.460 µs
+     - 0.461 µs
+     - 0.459 µs
+     - 0.459 µs
+     -
+   * - vdet_ref in standby, mean over 20 to 120 ns after ready
+     - 0.260 V
+     - 0.145 V
+     - 0.387 V
+     - 0.578 V
+     -
+   * - vdet_ref at ready against that mean
+     - 0.012 mV
+     - 0.013 mV
+     - 0.022 mV
+     - 0.042 mV
+     - at most 2 mV
+   * - output power in the burst after wake-up, code 7
+     - 10.76 dBm
+     - 11.08 dBm
+     - 11.90 dBm
+     - 12.83 dBm
+     - at least 10 dBm
+   * - peak drain voltage over the wake run, drive_on falling mid-cycle
+     - 3.01 V
+     - 3.13 V
+     - 3.75 V
+     - 4.60 V
+     - at most 5.0 V
+   * - wake falling to drive_on falling, wake 3 ns before an edge
+     - 57.5 ns
+     - 57.6 ns
+     - 57.4 ns
+     - 57.3 ns
+     -
+   * - spread of the falls of bias_on, drive_on and ready
+     - 1.22 ns
+     - 1.07 ns
+     - 0.84 ns
+     - 0.62 ns
+     -
+   * - power-down current after the wake run, ref_clk stopped, at the corner's temperature
+     - 0.19 µA
+     - −0.009 µA
+     - −0.001 µA
+     - 0.0001 µA
+     - at most 1 µA
+
+The power-down current at the end of the wake run is the mean of the vdd and vdd_pa currents over its last 100 ns plus the sequencer's Liberty leakage. At tt and ss cold the simulated part is below the resolution of that mean, and comes out slightly negative while the nodes settle; the pd bench below holds the power-down state alone at 85 °C. The wake-up settling is fast against the 417 ns between bias_on and ready at 38.4 MHz: vdet_ref overshoots by about 0.2 V and settles within about 100 ns of bias_on at tt.
+
+Supply current of each pin in each mode at each locked corner. Power-down has every input low and no clock (pd bench, at 85 °C, `make supply-currents` on commit 17f95ac, doc/runs/supply_currents.txt); standby is the wake bench's window after ready and before the burst; normal mode is the trim bench's supply power at the fused code over the supply voltage; trim mode is the trimmode bench at code 7 and 1.8 GHz. The pair and the bank are extracted in every run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - mode, supply
+     - ss hot
+     - ss cold
+     - tt
+     - ff cold
+     - source
+   * - power-down at 85 °C, vdd (simulated)
+     - 0.022 µA
+     - 0.022 µA
+     - 0.073 µA
+     - 0.317 µA
+     - make supply-currents
+   * - power-down at 85 °C, sequencer on vdd (Liberty estimate)
+     - 0.164 µA
+     - 0.164 µA
+     - 0.030 µA
+     - 0.254 µA
+     - make supply-currents
+   * - power-down at 85 °C, vdd_pa
+     - 0.011 µA
+     - 0.011 µA
+     - 0.024 µA
+     - 0.054 µA
+     - make supply-currents
+   * - power-down at 85 °C, total (row pd_current_hot, at most 10 µA)
+     - 0.197 µA
+     - 0.197 µA
+     - 0.127 µA
+     - 0.625 µA
+     - make supply-currents
+   * - standby, vdd
+     - 0.322 mA
+     - 0.274 mA
+     - 0.440 mA
+     - 0.605 mA
+     - CI, commit 3cf4f94
+   * - standby, vdd_pa
+     - 11 nA
+     - 0.2 nA
+     - 0.9 nA
+     - 0.3 nA
+     - CI, commit 3cf4f94
+   * - normal at the fused code, vdd
+     - 24.2 mA
+     - 23.4 mA
+     - 27.7 mA
+     - 30.7 mA
+     - CI, commit 3cf4f94
+   * - normal at the fused code, vdd_pa
+     - 21.4 mA
+     - 21.3 mA
+     - 25.3 mA
+     - 30.4 mA
+     - CI, commit 3cf4f94
+   * - trim mode at code 7, vdd
+     - 1.50 mA
+     - 1.41 mA
+     - 1.84 mA
+     - 2.22 mA
+     - make supply-currents
+   * - trim mode at code 7, vdd_pa
+     - 2.01 mA
+     - 2.02 mA
+     - 2.82 mA
+     - 3.89 mA
+     - make supply-currents
+   * - a pulled-down pin (en, tmode, wake) held at vdd, at 85 °C
+     - 14.0 µA
+     - 14.0 µA
+     - 17.2 µA
+     - 21.4 µA
+     - make supply-currents
+
+The sequencer's part of the power-down current is a Liberty estimate: the run synthesises the RTL in its own folder onto sky130_fd_sc_hd, takes the hd Liberty corner of the same process nearest in temperature and supply (at 85 °C: ss_100C_1v60, tt_100C_1v80 and ff_100C_1v95) and sums the cells' leakage. It is not a simulation of the cells. Each pulled-down pin is a res_high_po of about 100 kΩ to vss, so a pin held high draws 14 to 21 µA, two orders above the power-down current; the power-down rows hold wake, en and tmode low.
+
+The sequencer is hardened apart from the core by the stock OpenROAD flow on sky130hd (flow bench, CI, commit 3cf4f94). Its routed block is 33 cells:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+     - limit
+   * - setup and hold slack at ss_n40C_1v60, 5 % derate, ref_clk at 50 MHz
+     - 3.27 ns, 0.644 ns
+     - at least 0
+   * - setup and hold slack at ff_n40C_1v95, 5 % derate
+     - 3.81 ns, 0.157 ns
+     - at least 0
+   * - routing and antenna violations
+     - 0, 0
+     - 0
+   * - cells, of which flip-flops
+     - 33, 11
+     -
+   * - seq bench: cycle checks against the reference model, failures, unknown outputs
+     - 40133, 0, 0
+     - at least 10000, 0, 0
+
+.. image:: seq_layout.png
 
 Production trim
 ---------------
@@ -763,7 +985,7 @@ The level on the horizontal axis is the power that the source delivers into the 
      - 1.49 V (ss cold)
      - schematic
 
-Every figure in both tables comes from `make bench-corners`, commit 7808afa (doc/runs/detector_corners.txt). The conversion error is the largest difference between the power that a reading converts to through the curve taken at tt and 25 °C (skitra/tables/detector_curve.csv) and the delivered power, from 4 to 12 dBm. The specification's stretch goal is 1.5 dB across temperature. The replica cancels most of the drift with temperature: from −20 to 85 °C at tt vdet_ref rises by 113 mV, while the reading at 12 dBm falls by 28 mV.
+Every figure in both tables comes from `make bench-corners`, commit 7808afa (doc/runs/detector_corners.txt). The detector gained its power-down switches after that commit; its bench at the four corners in CI on commit 3cf4f94 gives an attack of 3.16 ns at tt and 4.35 ns at ss hot, a rise of 0.404 V at tt and 0.385 V at ss hot, vdet_ref of 0.339, 0.388 and 0.452 V at tt from −20 to 85 °C, and the same conversion errors to 0.01 dB. The conversion error is the largest difference between the power that a reading converts to through the curve taken at tt and 25 °C (skitra/tables/detector_curve.csv) and the delivered power, from 4 to 12 dBm. The specification's stretch goal is 1.5 dB across temperature. The replica cancels most of the drift with temperature: from −20 to 85 °C at tt vdet_ref rises by 113 mV, while the reading at 12 dBm falls by 28 mV.
 
 Layout
 ------
@@ -797,10 +1019,11 @@ Not verified
 
 - The driver model was compared with the transistors at the four locked corners only, and not at the crossings of the ranges. Its drain peak is the steady one, and the transistors' whole-run peak, with the carrier's start and stop, was not modelled.
 - The transformer is a lumped model with an assumed coupling between its halves. No transformer was drawn or extracted, and Magic extracts no inductance.
-- Only the pair and the bank are drawn. The pre-driver, injector, detector, bank bias cell and top level are schematics with estimated wire loads, and no layout of the whole macro has been checked by DRC or LVS.
-- Normal mode was simulated at 1.8 GHz into 50 Ω only. Bandwidth, load mismatch, harmonics other than the third at the load, spectral purity and noise were not simulated.
+- Only the pair and the bank are drawn, and the sequencer is routed apart by the stock flow. The pre-driver, injector, detector, bank bias cell and top level are schematics with estimated wire loads, the sequencer's block is not joined to the core, and no layout of the whole macro has been checked by DRC or LVS.
+- Normal mode was simulated at 1.8 GHz into 50 Ω only. Bandwidth, load mismatch, harmonics above the fifth at the load, spectral purity and noise were not simulated.
 - Mismatch was run at tt only, over 10 fixed-seed samples. The crossings of the ranges were run once outside the sign-off.
 - The detector was simulated from its schematic alone, on a 50 Ω source at 1.8 GHz, and not at the trim frequencies of 1.71 and 1.89 GHz on its own. How fast vdet falls when a weaker reading follows a stronger one was not simulated, since each trim reading starts from rest.
 - The idle states and both supply orders were held at tt only, as static states, and no supply ramp was simulated.
-- The power-down mode with a defined wake-up is later work.
+- The sequencer runs as RTL in Icarus in every analog bench; its gate-level netlist was timed by the flow but not simulated. Its leakage is a Liberty estimate. The wake bench runs ref_clk at 38.4 MHz only, which leaves the analog the shortest settling time; the wake times at 19.2 and 26 MHz follow from the same count and were not simulated.
+- Power-down was held at 85 °C at the four process corners and at the end of the wake run at each corner's own temperature; no supply ramp into or out of power-down was simulated.
 - Device reliability (hot-carrier ageing, oxide stress at the drain peaks), electromigration beyond the hand sizing in doc/layout.md, and ESD were not checked.

@@ -116,14 +116,14 @@ The revision adds a power-down mode, the wake-up sequencer skitra_seq with the p
      - The recorded release runs already take about 31 minutes (1311 s and 158 s for skitra, 377 s for core, doc/runs/release_*.txt). ngspice caps its step at the deck's TSTEP, so a 1.2 µs wake deck at the driver deck's TSTEP of 2 ps takes about 600,000 points, 10 to 20 minutes a corner. With a TSTEP of 1 ns the driver deck's output power moved by 0.014 dB and its drain peak by about 20 mV.
      - breaks the 30-minute aim of CI
      - The wake deck runs a short burst with a TSTEP of about 1 ns. The core configuration's trim bench leaves out the model's normal-mode part. The benches' steps are checked against their accuracy.
-     - CI: the wake deck at a TSTEP of 1 ns, and the core configuration's trim bench running only the pick, tank and driver decks. Recorded: the time of the whole CI run in a fresh clone, in doc/runs/.
+     - CI: the wake deck at a TSTEP of 1 ns (about 8 minutes a corner, the four corners in parallel), and the core configuration's trim bench running only the pick, tank and driver decks (147 s against 945 s before). The whole .ci/run in a fresh clone took 975 s on commit 3cf4f94: skitra's spec check 645 s and its faults 159 s, core's checks 161 s, pytest 18 s. No row, corner or sample was dropped.
    * - W5
      - The reset test counted unknown outputs only from the first ref_clk edge after rst_n fell. With the oscillator not yet started, or the clock stopped in OFF, that window is empty, so a synchronous clear would pass while bias_on and drive_on stay unknown.
      - untestable
      - Every output is checked for unknowns and for its reset value 1 ns after every fall of rst_n, with a directed case where ref_clk is stopped. The planted logic fault is a synchronous clear.
      - CI: the seq bench's reset test, with a directed case with ref_clk stopped at power-up (row logic_reset). Planted fault seq_sync_clear, a synchronous clear that logic_reset catches with 18 unknown outputs against 0.
 
-The flow's antenna violations have their own row (antenna_violations) beside the routing violations. The wake bench's drain peak (row wake_vd_peak) sees one phase of drive_on falling at each corner, and the budget leaves it about 0.5 V of margin at ff cold (4.48 V at code 7 in the driver sweep).
+The flow's antenna violations have their own row (antenna_violations) beside the routing violations. The wake bench's drain peak (row wake_vd_peak) sees one phase of drive_on falling at each corner: 4.60 V at ff cold in CI on commit 3cf4f94, 0.40 V under the limit, against the 4.48 V that the budget took from the driver sweep.
 
 Planted faults
 --------------
