@@ -789,7 +789,7 @@ Supply current of each pin in each mode at each locked corner. Power-down has ev
      - 21.4 µA
      - make supply-currents
 
-The sequencer's part of the power-down current is a Liberty estimate: the run synthesises the RTL in its own folder onto sky130_fd_sc_hd, takes the hd Liberty corner of the same process nearest in temperature and supply (at 85 °C: ss_100C_1v60, tt_100C_1v80 and ff_100C_1v95) and sums the cells' leakage. It is not a simulation of the cells. Each pulled-down pin is a res_high_po of about 100 kΩ to vss, so a pin held high draws 14 to 21 µA, two orders above the power-down current; the power-down rows hold wake, en and tmode low.
+The sequencer's part of the power-down current is a Liberty estimate: the run synthesises the RTL in its own folder onto sky130_fd_sc_hd, takes the hd Liberty corner of the same process nearest in temperature and supply (at 85 °C: ss_100C_1v60, tt_100C_1v80 and ff_100C_1v95) and sums the cells' leakage. It is not a simulation of the cells, and the wake and pd benches print a note under their figures that says so and names the Liberty file. Each pulled-down pin is a res_high_po of about 100 kΩ to vss, so a pin held high draws 14 to 21 µA, two orders above the power-down current; the power-down rows hold wake, en and tmode low.
 
 The sequencer is hardened apart from the core by the stock OpenROAD flow on sky130hd (flow bench, CI, commit 3cf4f94). Its routed block is 33 cells:
 

@@ -176,6 +176,10 @@ def corner_supply():
     return process, temp, vdd
 
 
+def liberty_note(liberty):
+    return f"note: pd_seq_ua is a Liberty estimate, the leakage of the sequencer's cells summed from {Path(liberty).name}, not simulated"
+
+
 def power_down_current(folder, t, w):
     """vdd and vdd_pa current over the last 100 ns, and the sequencer's Liberty leakage, in amperes."""
     t_end = t[-1]
@@ -220,6 +224,7 @@ def wake_figures(folder):
         "pd_sim_ua": 1e6 * simulated,
         "pd_seq_ua": 1e6 * sequencer,
         "pd_ua": 1e6 * (simulated + sequencer),
+        "note": liberty_note(liberty),
     }
 
 
@@ -237,6 +242,7 @@ def pd_figures(folder):
         "pd_seq_ua": 1e6 * sequencer,
         "pd_ua": 1e6 * (simulated + sequencer),
         "en_pin_ua": -1e6 * measure.average(t, w["i_en"], t_end - PD_WINDOW, t_end),
+        "note": liberty_note(liberty),
     }
 
 
@@ -253,7 +259,7 @@ def main(argv):
     except (measure.MeasureError, detector.DetectorError, leakage.LeakageError, OSError, KeyError) as error:
         sys.exit(f"{argv[1]}: {error}")
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        print(value if isinstance(value, str) else f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":

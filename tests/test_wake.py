@@ -107,6 +107,7 @@ def test_pd_figures(tmp_path, corner):
     assert figures["pd_dd_ua"] == pytest.approx(0.3)
     assert figures["pd_pa_ua"] == pytest.approx(0.05)
     assert figures["en_pin_ua"] == pytest.approx(18)
+    assert "Liberty estimate" in figures["note"] and "x.lib" in figures["note"]
     assert figures["pd_ua"] == pytest.approx(0.55)
 
 

@@ -20,7 +20,7 @@ In trim mode the pair's gates are held low and a small current-steering pair (in
 
 ## Results
 
-`bash .ci/run` in a fresh clone on commit 3cf4f94 ran `signoff run` on both configurations in 975 s. Every row was met. The run ended with SIGNOFF FAIL on skitra only because the pending list still held the five rows of the wake and pd benches, and a pending row under which nothing fails must be removed; they were removed on the next commit. The table gives each row's worst value over its corners and samples, from build/signoff/skitra/spec/table.md of that run; every figure of every run is in doc/runs/ci_skitra.txt (`make ci-record`). The pair and the bank come from their extracted layout, every other block from its schematic, and the sequencer from its RTL in Icarus between hd buffer cells.
+`bash .ci/run` in a fresh clone on commit 3cf4f94 ran `signoff run` on both configurations in 975 s. Every row was met. The run ended with SIGNOFF FAIL on skitra only because the pending list still held the five rows of the wake and pd benches, and a pending row under which nothing fails must be removed; they were removed on the next commit. The table gives each row's worst value over its corners and samples, as that run's sign-off table gave it (signoff writes the table under build/, which is not kept); every figure of every run is in doc/runs/ci_skitra.txt (`make ci-record`). The pair and the bank come from their extracted layout, every other block from its schematic, and the sequencer from its RTL in Icarus between hd buffer cells.
 
 | row | figure | worst | where | limit |
 |---|---|---|---|---|
