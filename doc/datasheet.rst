@@ -1,7 +1,7 @@
 skitra datasheet
 ================
 
-skitra is a hard-macro transmit driver on SKY130 for the cellular link of a wearable health monitor. It delivers at least 10 dBm into 50 Ω at 1.8 GHz from a transformer-coupled inverse class-D (class-D⁻¹) stage. Two thick-oxide switches (nfet_g5v0d10v5) drive the ends of a centre-tapped primary in antiphase, and the centre tap takes the drain supply. The primary, the capacitance at the drains and the reflected load form a parallel tank at 1.8 GHz, so each drain carries a half-sine and the secondary delivers a sinusoid into the load. Process spread detunes the tank by up to 7 %, so a 4-bit MIM bank at the drains is trimmed once at production test from the reading of an on-chip peak detector, and the code is fused. A wake-up sequencer clocked from the transceiver's reference clock holds the macro in a power-down mode below 1 µA while wake is low, and raises ready 18 reference-clock cycles after wake, once the bias has settled.
+skitra is a hard-macro transmit driver on SKY130 for the cellular link of a wearable health monitor. It delivers at least 10 dBm into 50 Ω at 1.8 GHz from a transformer-coupled inverse class-D (class-D⁻¹) stage. Two thick-oxide switches (nfet_g5v0d10v5) drive the ends of a centre-tapped primary in antiphase, and the centre tap takes the drain supply. The primary, the capacitance at the drains and the reflected load form a parallel tank at 1.8 GHz, so each drain carries a half-sine and the secondary delivers a sinusoid into the load. Process spread detunes the tank by up to 7 %, so a 4-bit MIM bank at the drains is trimmed once at production test from the reading of an on-chip peak detector, and the code is fused. A wake-up sequencer clocked from the transceiver's reference clock holds the macro in a power-down mode below 1 µA while wake is low, and raises ready on the 18th or 19th reference-clock edge after wake, once the bias has settled.
 
 Every figure in this datasheet comes from a recorded run in doc/runs/, named beside it with its make target and commit. The figures under mismatch are the one exception (see Electrical characteristics). "Extracted" means that the switching pair and the tuning bank were simulated from their extracted layout and every other block from its schematic, with the kit's models, junction areas and estimated wire loads. "Schematic" means that every block was simulated from its schematic. "Model" marks a figure of the driver model (doc/model.rst), whose parameters come from block runs at the same corner.
 
@@ -639,7 +639,7 @@ A carrier parked with one input high while en is high holds one switch on. vdd_p
 Power-down and wake-up
 ----------------------
 
-The sequencer (rtl/skitra_seq.sv) passes wake through a two-flop synchroniser on ref_clk. rst_n clears every flop at once, with no clock running, and is released through its own two-flop synchroniser. When the synchronised wake is high, bias_on rises and a counter counts ref_clk cycles; drive_on and ready rise together on the 18th or 19th rising edge after wake rises, which is 0.47 to 0.49 µs at 38.4 MHz, 0.69 to 0.73 µs at 26 MHz and 0.94 to 0.99 µs at 19.2 MHz. When the synchronised wake is low, bias_on, drive_on and ready fall together 2 to 3 cycles after wake falls. Every output is registered and reaches the core through an hd buffer cell.
+The sequencer (rtl/skitra_seq.sv) passes wake through a two-flop synchroniser on ref_clk. rst_n clears every flop at once, with no clock running, and is released through its own two-flop synchroniser. When the synchronised wake is high, bias_on rises and a counter counts ref_clk cycles; drive_on and ready rise together on the 18th or 19th rising edge after wake rises, which is 17 to 19 clock periods after wake, depending on where wake falls in the period: 0.44 to 0.49 µs at 38.4 MHz, 0.65 to 0.73 µs at 26 MHz and 0.89 to 0.99 µs at 19.2 MHz. When the synchronised wake is low, bias_on, drive_on and ready fall together 2 to 3 cycles after wake falls. Every output is registered and reaches the core through an hd buffer cell.
 
 .. image:: wake_tt.png
 
@@ -709,7 +709,7 @@ The wake bench runs the whole circuit on transistors with the sequencer's RTL in
      - 0.0001 µA
      - at most 1 µA
 
-The power-down current at the end of the wake run is the mean of the vdd and vdd_pa currents over its last 100 ns plus the sequencer's Liberty leakage. At tt and ss cold the simulated part is below the resolution of that mean, and comes out slightly negative while the nodes settle; the pd bench below holds the power-down state alone at 85 °C. The wake-up settling is fast against the 417 ns between bias_on and ready at 38.4 MHz: vdet_ref overshoots by about 0.2 V and settles within about 100 ns of bias_on at tt.
+The power-down current at the end of the wake run is the mean of the vdd and vdd_pa currents over its last 100 ns plus the sequencer's Liberty leakage. At tt and ss cold the simulated part is below the resolution of that mean, and comes out slightly negative while the nodes settle; the pd bench below holds the power-down state alone at 85 °C. The wake-up settling is fast against the 417 ns between bias_on and ready at 38.4 MHz: vdet_ref overshoots by about 0.2 V and settles within about 100 ns of bias_on at tt (the plotted run, read off its waveform).
 
 Supply current of each pin in each mode at each locked corner. Power-down has every input low and no clock (pd bench, at 85 °C, `make supply-currents` on commit 17f95ac, doc/runs/supply_currents.txt); standby is the wake bench's window after ready and before the burst; normal mode is the trim bench's supply power at the fused code over the supply voltage; trim mode is the trimmode bench at code 7 and 1.8 GHz. The pair and the bank are extracted in every run.
 
@@ -791,7 +791,7 @@ Supply current of each pin in each mode at each locked corner. Power-down has ev
 
 The sequencer's part of the power-down current is a Liberty estimate: the run synthesises the RTL in its own folder onto sky130_fd_sc_hd, takes the hd Liberty corner of the same process nearest in temperature and supply (at 85 °C: ss_100C_1v60, tt_100C_1v80 and ff_100C_1v95) and sums the cells' leakage. It is not a simulation of the cells, and the wake and pd benches print a note under their figures that says so and names the Liberty file. Each pulled-down pin is a res_high_po of about 100 kΩ to vss, so a pin held high draws 14 to 21 µA, two orders above the power-down current; the power-down rows hold wake, en and tmode low.
 
-The sequencer is hardened apart from the core by the stock OpenROAD flow on sky130hd (flow bench, CI, commit 3cf4f94). Its routed block is 33 cells:
+The sequencer is hardened apart from the core by the stock OpenROAD flow on sky130hd (flow bench, CI, commit 3cf4f94). The slacks and violations come from its routed layout, timed with the hd Liberty corners, and the checks from the seq bench on the RTL in Icarus. Its routed block is 33 cells:
 
 .. list-table::
    :header-rows: 1
@@ -985,7 +985,7 @@ The level on the horizontal axis is the power that the source delivers into the 
      - 1.49 V (ss cold)
      - schematic
 
-Every figure in both tables comes from `make bench-corners`, commit 7808afa (doc/runs/detector_corners.txt). The detector gained its power-down switches after that commit; its bench at the four corners in CI on commit 3cf4f94 gives an attack of 3.16 ns at tt and 4.35 ns at ss hot, a rise of 0.404 V at tt and 0.385 V at ss hot, vdet_ref of 0.339, 0.388 and 0.452 V at tt from −20 to 85 °C, and the same conversion errors to 0.01 dB. The conversion error is the largest difference between the power that a reading converts to through the curve taken at tt and 25 °C (skitra/tables/detector_curve.csv) and the delivered power, from 4 to 12 dBm. The specification's stretch goal is 1.5 dB across temperature. The replica cancels most of the drift with temperature: from −20 to 85 °C at tt vdet_ref rises by 113 mV, while the reading at 12 dBm falls by 28 mV.
+Every figure in both tables comes from `make bench-corners`, commit 7808afa (doc/runs/detector_corners.txt). The detector gained its power-down switches after that commit; its bench at the four corners in CI on commit 3cf4f94, schematic, gives an attack of 3.16 ns at tt and 4.35 ns at ss hot, a rise of 0.404 V at tt and 0.385 V at ss hot, vdet_ref of 0.339, 0.388 and 0.452 V at tt from −20 to 85 °C, and the same conversion errors to 0.01 dB. The conversion error is the largest difference between the power that a reading converts to through the curve taken at tt and 25 °C (skitra/tables/detector_curve.csv) and the delivered power, from 4 to 12 dBm. The specification's stretch goal is 1.5 dB across temperature. The replica cancels most of the drift with temperature: from −20 to 85 °C at tt vdet_ref rises by 113 mV, while the reading at 12 dBm falls by 28 mV.
 
 Layout
 ------

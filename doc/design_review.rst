@@ -123,7 +123,7 @@ The revision adds a power-down mode, the wake-up sequencer skitra_seq with the p
      - Every output is checked for unknowns and for its reset value 1 ns after every fall of rst_n, with a directed case where ref_clk is stopped. The planted logic fault is a synchronous clear.
      - CI: the seq bench's reset test, with a directed case with ref_clk stopped at power-up (row logic_reset). Planted fault seq_sync_clear, a synchronous clear that logic_reset catches with 18 unknown outputs against 0.
 
-The flow's antenna violations have their own row (antenna_violations) beside the routing violations. The wake bench's drain peak (row wake_vd_peak) sees one phase of drive_on falling at each corner: 4.60 V at ff cold in CI on commit 3cf4f94, 0.40 V under the limit, against the 4.48 V that the budget took from the driver sweep.
+The flow's antenna violations have their own row (antenna_violations) beside the routing violations. The wake bench's drain peak (row wake_vd_peak) sees one phase of drive_on falling at each corner: 4.60 V at ff cold in CI on commit 3cf4f94 (pair and bank extracted), 0.40 V under the limit, against the 4.48 V that the budget took from the driver sweep.
 
 Planted faults
 --------------

@@ -1,6 +1,6 @@
 # skitra
 
-skitra is a hard-macro transmit driver on SKY130 for the cellular link of a wearable health monitor. It delivers at least 10 dBm into 50 Ω at 1.8 GHz from a transformer-coupled inverse class-D (class-D⁻¹) stage. Two thick-oxide switches drive the ends of a centre-tapped primary in antiphase, the centre tap takes the drain supply, and the primary with the drain capacitance and the reflected load forms a parallel tank at 1.8 GHz. A 4-bit MIM bank at the drains trims the tank once at test, from the reading of an on-chip peak detector on the secondary, and the code is fused. A wake-up sequencer on the transceiver's reference clock holds the macro in power-down while wake is low and raises ready 18 clock cycles after wake.
+skitra is a hard-macro transmit driver on SKY130 for the cellular link of a wearable health monitor. It delivers at least 10 dBm into 50 Ω at 1.8 GHz from a transformer-coupled inverse class-D (class-D⁻¹) stage. Two thick-oxide switches drive the ends of a centre-tapped primary in antiphase, the centre tap takes the drain supply, and the primary with the drain capacitance and the reflected load forms a parallel tank at 1.8 GHz. A 4-bit MIM bank at the drains trims the tank once at test, from the reading of an on-chip peak detector on the secondary, and the code is fused. A wake-up sequencer on the transceiver's reference clock holds the macro in power-down while wake is low and raises ready on the 18th or 19th clock edge after wake.
 
 ```
  rfin_p ──┐  ┌───────────┐ gp ┌──────┐ dp ──┬──────┬─────┬──────┐
@@ -20,7 +20,7 @@ In trim mode the pair's gates are held low and a small current-steering pair (in
 
 ## Results
 
-`bash .ci/run` in a fresh clone on commit 3cf4f94 ran `signoff run` on both configurations in 975 s. Every row was met. The run ended with SIGNOFF FAIL on skitra only because the pending list still held the five rows of the wake and pd benches, and a pending row under which nothing fails must be removed; they were removed on the next commit. The table gives each row's worst value over its corners and samples, as that run's sign-off table gave it (signoff writes the table under build/, which is not kept); every figure of every run is in doc/runs/ci_skitra.txt (`make ci-record`). The pair and the bank come from their extracted layout, every other block from its schematic, and the sequencer from its RTL in Icarus between hd buffer cells.
+`bash .ci/run` in a fresh clone on commit 3cf4f94 ran `signoff run` on both configurations in 975 s. Every row was met. The run ended with SIGNOFF FAIL on skitra only because the pending list still held the five rows of the wake and pd benches, and a pending row under which nothing fails must be removed; they were removed on the next commit. The table gives each row's worst value over its corners and samples, as that run's sign-off table gave it (signoff writes the table under build/, which is not kept); every figure of every run is in doc/runs/ci_skitra.txt (`make ci-record`). The pair and the bank come from their extracted layout, every other block from its schematic, the sequencer from its RTL in Icarus between hd buffer cells, and the flow's slacks and violations from the sequencer's routed layout.
 
 | row | figure | worst | where | limit |
 |---|---|---|---|---|
