@@ -1,47 +1,50 @@
 skitra idle: static input states and supply orders
 .param rp=0 rn=0 enable=1 trimmode=0 pa_first=0
-.param t_dd={1n+pa_first*3n}
-.param t_pa={4n-pa_first*3n}
+.param t_dd={1n+pa_first*60n}
+.param t_pa={61n-pa_first*60n}
 
+.include spice/skitra_core.spice
 .include spice/skitra_rf.spice
+.include benches/package.spice
 
-xdut rfin_p rfin_n en tmode trim0 trim1 trim2 trim3 bias_on drive_on rfout vdet vdet_ref vdd vdd_pa 0 skitra_rf lscale={lscale}
+xdut rfin_p rfin_n en tmode trim0 trim1 trim2 trim3 bias_on drive_on rfout rfout_ret vdet vdet_ref vdd vdd_pa vss
++ skitra_rf lscale={lscale}
 
 * sequencer ready: bias_on and drive_on high, as its output buffers hold them
 rbias_on vdd bias_on 1k
 rdrive_on vdd drive_on 1k
 
-* supplies ramp in 1 ns, in either order
+* board supplies step in 1 ns, in either order; the board capacitors slow each rise to about 20 ns
 vdd_src vdd_s 0 pwl(0 0 {t_dd} 0 {t_dd+1n} {vdd})
-rdd_src vdd_s vdd 0.2
 vpa_src vpa_s 0 pwl(0 0 {t_pa} 0 {t_pa+1n} {vdd_pa})
-rpa_src vpa_s vpa_m 0.2
-vmpa vpa_m vdd_pa 0
+xpackage vdd vpa_bond vss vdd_s vpa_s skitra_package
+vmpa vpa_bond vdd_pa 0
 
-* static inputs, present before the supplies
-vrp rp_s 0 {rp*vdd}
-vrn rn_s 0 {rn*vdd}
-ven en_s 0 {enable*vdd}
-vtm tm_s 0 {trimmode*vdd}
+* static inputs, present before the supplies, referred to the macro's vss
+vrp rp_s vss {rp*vdd}
+vrn rn_s vss {rn*vdd}
+ven en_s vss {enable*vdd}
+vtm tm_s vss {trimmode*vdd}
 rrp rp_s rfin_p 50
 rrn rn_s rfin_n 50
 ren en_s en 1k
 rtm tm_s tmode 1k
 
 * code 7
-vb1 b1 0 {vdd}
+vb1 b1 vss {vdd}
 rb0 b1 trim0 1k
 rb1 b1 trim1 1k
 rb2 b1 trim2 1k
-rb3 0 trim3 1k
+rb3 vss trim3 1k
 
-rload rfout 0 50
+rload rfout rfout_ret 50
+vret rfout_ret 0 0
 cdet vdet 0 10p
 cref vdet_ref 0 10p
 
-.tran 5p 12n 0 10p uic
+.tran 20p 200n 0 20p uic
 .control
-save i(vmpa) v(xdut.dp) v(xdut.dn)
+save i(vmpa) v(xdut.dp) v(xdut.dn) v(vss)
 let legal_ma = 0
 let worst_peak = 0
 foreach order 0 1
@@ -58,11 +61,11 @@ foreach order 0 1
     alterparam pa_first = $order
     reset
     run
-    meas tran idle_amp avg i(vmpa) from=10n to=12n
+    meas tran idle_amp avg i(vmpa) from=180n to=200n
     let idle_ma = 1e3*idle_amp
-    let vd = vecmax(v(xdut.dp))
-    if vecmax(v(xdut.dn)) > vd
-      let vd = vecmax(v(xdut.dn))
+    let vd = vecmax(v(xdut.dp) - v(vss))
+    if vecmax(v(xdut.dn) - v(vss)) > vd
+      let vd = vecmax(v(xdut.dn) - v(vss))
     end
     echo "state rp=$&b_rp rn=$&b_rn en=$&b_en tmode=$&b_tm pa_first=$order idle_ma=$&idle_ma vd_peak_v=$&vd"
     let legal = (b_en = 0) | (b_rp + b_rn = 0)

@@ -11,6 +11,7 @@ skitra pairref: pre-driver and pair into the reference tank
 .include spice/skitra_inj.spice
 .include spice/skitra_xfmr.spice
 .include spice/skitra_wires.spice
+.include spice/skitra_decap.spice
 
 xpredrv rfin_p rfin_n en tmode drive_on gp gn ip in trim vdd 0 skitra_predrv
 xpair dp dn gp gn 0 skitra_pair
@@ -23,9 +24,13 @@ crefp dp 0 {cref}
 crefn dn 0 {cref}
 rload rfout 0 50
 
-* vdd_pa decoupling as in the macro
+* decoupling as in the macro
 xcpa1 vdd_pa 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xcpa2 vdd_pa 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xdecap_pa1 vdd_pa 0 skitra_decap
+xdecap_pa2 vdd_pa 0 skitra_decap
+xdecap_dd1 vdd 0 skitra_decap
+xdecap_dd2 vdd 0 skitra_decap
 
 * supplies through their source resistance
 vdd_src vdd_s 0 {vdd}

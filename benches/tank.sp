@@ -1,9 +1,10 @@
 skitra tank: impedance at the drains with the pair and the injector off
 .param code=7
 .param kh=0.55
+.include spice/skitra_core.spice
 .include spice/skitra_rf.spice
 
-xdut rfin_p rfin_n en tmode trim0 trim1 trim2 trim3 bias_on drive_on rfout vdet vdet_ref vdd vdd_pa 0 skitra_rf kh={kh} lscale={lscale}
+xdut rfin_p rfin_n en tmode trim0 trim1 trim2 trim3 bias_on drive_on rfout rfout_ret vdet vdet_ref vdd vdd_pa 0 skitra_rf kh={kh} lscale={lscale}
 
 * sequencer ready: bias_on and drive_on high, as its output buffers hold them
 rbias_on vdd bias_on 1k
@@ -32,7 +33,8 @@ rtrim2 bit2 trim2 1k
 rtrim3 bit3 trim3 1k
 
 * loads
-rload rfout 0 50
+rload rfout rfout_ret 50
+vret rfout_ret 0 0
 rvdet vdet 0 1meg
 rvdet_ref vdet_ref 0 1meg
 

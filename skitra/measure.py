@@ -72,6 +72,14 @@ def trough(t, v, t_start=None, t_end=None):
     return -peak(t, -np.asarray(v, dtype=float), t_start, t_end)
 
 
+def excursion(t, v, reference):
+    """Lowest and highest departure of v from reference, signed, over the whole record."""
+    t, v = _clean(t, v)
+    if not np.isfinite(reference):
+        raise MeasureError("reference must be finite")
+    return float(np.min(v) - reference), float(np.max(v) - reference)
+
+
 def load_power(vpk, r=50.0):
     """Average power of a sine of peak vpk into r, in watts."""
     if r <= 0:

@@ -16,7 +16,7 @@ F0 = 1.8e9
 RLOAD = 50.0
 CYCLES = 10
 
-DRIVER_SIGNALS = ["rfout", "i_pa", "i_dd", "dp", "dn", "vdet", "vdet_ref", "msb_p", "msb_n"]
+DRIVER_SIGNALS = ["rfout", "i_pa", "i_dd", "dp", "dn", "vdet", "vdet_ref", "msb_p", "msb_n", "vdd", "vdd_pa"]
 
 
 def read_run_times(path, count):
@@ -41,6 +41,18 @@ def idle_current(t, i_pa, times):
     settle = times["stop"] + 0.5 * (end - times["stop"])
     after = measure.average(t, i_pa, settle, end)
     return max(before, after, key=abs)
+
+
+def supply_excursions(t, w, times):
+    """Each supply at the macro against its idle value before the first burst, over the whole run, in mV."""
+    idle = (0.5 * times["start"], times["start"] - 0.1e-9)
+    figures = {}
+    for name in ["vdd", "vdd_pa"]:
+        low, high = measure.excursion(t, w[name], measure.average(t, w[name], *idle))
+        figures[f"{name}_low_mv"] = 1e3 * low
+        figures[f"{name}_high_mv"] = 1e3 * high
+        figures[f"{name}_exc_mv"] = 1e3 * max(-low, high)
+    return figures
 
 
 def steady_end(times):
@@ -87,6 +99,7 @@ def driver_figures(folder):
         "vdet_ref_v": measure.average(t, w["vdet_ref"], t_begin, t_end),
         "msb_min_v": min(measure.trough(t, w["msb_p"]), measure.trough(t, w["msb_n"])),
         "msb_max_v": max(measure.peak(t, w["msb_p"]), measure.peak(t, w["msb_n"])),
+        **supply_excursions(t, w, times),
     }
 
 
@@ -228,19 +241,24 @@ def wake_figures(folder):
     }
 
 
-PD_SIGNALS = ["i_pa", "i_dd", "i_en"]
+PD_SIGNALS = ["i_pa", "i_dd", "i_en", "i_pa_open", "i_dd_open"]
 
 
 def pd_figures(folder):
+    """The die in power-down with its sequencer, and the die whose sequencer is off and its enables open;
+    pd_ua is the larger."""
     t, w = measure.read_wrdata(folder / "pd.txt", PD_SIGNALS)
     simulated, sequencer, liberty = power_down_current(folder, t, w)
     t_end = t[-1]
+    window = (t_end - PD_WINDOW, t_end)
+    open_enables = measure.average(t, w["i_dd_open"], *window) + measure.average(t, w["i_pa_open"], *window)
     return {
-        "pd_dd_ua": 1e6 * measure.average(t, w["i_dd"], t_end - PD_WINDOW, t_end),
-        "pd_pa_ua": 1e6 * measure.average(t, w["i_pa"], t_end - PD_WINDOW, t_end),
+        "pd_dd_ua": 1e6 * measure.average(t, w["i_dd"], *window),
+        "pd_pa_ua": 1e6 * measure.average(t, w["i_pa"], *window),
         "pd_sim_ua": 1e6 * simulated,
         "pd_seq_ua": 1e6 * sequencer,
-        "pd_ua": 1e6 * (simulated + sequencer),
+        "pd_open_ua": 1e6 * open_enables,
+        "pd_ua": 1e6 * max(simulated + sequencer, open_enables),
         "en_pin_ua": -1e6 * measure.average(t, w["i_en"], t_end - PD_WINDOW, t_end),
         "note": liberty_note(liberty),
     }

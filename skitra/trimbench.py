@@ -19,8 +19,10 @@ import numpy as np
 from skitra import detector, measure, model, post, tester
 
 ROOT = Path(__file__).resolve().parent.parent
-BLOCKS = ["skitra_predrv", "skitra_pair", "skitra_bank", "skitra_bank_bias", "skitra_inj", "skitra_det", "skitra_xfmr",
-          "skitra_wires"]
+BLOCKS = ["skitra_predrv", "skitra_pair", "skitra_bank", "skitra_bank_bias", "skitra_inj", "skitra_det", "skitra_decap",
+          "skitra_xfmr", "skitra_wires"]
+# the levels above the blocks, and the package of the whole-driver decks
+LEVELS = [ROOT / "spice" / "skitra_core.spice", ROOT / "spice" / "skitra_rf.spice", ROOT / "benches" / "package.spice"]
 NOMINAL_CODE = 7
 # reference tank's first capacitance a drain, retuned to the carrier by its AC run
 REFERENCE_CREF = 1.1e-12
@@ -52,8 +54,8 @@ class Simulator:
             if len(hits) != 1:
                 raise BenchError(f"{bench}: parameter {name} is not set once in the deck")
             body[hits[0]] = f".param {name}={value:.10g}"
-        includes = [self.header, self.netlist, *self.schematics, ROOT / "spice" / "skitra_rf.spice"]
-        body = [line for line in body if not line.startswith(".include spice/")]
+        includes = [self.header, self.netlist, *self.schematics, *LEVELS]
+        body = [line for line in body if not line.startswith((".include spice/", ".include benches/"))]
         return "\n".join([title] + [f'.include "{path}"' for path in includes] + body) + "\n"
 
     def run(self, name, bench, **params):
@@ -218,7 +220,8 @@ def trim_bench(folder, header, netlist, confirm=True):
         "fcm_ghz": tank[code]["fcm_ghz"],
         **{name: driver[name] for name in ["pout_dbm", "drain_eff_pct", "h2_dbc", "h3_dbc", "h5_dbc",
                                              "total_eff_pct", "vd_peak_v", "supply_mw", "drain_mw",
-                                             "predrv_mw", "msb_min_v"]},
+                                             "predrv_mw", "msb_min_v", "vdd_low_mv", "vdd_high_mv", "vdd_exc_mv",
+                                             "vdd_pa_low_mv", "vdd_pa_high_mv", "vdd_pa_exc_mv"]},
         "reading_v": driver["vdet_v"] - driver["vdet_ref_v"],
     }
     if not confirm:

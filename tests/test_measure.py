@@ -162,3 +162,19 @@ def test_read_wrdata_garbled(tmp_path):
     path.write_text("0 1 0 5\n1e-9 2 2e-9 6\n2e-9 3 3e-9 7\n")
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(path, ["a", "b"])
+
+
+def test_excursion_signed_against_reference():
+    t = np.linspace(0, 1e-9, 101)
+    v = 1.2 + 0.05 * np.sin(2 * np.pi * 3e9 * t)
+    low, high = measure.excursion(t, v - 0.03 * (t > 0.5e-9), 1.2)
+    assert low == pytest.approx(-0.08, abs=2e-3)
+    assert high == pytest.approx(0.05, abs=2e-3)
+
+
+def test_excursion_rejects_bad_input():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.excursion(t, np.full(10, 1.0), 1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.excursion(t, np.full(11, 1.0), float("nan"))

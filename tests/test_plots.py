@@ -95,7 +95,7 @@ def write_driver(folder):
     t = np.linspace(0, TIMES[-1], 68 * 200 + 1)
     ramp = t / TIMES[-1]
     dp = 1.2 + 2 * np.sin(2 * math.pi * F0 * t)
-    columns = [0.5 * ramp] + [np.zeros_like(t)] * 2 + [dp, 2.4 - dp] + [np.zeros_like(t)] * 4
+    columns = [0.5 * ramp] + [np.zeros_like(t)] * 2 + [dp, 2.4 - dp] + [np.zeros_like(t)] * 6
     np.savetxt(folder / "driver.txt", np.column_stack([x for c in columns for x in (t, c)]))
     (folder / "times.txt").write_text(" ".join(f"{x:.6g}" for x in TIMES))
 

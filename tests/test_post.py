@@ -11,7 +11,8 @@ TIMES = {"start": 6 * PERIOD, "en_fall": 42.37 * PERIOD, "en_rise": 51.61 * PERI
          "stop": 60 * PERIOD, "end": 68 * PERIOD}
 
 
-def write_record(folder, idle_before=0.1e-3, idle_after=0.3e-3, peak_p=3.4, peak_n=3.9):
+def write_record(folder, idle_before=0.1e-3, idle_after=0.3e-3, peak_p=3.4, peak_n=3.9, vdd_dips=(-0.060, 0.020),
+                 vdd_pa_dips=(-0.110, 0.040)):
     t = np.linspace(0, TIMES["end"], 68 * 400 + 1)
     burst = (t >= TIMES["start"]) & (t < TIMES["stop"])
     rfout = np.where(burst, 1.2 * np.sin(2 * math.pi * F0 * t) + 0.03 * np.sin(6 * math.pi * F0 * t), 0.0)
@@ -25,7 +26,13 @@ def write_record(folder, idle_before=0.1e-3, idle_after=0.3e-3, peak_p=3.4, peak
     ref = np.full(t.shape, 0.5)
     msb_p = np.where(burst, 2.0 + np.sin(2 * math.pi * F0 * t), 1.8)
     msb_n = msb_p - 0.5
-    columns = [rfout, i_pa, i_dd, dp, dn, vdet, ref, msb_p, msb_n]
+    # supplies at the macro: a dip at the burst's start, a rise at its stop
+    vdd = np.full(t.shape, 1.79)
+    vdd_pa = np.full(t.shape, 1.195)
+    start, stop = np.searchsorted(t, [TIMES["start"] + 1e-9, TIMES["stop"] + 1e-9])
+    vdd[start], vdd[stop] = 1.79 + vdd_dips[0], 1.79 + vdd_dips[1]
+    vdd_pa[start], vdd_pa[stop] = 1.195 + vdd_pa_dips[0], 1.195 + vdd_pa_dips[1]
+    columns = [rfout, i_pa, i_dd, dp, dn, vdet, ref, msb_p, msb_n, vdd, vdd_pa]
     data = np.column_stack([x for c in columns for x in (t, c)])
     np.savetxt(folder / "driver.txt", data)
     (folder / "times.txt").write_text(" ".join(str(TIMES[k]) for k in ["start", "en_fall", "en_rise", "stop", "end"]))
@@ -62,6 +69,20 @@ def test_idle_current_takes_larger_stretch(tmp_path, supplies):
     assert post.driver_figures(tmp_path)["idle_pa_ma"] == pytest.approx(0.3, rel=1e-3)
     write_record(tmp_path, idle_before=0.3e-3, idle_after=0.1e-3)
     assert post.driver_figures(tmp_path)["idle_pa_ma"] == pytest.approx(0.3, rel=1e-3)
+
+
+def test_supply_excursions_against_idle(tmp_path, supplies):
+    write_record(tmp_path, vdd_dips=(-0.060, 0.020), vdd_pa_dips=(-0.110, 0.040))
+    f = post.driver_figures(tmp_path)
+    assert f["vdd_low_mv"] == pytest.approx(-60, abs=0.01)
+    assert f["vdd_high_mv"] == pytest.approx(20, abs=0.01)
+    assert f["vdd_exc_mv"] == pytest.approx(60, abs=0.01)
+    assert f["vdd_pa_exc_mv"] == pytest.approx(110, abs=0.01)
+    write_record(tmp_path, vdd_dips=(-0.020, 0.070), vdd_pa_dips=(-0.040, 0.130))
+    f = post.driver_figures(tmp_path)
+    assert f["vdd_exc_mv"] == pytest.approx(70, abs=0.01)
+    assert f["vdd_pa_exc_mv"] == pytest.approx(130, abs=0.01)
+    assert f["vdd_pa_low_mv"] == pytest.approx(-40, abs=0.01)
 
 
 def test_missing_record_fails(tmp_path, supplies):

@@ -21,8 +21,10 @@ def test_deck_sets_parameter_and_includes_missing_blocks(simulator):
     included = [line for line in lines if line.startswith(".include")]
     assert any("skitra_predrv.spice" in line for line in included)
     assert not any("skitra_pair.spice" in line or "skitra_bank.spice" in line for line in included)
-    assert included[-1].endswith('spice/skitra_rf.spice"')
-    assert not any(line.startswith(".include spice/") for line in lines)
+    assert included[-3].endswith('spice/skitra_core.spice"')
+    assert included[-2].endswith('spice/skitra_rf.spice"')
+    assert included[-1].endswith('benches/package.spice"')
+    assert not any(line.startswith((".include spice/", ".include benches/")) for line in lines)
 
 
 def test_deck_unknown_parameter_fails(simulator):

@@ -101,14 +101,28 @@ def test_pd_figures(tmp_path, corner):
     i_pa = np.full_like(t, 0.05e-6)
     i_dd = np.where(t < 150e-9, 5e-6, 0.3e-6)
     i_en = np.full_like(t, -18e-6)
-    np.savetxt(tmp_path / "pd.txt", np.column_stack([t, i_pa, t, i_dd, t, i_en]))
+    i_pa_open = np.full_like(t, 0.02e-6)
+    i_dd_open = np.where(t < 150e-9, 9e-6, 0.08e-6)
+    np.savetxt(tmp_path / "pd.txt", np.column_stack([t, i_pa, t, i_dd, t, i_en, t, i_pa_open, t, i_dd_open]))
     figures = post.pd_figures(tmp_path)
     assert figures["pd_sim_ua"] == pytest.approx(0.35)
     assert figures["pd_dd_ua"] == pytest.approx(0.3)
     assert figures["pd_pa_ua"] == pytest.approx(0.05)
     assert figures["en_pin_ua"] == pytest.approx(18)
+    assert figures["pd_open_ua"] == pytest.approx(0.1)
     assert "Liberty estimate" in figures["note"] and "x.lib" in figures["note"]
     assert figures["pd_ua"] == pytest.approx(0.55)
+
+
+def test_pd_takes_the_die_with_open_enables_when_larger(tmp_path, corner):
+    t = np.linspace(0, 300e-9, 301)
+    low = np.full_like(t, 0.05e-6)
+    high = np.full_like(t, 2.95e-6)
+    columns = [low, low, np.zeros_like(t), low, high]
+    np.savetxt(tmp_path / "pd.txt", np.column_stack([x for c in columns for x in (t, c)]))
+    figures = post.pd_figures(tmp_path)
+    assert figures["pd_open_ua"] == pytest.approx(3.0)
+    assert figures["pd_ua"] == pytest.approx(3.0)
 
 
 def test_pd_needs_every_column(tmp_path, corner):

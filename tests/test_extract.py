@@ -1,0 +1,173 @@
+import importlib.util
+import os
+import pathlib
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "layout" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+extract = load("extract")
+core = load("core")
+
+PORTS = ["dp", "dn", "gp", "gn", "vss"]
+
+MAGIC = """\
+* NGSPICE file created from skitra_pair.ext - technology: sky130A
+
+.subckt skitra_pair
+X0 vss gn dn vss sky130_fd_pr__nfet_g5v0d10v5 ad=2 pd=10.4 as=2 ps=10.4 w=10 l=0.5 M=100
+X1 vss gp dp vss sky130_fd_pr__nfet_g5v0d10v5 ad=2 pd=10.4 as=2 ps=10.4
++ w=10 l=0.5 M=100
+X2 vss vss vss vss sky130_fd_pr__nfet_g5v0d10v5 ad=4 pd=20.8 as=412 ps=2.1424k w=10 l=0.5
+C0 dp gp 45.2093f
+C1 gn gp 0
+C2 dp vss 0.13283p $ **FLOATING
+.ends
+"""
+
+
+def rewritten(text=MAGIC):
+    return extract.rewrite(text, "skitra_pair", PORTS, set(PORTS))
+
+
+def lines(text):
+    return extract.statements(text)
+
+
+@pytest.mark.parametrize("text, value", [
+    ("0.13283p", 1.3283e-13),
+    ("45.2093f", 4.52093e-14),
+    ("2.1424k", 2142.4),
+    ("1m", 1e-3),
+    ("1Meg", 1e6),
+    ("-3e-3", -3e-3),
+    ("10", 10.0),
+])
+def test_number(text, value):
+    assert extract.number(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["", "p", "1.2.3", "4x", "1e", "fF"])
+def test_garbled_number_fails(text):
+    with pytest.raises(extract.ExtractionError):
+        extract.number(text)
+
+
+def test_schematic_ports_in_order():
+    ports, nets = extract.schematic_nets((ROOT / "spice" / "skitra_pair.spice").read_text(), "skitra_pair")
+    assert ports == PORTS
+    assert nets == set(PORTS)
+
+
+def test_schematic_internal_nets():
+    text = ".subckt top a b\nx1 a mid sky130_fd_pr__res_high_po w=1 l=2\nc1 mid b 1f\n.ends\n"
+    ports, nets = extract.schematic_nets(text, "top")
+    assert ports == ["a", "b"]
+    assert nets == {"a", "b", "mid"}
+
+
+def test_schematic_without_the_cell_fails():
+    with pytest.raises(extract.ExtractionError):
+        extract.schematic_nets(".subckt other a b\n.ends\n", "skitra_pair")
+
+
+def test_rewrite_takes_schematic_ports():
+    text = lines(rewritten())
+    assert text[0] == ".subckt skitra_pair dp dn gp gn vss"
+    assert text[-1] == ".ends skitra_pair"
+
+
+def test_rewrite_multiplier_carries_mismatch_area():
+    devices = [line.split() for line in lines(rewritten()) if line.startswith("X")]
+    assert devices[0][-2:] == ["m=100", "mult=100"]
+    assert devices[1][1:5] == ["vss", "gp", "dp", "vss"]
+    assert devices[1][-4:] == ["w=10", "l=0.5", "m=100", "mult=100"]
+    assert not any(word.lower().startswith(("m=", "mult=")) for word in devices[2])
+
+
+def test_rewrite_capacitors_in_farads():
+    capacitors = [line.split() for line in lines(rewritten()) if line.startswith("Cw")]
+    assert capacitors == [["Cw0", "dp", "gp", "4.52093e-14"], ["Cw1", "dp", "vss", "1.3283e-13"]]
+    assert extract.wiring_ff(rewritten()) == pytest.approx(178.0393)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("45.2093f", "45.2o93f"),
+    ("C0 dp gp 45.2093f", "C0 dp gp"),
+    (".ends\n", ""),
+    (".subckt skitra_pair", ".subckt skitra_bank"),
+    ("X0 vss gn dn", "X0 vss gn a_12_34#"),
+    ("X0 vss gn dn vss", "X0 vss gp dp vss"),
+    ("M=100\nX1", "M=1.5\nX1"),
+    ("w=10 l=0.5 M=100\nX1", "l=0.5 M=100\nX1"),
+    ("ad=4", "ad="),
+    ("C1 gn gp 0", "R1 gn gp 10"),
+    ("+ w=10", "w=10"),
+])
+def test_garbled_netlist_fails(old, new):
+    assert old in MAGIC
+    with pytest.raises(extract.ExtractionError):
+        rewritten(MAGIC.replace(old, new, 1))
+
+
+def test_netlist_without_devices_fails():
+    with pytest.raises(extract.ExtractionError):
+        rewritten(".subckt skitra_pair\nC0 dp gp 1f\n.ends\n")
+
+
+def test_missing_layout_fails(tmp_path):
+    with pytest.raises(extract.ExtractionError, match="missing layout"):
+        extract.run_magic("skitra_pair", tmp_path / "skitra_pair.gds", tmp_path / "magic", tmp_path / "rc")
+
+
+def test_magic_error_fails(tmp_path):
+    core.write([core.draw_pair()], tmp_path / "gds")
+    gds = tmp_path / "gds" / "skitra_pair.gds"
+    renamed = gds.with_name("skitra_bank.gds")
+    gds.rename(renamed)
+    rcfile = pathlib.Path(os.environ["PDK_ROOT"]) / extract.RCFILE
+    with pytest.raises(extract.ExtractionError, match="no cell skitra_bank"):
+        extract.run_magic("skitra_bank", renamed, tmp_path / "magic", rcfile)
+
+
+def schematic_devices(cell):
+    devices = {}
+    for line in lines((ROOT / "spice" / f"{cell}.spice").read_text()):
+        words = line.split()
+        if words[0].lower().startswith("xm"):
+            params = dict(word.split("=") for word in words[6:])
+            devices[(words[1], words[2])] = params
+    return devices
+
+
+def test_merged_pair_from_magic(tmp_path):
+    core.write([core.draw_pair()], tmp_path / "gds")
+    rcfile = pathlib.Path(os.environ["PDK_ROOT"]) / extract.RCFILE
+    text, merged = extract.run_magic("skitra_pair", tmp_path / "gds" / "skitra_pair.gds", tmp_path / "magic", rcfile)
+    netlist = extract.rewrite(text, "skitra_pair", PORTS, set(PORTS))
+
+    switches = {}
+    for line in lines(netlist):
+        words = line.split()
+        if words[0].startswith("X") and words[2] in ("gp", "gn"):
+            params = dict(word.split("=") for word in words[6:])
+            drain = ({words[1], words[3]} - {"vss"}).pop()
+            switches[(drain, words[2])] = params
+    assert sum(1 for line in lines(netlist) if line.startswith("X")) == 3
+    assert merged == 199
+
+    # each switch's whole width and drain area, as in the schematic
+    for key, schematic in schematic_devices("skitra_pair").items():
+        params = switches[key]
+        count = int(params["m"])
+        assert params["mult"] == params["m"]
+        assert float(params["w"]) * count == pytest.approx(float(schematic["w"]))
+        assert float(params["ad"]) * count == pytest.approx(float(schematic["ad"]))

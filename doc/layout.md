@@ -77,3 +77,21 @@ The whole driver simulates the extracted netlists of both cells (their layout ke
 | driver bench run time | 6 s | 40 s |
 
 The extracted pair and bank hold every finger as its own device, which makes the driver bench about seven times slower.
+
+## Merged extraction
+
+The whole-driver benches of signoff/skitra.toml simulate the pair and the bank from a second extraction, in which Magic merges parallel devices. layout/extract.py runs it on build/gds/{cell}.gds after layout/core.py (`make layout`), with capacitance only as in signoff's own extraction and with `ext2spice merge conservative`, and writes build/extracted_merged/{cell}.spice with the schematic's port order and net names. The `extracted` key of each cell points to that file, and signoff accepts it because it matches the schematic and holds Magic's full wiring capacitance. signoff/core.toml keeps Magic's finger-by-finger extraction for its checks.
+
+Fingers of equal width and length on the same nets become one device with m equal to their count. Each merged device also carries the kit's mult at the same count, because an instance with m takes a single mismatch draw and mult sets its sigma to the area of the whole device. The MIM units stay separate. Aggressive merging gives the same devices, and the coupling capacitance of every net pair is Magic's own.
+
+| cell | devices, finger by finger | devices, merged | wiring capacitance |
+|---|---|---|---|
+| skitra_pair | 202 | 3 (two switches, the dummies) | 577 fF |
+| skitra_bank | 334 | 39 (eight switches, the dummies, 30 MIM units) | 1048 fF |
+
+The wall time of the decks at ss hot, one run at a time, is given below from `make deck-times` (doc/runs/deck_times.txt, commit 69f8efa with uncommitted changes to the benches and the circuit). The finger-by-finger runs use signoff/skitra.toml without its `extracted` keys. The driver's figures agree to every printed digit at tt and at ss hot, code 7, and the wake bench's output power agrees within 0.001 dB.
+
+| deck at ss hot | finger by finger | merged |
+|---|---|---|
+| driver, code 7 | 67.4 s | 17.7 s |
+| wake | 169.3 s | 36.1 s |
