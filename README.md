@@ -94,6 +94,7 @@ The project needs ngspice, the SKY130 kit under `$PDK_ROOT` (sky130A, with sky13
 | benches/ | ngspice decks: driver, tank, predrv, detector, trimmode, idle, pairref (pre-driver and pair into the model's reference tank), wake, pd; the sequencer's testbench seq_tb.sv and its d_cosim wrapper |
 | skitra/ | Python: transformer calculator, measurements, bench figures, sequencer bench, flow bench, sequencer leakage from Liberty, detector curve, driver model, trim bench, trim tester and its records, recorded-run tables, sizing tables, plots |
 | layout/ | the gdstk script that draws skitra_pair and skitra_bank, and the script for their pictures |
+| views/ | the integration views of skitra_core: a Verilog black box and an xschem symbol, each with the ports of its schematic in the same order |
 | signoff/ | the configurations (skitra for the driver, core for the drawn cells), the locked limits and the pending list |
 | tests/ | pytest; tests/cases/ holds the trim records, tests/faults/ the planted faults |
 | doc/ | datasheet, driver model, design review, design failures, transformer window, crossing runs, the drawn core, recorded runs |
