@@ -7,7 +7,8 @@ skitra driver: whole driver in normal mode, carrier and en bursts
 .param t_en_fall={42.37*period}
 .param t_en_rise={51.61*period}
 .param t_stop={60*period}
-.param t_end={t_stop+12n}
+* idle current is read once the ring of the bonds with the decoupling has died away
+.param t_end={t_stop+28n}
 
 .include spice/skitra_core.spice
 .include spice/skitra_rf.spice

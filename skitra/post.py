@@ -34,12 +34,17 @@ def read_times(folder):
     return dict(zip(["start", "en_fall", "en_rise", "stop", "end"], values))
 
 
+# the ring of the package's bonds with the decoupling after a burst decays within about 20 ns
+IDLE_WINDOW = 5e-9
+
+
 def idle_current(t, i_pa, times):
     """Larger vdd_pa current of the idle stretches before the first burst and after the last."""
     before = measure.average(t, i_pa, 0.5 * times["start"], times["start"] - 0.1e-9)
     end = min(times["end"], t[-1])
-    settle = times["stop"] + 0.5 * (end - times["stop"])
-    after = measure.average(t, i_pa, settle, end)
+    if end - IDLE_WINDOW < times["stop"] + 20e-9:
+        raise measure.MeasureError("the run ends before the supplies settle after the burst")
+    after = measure.average(t, i_pa, end - IDLE_WINDOW, end)
     return max(before, after, key=abs)
 
 

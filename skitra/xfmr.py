@@ -9,6 +9,7 @@ import math
 from dataclasses import dataclass
 
 F0 = 1.8e9
+# load across the secondary at the pads, rfout to rfout_ret, as in every deck
 RLOAD = 50.0
 
 

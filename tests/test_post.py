@@ -8,12 +8,12 @@ from skitra import measure, post
 F0 = 1.8e9
 PERIOD = 1 / F0
 TIMES = {"start": 6 * PERIOD, "en_fall": 42.37 * PERIOD, "en_rise": 51.61 * PERIOD,
-         "stop": 60 * PERIOD, "end": 68 * PERIOD}
+         "stop": 60 * PERIOD, "end": 60 * PERIOD + 28e-9}
 
 
 def write_record(folder, idle_before=0.1e-3, idle_after=0.3e-3, peak_p=3.4, peak_n=3.9, vdd_dips=(-0.060, 0.020),
                  vdd_pa_dips=(-0.110, 0.040)):
-    t = np.linspace(0, TIMES["end"], 68 * 400 + 1)
+    t = np.linspace(0, TIMES["end"], 120 * 400 + 1)
     burst = (t >= TIMES["start"]) & (t < TIMES["stop"])
     rfout = np.where(burst, 1.2 * np.sin(2 * math.pi * F0 * t) + 0.03 * np.sin(6 * math.pi * F0 * t), 0.0)
     i_pa = np.where(burst, 0.020, np.where(t < TIMES["start"], idle_before, idle_after))
@@ -83,6 +83,14 @@ def test_supply_excursions_against_idle(tmp_path, supplies):
     assert f["vdd_exc_mv"] == pytest.approx(70, abs=0.01)
     assert f["vdd_pa_exc_mv"] == pytest.approx(130, abs=0.01)
     assert f["vdd_pa_low_mv"] == pytest.approx(-40, abs=0.01)
+
+
+def test_idle_needs_a_settled_tail(tmp_path, supplies):
+    write_record(tmp_path)
+    (tmp_path / "times.txt").write_text(" ".join(str(TIMES[k]) for k in ["start", "en_fall", "en_rise", "stop"])
+                                        + f" {TIMES['stop'] + 10e-9}")
+    with pytest.raises(measure.MeasureError):
+        post.driver_figures(tmp_path)
 
 
 def test_missing_record_fails(tmp_path, supplies):
