@@ -6,13 +6,14 @@ JOBS ?= 2
 # commit that a recorded run names, marked when the circuit or its benches differ from it
 COMMIT = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- spice benches layout signoff skitra/post.py || echo +changes)
 
-.PHONY: test layout rtl seq-layout layout-plots pytest signoff pending driver tables idle-states trim-records lumped-records tank-reach driver-codes bench-corners detector-curve plots kh-window crossings model-compare model-gaps waveforms driver-sweep wake-plot ci-record supply-currents
+.PHONY: test layout rtl seq-layout layout-plots pytest signoff pending driver tables idle-states trim-records lumped-records tank-reach driver-codes bench-corners detector-curve plots kh-window crossings model-compare model-gaps waveforms driver-sweep wake-plot ci-record supply-currents deck-times decap-ac decap-esr decap-removed
 
 test: layout rtl pytest signoff pending
 
-# drawn core into build/gds
+# drawn core into build/gds, and its extraction with parallel fingers merged for signoff/skitra.toml
 layout:
 	$(PYTHON) layout/core.py
+	$(PYTHON) layout/extract.py
 
 # sequencer rtl for d_cosim in the wake and pd decks
 RTL_SIM := build/rtl/skitra_seq.vvp
@@ -216,3 +217,85 @@ driver-sweep: | $(RUNS)
 # doc/layout_pair.png and doc/layout_bank.png from the drawn core
 layout-plots: layout
 	$(PYTHON) layout/plot.py
+
+# driver and wake decks at ss_hot, pair and bank finger by finger (signoff/skitra.toml without its extracted keys)
+# against merged, one run at a time; the two runs of a deck follow each other so that both see the same circuit
+DECK_TIMES := build/deck_times
+
+deck-times: layout rtl | $(RUNS)
+	mkdir -p $(DECK_TIMES)
+	sed '/^extracted = /d' signoff/skitra.toml > $(DECK_TIMES)/skitra.toml
+	out=$(RUNS)/deck_times.txt; \
+	echo "# recorded by make deck-times on commit $(COMMIT): signoff sim printouts at ss_hot, one run at a time," \
+	    "fingers from $(DECK_TIMES)/skitra.toml (signoff/skitra.toml without its extracted keys), merged from" \
+	    "signoff/skitra.toml, then the wall time of each run" > $$out; \
+	: > $(DECK_TIMES)/times; \
+	for bench in driver wake; do \
+	    at=; if [ $$bench = driver ]; then at="--at code=7"; fi; \
+	    for extraction in fingers merged; do \
+	        config=signoff/skitra.toml; if [ $$extraction = fingers ]; then config=$(DECK_TIMES)/skitra.toml; fi; \
+	        echo "== $$bench, $$extraction" >> $$out; \
+	        start=$$(date +%s.%N); \
+	        signoff sim $$config $$bench --corner ss_hot --samples 0 $$at --out $(DECK_TIMES)/$$bench.$$extraction >> $$out; \
+	        end=$$(date +%s.%N); \
+	        echo "$$bench $$extraction $$start $$end" >> $(DECK_TIMES)/times; \
+	    done; \
+	done; \
+	awk 'BEGIN { print ""; print "deck    extraction  wall_s" } { printf "%-7s %-11s %.1f\n", $$1, $$2, $$4 - $$3 }' \
+	    $(DECK_TIMES)/times >> $$out; \
+	cat $$out
+
+# decoupling unit's impedance at ss_hot and tt, quasi-static and with the non-quasi-static ac model and gate resistance,
+# from a configuration outside signoff/ so CI does not run it; the printout shortens long lines, so each run's figures follow
+RECORDS := benches/records.toml
+DECAP := build/decap
+DECAP_CORNERS := ss_hot tt
+DECAP_ESR := benches/skitra_decap_esr.spice
+DECAP_BLOBS = git blobs: spice/skitra_decap.spice $(shell git hash-object spice/skitra_decap.spice | cut -c1-7), spice/skitra_core.spice $(shell git hash-object spice/skitra_core.spice | cut -c1-7)
+
+decap-ac: | $(RUNS)
+	out=$(RUNS)/decap_ac.txt; \
+	echo "# recorded by make decap-ac on commit $(COMMIT) ($(DECAP_BLOBS)): signoff sim printout of the decap_ac bench" \
+	    "from $(RECORDS), then every figure of each corner's run.log and post.log" > $$out; \
+	signoff sim $(RECORDS) decap_ac --corner $$(echo $(DECAP_CORNERS) | tr ' ' ,) -j $(JOBS) --out $(DECAP)/ac >> $$out || exit 1; \
+	for corner in $(DECAP_CORNERS); do \
+	    echo "== decap_ac $$corner" >> $$out; \
+	    grep -h -E '^[a-z0-9_]+ = ' $(DECAP)/ac/spec/decap_ac/$$corner/run.log $(DECAP)/ac/spec/decap_ac/$$corner/post.log >> $$out || exit 1; \
+	done; \
+	cat $$out
+
+# driver at tt and ss_hot, code 7, and at ss_hot, code 3, with skitra_decap from spice/ and with the series resistance of decap-ac;
+# a sim exits non-zero when a row is judged at another code, so the comparison checks instead that every figure was printed
+DECAP_POINTS := tt:7,ss_hot:7,ss_hot:3
+
+decap-esr: layout | $(RUNS)
+	mkdir -p $(DECAP)
+	out=$(RUNS)/decap_esr.txt; \
+	echo "# recorded by make decap-esr on commit $(COMMIT) ($(DECAP_BLOBS), $(DECAP_ESR)" \
+	    "$$(git hash-object $(DECAP_ESR) | cut -c1-7)): signoff sim printouts of the driver bench with skitra_decap from" \
+	    "signoff/skitra.toml, then from $(RECORDS) with -D decap=$(DECAP_ESR), then python3 -m skitra.decap compare" > $$out; \
+	echo "== skitra_decap quasi-static, signoff/skitra.toml" >> $$out; \
+	signoff sim signoff/skitra.toml driver --corner tt,ss_hot --samples 0 --at code=7 -j $(JOBS) --out $(DECAP)/qs7 > $(DECAP)/quasi_static.txt; \
+	signoff sim signoff/skitra.toml driver --corner ss_hot --samples 0 --at code=3 --out $(DECAP)/qs3 >> $(DECAP)/quasi_static.txt; \
+	cat $(DECAP)/quasi_static.txt >> $$out; \
+	echo "== skitra_decap with series resistance, $(RECORDS) -D decap=$(DECAP_ESR)" >> $$out; \
+	signoff sim $(RECORDS) -D decap=$(DECAP_ESR) driver --corner tt,ss_hot --samples 0 --at code=7 -j $(JOBS) \
+	    --out $(DECAP)/esr7 > $(DECAP)/with_esr.txt; \
+	signoff sim $(RECORDS) -D decap=$(DECAP_ESR) driver --corner ss_hot --samples 0 --at code=3 \
+	    --out $(DECAP)/esr3 >> $(DECAP)/with_esr.txt; \
+	cat $(DECAP)/with_esr.txt >> $$out; \
+	$(PYTHON) -m skitra.decap compare $(DECAP)/quasi_static.txt $(DECAP)/with_esr.txt --runs $(DECAP_POINTS) \
+	    > $(DECAP)/summary.txt || exit 1; \
+	echo >> $$out; cat $(DECAP)/summary.txt >> $$out; cat $$out
+
+# driver at tt and ss_hot, code 7, with the decoupling units removed (the 20 pF mim on vdd_pa stays): the second
+# harmonic at the load then rests on the secondary's own return alone
+DECAP_NONE := benches/skitra_decap_none.spice
+
+decap-removed: layout | $(RUNS)
+	out=$(RUNS)/decap_removed.txt; \
+	echo "# recorded by make decap-removed on commit $(COMMIT): signoff sim printout of the driver bench from" \
+	    "$(RECORDS) with -D decap=$(DECAP_NONE)" > $$out; \
+	signoff sim $(RECORDS) -D decap=$(DECAP_NONE) driver --corner tt,ss_hot --samples 0 --at code=7 -j $(JOBS) \
+	    --out $(DECAP)/removed >> $$out; \
+	cat $$out

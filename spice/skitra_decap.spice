@@ -2,8 +2,8 @@
 .subckt skitra_decap supply vss
 
 * 16 pF an instance at 8 fF/um2; one instance per 1005 um because the kit's bins end at 1.01 mm
-* fingers 2 um long and 15 um wide hold the channel and gate near 0.2 ohm at 3.6 GHz a unit
-* (quasi-static model: that resistance is not simulated, so it is checked by the decap ac run)
+* fingers 2 um long and 15 um wide: channel and gate add about 0.5 ohm a unit at 3.6 GHz at ss hot,
+* 0.17 ohm for a supply's three; the quasi-static model leaves it out, so the decap_ac bench shows it
 * junctions join vss to vss: strips 0.5 um, 34 a side
 xdirect1 vss supply vss vss sky130_fd_pr__nfet_01v8 w=1005 l=2 nf=67 ad=255 as=255 pd=1054 ps=1054
 xdirect2 vss supply vss vss sky130_fd_pr__nfet_01v8 w=1005 l=2 nf=67 ad=255 as=255 pd=1054 ps=1054
