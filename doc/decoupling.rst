@@ -195,3 +195,34 @@ The figures below are from `make decap-esr` on commit 37114f1 (doc/runs/decap_es
      - 54.8 mV
 
 With three units a supply, the series resistance moves the second harmonic by at most 1.4 dB and the output power by 0.01 dB, and the added loss lowers both excursions by about 1 mV. The rows on the second harmonic (at most −40 dBc) and on the excursions (90 and 120 mV) keep their margins.
+
+Driver without decoupling
+-------------------------
+
+benches/skitra_decap_none.spice stands in for the unit with its capacitors removed (one 1 MΩ poly resistor keeps the cell from being empty), and leaves the 20 pF of MIM on vdd_pa. With the secondary returned on rfout_ret, the load current does not cross the macro's vss bonds, so the second harmonic at the load stays low even then, while the supplies at the macro swing by hundreds of millivolts.
+
+The figures below are from `make decap-removed` on commit d3c2828 (doc/runs/decap_removed.txt), driver bench at code 7 with the package, pair and bank extracted, every other block from its schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - output power
+     - second harmonic
+     - third harmonic
+     - vdd excursion
+     - vdd_pa excursion
+   * - tt
+     - 11.77 dBm
+     - −62.3 dBc
+     - −28.0 dBc
+     - 572 mV
+     - 400 mV
+   * - ss hot
+     - 10.92 dBm
+     - −56.4 dBc
+     - −34.0 dBc
+     - 343 mV
+     - 251 mV
+
+With the decoupling in place the same runs give −75.5 dBc and 57.0 mV on vdd at tt (see above), so the decoupling holds the rails, and the secondary's own return holds the second harmonic.

@@ -134,3 +134,11 @@ A 20 µm switch in series with each 2.8 kΩ sense feed, added so that power-down
 Wake deck held to the carrier's step while idle
 -----------------------------------------------
 The first wake deck gated an always-running 1.8 GHz carrier, as the driver deck does. Its pulse corners are breakpoints, so ngspice kept a step of about 25 ps through the whole microsecond, carrier or not, and one run at tt took 12.7 minutes (scratch run with the circuit before its power-down changes, not kept). The carrier is now a counted pulse train that starts and ends with the burst, and the reference clock a counted train that ends after the edge following power-down.
+
+Two decoupling units a supply dipped past the targets at ff cold
+-----------------------------------------------------------------
+With two decoupling units on each supply (225 pF of MOS capacitance a supply, 96 pF of it behind 3 Ω) and the package in the decks, the trim bench at ff cold (code 12) gave excursions at the macro of −90.1 mV on vdd and −126.9 mV on vdd_pa, against design targets of ±90 mV and ±120 mV. The dips come at the burst's start and at en rising while the carrier runs, where the pre-driver's and the drains' currents step by about 30 mA each into the bonds' 0.75 nH and the board capacitor's 0.4 nH. Variants of the driver deck at ff cold and code 12 (scratch `signoff sim` runs, not kept) gave −96.9 and −128.1 mV with no damping resistor (and overshoots of +83.7 and +102.3 mV against +57.9 and +76.5 mV), and −89.5 and −124.6 mV with the damping resistor halved. The dip follows the capacitance, not the damping, so each supply now has three units (340 pF, 145 pF of it damped), which gives −68.6 and −86.4 mV there. The cost is area: six units hold about 84,000 µm² of gate, against the plan's 25,000 µm² for 200 pF, and MIM over the MOS capacitors is left to the drawing.
+
+Idle current read on the bonds' ring
+------------------------------------
+The first driver deck with the package read idle current 6 to 12 ns after the carrier stopped and gave 0.17 mA at tt, seven times the figure with ideal supplies. The reading was the ring of the supply bonds with the decoupling (about 250 MHz, decaying with a time constant near 3 ns), averaged over less than two periods, not a current drawn at rest. The deck now runs 28 ns past the stop and reads the last 5 ns, and the figure fails when a run ends less than 25 ns after the stop. The figure is 0.013 mA at tt and 0.016 mA at ff cold, code 7 (`signoff sim` of the driver bench on the circuit of commit 37114f1, not kept).

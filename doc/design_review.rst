@@ -116,14 +116,56 @@ The revision adds a power-down mode, the wake-up sequencer skitra_seq with the p
      - The recorded release runs already take about 31 minutes (1311 s and 158 s for skitra, 377 s for core, doc/runs/release_*.txt). ngspice caps its step at the deck's TSTEP, so a 1.2 µs wake deck at the driver deck's TSTEP of 2 ps takes about 600,000 points, 10 to 20 minutes a corner. With a TSTEP of 1 ns the driver deck's output power moved by 0.014 dB and its drain peak by about 20 mV.
      - breaks the 30-minute aim of CI
      - The wake deck runs a short burst with a TSTEP of about 1 ns. The core configuration's trim bench leaves out the model's normal-mode part. The benches' steps are checked against their accuracy.
-     - CI: the wake deck at a TSTEP of 1 ns (about 8 minutes a corner, the four corners in parallel), and the core configuration's trim bench running only the pick, tank and driver decks (147 s against 945 s before). The whole .ci/run in a fresh clone took 975 s on commit 3cf4f94: skitra's spec check 645 s and its faults 159 s, core's checks 161 s, pytest 18 s. No row, corner or sample was dropped.
+     - CI: the wake deck at a TSTEP of 1 ns (about 8 minutes a corner, the four corners in parallel), and the core configuration's trim bench running only the pick, tank and driver decks (147 s against 945 s before). The whole .ci/run in a fresh clone passed in 1134 s on commit 69f8efa: skitra's spec check 779 s and its faults 182 s, core's checks 150 s, pytest 17 s. No row, corner or sample was dropped.
    * - W5
      - The reset test counted unknown outputs only from the first ref_clk edge after rst_n fell. With the oscillator not yet started, or the clock stopped in OFF, that window is empty, so a synchronous clear would pass while bias_on and drive_on stay unknown.
      - untestable
      - Every output is checked for unknowns and for its reset value 1 ns after every fall of rst_n, with a directed case where ref_clk is stopped. The planted logic fault is a synchronous clear.
      - CI: the seq bench's reset test, with a directed case with ref_clk stopped at power-up (row logic_reset). Planted fault seq_sync_clear, a synchronous clear that logic_reset catches with 18 unknown outputs against 0.
 
-The flow's antenna violations have their own row (antenna_violations) beside the routing violations. The wake bench's drain peak (row wake_vd_peak) sees one phase of drive_on falling at each corner: 4.60 V at ff cold in CI on commit 3cf4f94 (pair and bank extracted), 0.40 V under the limit, against the 4.48 V that the budget took from the driver sweep.
+The flow's antenna violations have their own row (antenna_violations) beside the routing violations. The wake bench's drain peak (row wake_vd_peak) sees one phase of drive_on falling at each corner: 4.60 V at ff cold in CI on commit 69f8efa (pair and bank extracted, ideal supplies), 0.40 V under the limit, against the 4.48 V that the budget took from the driver sweep.
+
+Drawn macro revision
+--------------------
+
+The revision makes skitra_core the hard analog macro (pre-driver, pair, bank, bank bias, injector, detector, fixed tank MIMs, decoupling and the enables' pull-downs), returns the secondary on its own pin rfout_ret, puts every whole-driver bench behind one package model (benches/package.spice), and simulates the pair and the bank from extractions with parallel fingers merged. It was reviewed a fourth time by reading the specification, the plan, the landed decks and configurations, with hand calculation, operating-point runs of the kit's devices, a lumped calculation of the network and bonds, and scratch runs of the landed driver deck with the package at tt and ss hot. The review's claim that a configuration needs a locked limits file of its own name was tried and does not hold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and status
+   * - M1
+     - The package budgets rest on 100 pF with 0.3 Ω in series, but the kit's MOS models are quasi-static with no gate resistance and extraction is capacitance only, so a MOS capacitor simulates as ideal. In silicon its channel puts about R□·L²/(12·area) in series (R□ near 8 kΩ at ss hot), so 10 to 20 µm fingers would give 3 to 5 Ω at 3.6 GHz and send most of the 2f0 current back through the bonds.
+     - untestable
+     - Fingers 2 µm long and 15 µm wide (skitra_decap). The ring of the bond loop is damped by an explicit res_generic_po in series with three of each unit's seven MOS capacitors.
+     - Recorded: `make decap-ac` (doc/runs/decap_ac.txt, doc/decoupling.rst), the unit and the three units of each supply at ss hot and tt with the kit's non-quasi-static AC model on every instance and the poly gate's resistance. `make decap-esr` (doc/runs/decap_esr.txt): the driver deck at tt and ss hot with that series resistance added.
+   * - M2
+     - The secondary's cold end sat on the macro's vss, so the load current crossed the vss bonds, and the trim decks saw secondary inductance that the model and the tank bench did not.
+     - costs margin, breaks trim_crossing with a fuller package
+     - The secondary returns on rfout_ret. The 50 Ω load sits between rfout and rfout_ret in the model, the tank bench and every deck, and the output's bonds stay outside that reference plane.
+     - CI: rows trim_crossing and h2_load at every corner with the package. Recorded: `make decap-removed` (doc/runs/decap_removed.txt, doc/decoupling.rst), the driver deck with the decoupling units removed, −62.3 dBc at tt and −56.4 dBc at ss hot, code 7.
+   * - M3
+     - With the sequencer outside the hard macro, a sequencer domain that is off or not yet reset leaves bias_on and drive_on floating, and the detector draws 0.52 mA with bias_on at 0.9 V.
+     - breaks pd_current in integration
+     - Pull-downs of about 100 kΩ (res_high_po) on bias_on and drive_on inside skitra_core. wake is driven by the SoC's logic, so its simulation-only pull-down is gone. The datasheet requires the sequencer on an always-on domain of vdd or behind isolation that clamps both enables low.
+     - CI: the pd bench holds a second die whose bias_on and drive_on are left open, and pd_ua is the larger of the two dies (row pd_current_hot at 85 °C at every process corner).
+   * - M4
+     - The output power after trim on the assembled top barely sees tuning, and the drain buses of the top would reach the models configuration only as a typed estimate.
+     - untestable as planned
+     - The top's configuration holds the tank's reach at codes 2 and 13 and the resonance error at the picked code from its full extraction, and any wiring estimate in the models configuration is generated from that extraction.
+     - In the drawing of the top.
+   * - M5
+     - Extracting every block finger by finger would take the driver deck to 90 to 145 s and the wake deck to 18 to 29 minutes a corner, and CI past 30 minutes.
+     - breaks the CI budget
+     - signoff/skitra.toml simulates the drawn cells from Magic's extraction with parallel fingers merged (layout/extract.py, given as each cell's extracted netlist); signoff/core.toml keeps Magic's own.
+     - Recorded: `make deck-times` (doc/runs/deck_times.txt), at ss hot: driver deck 67.4 s finger by finger and 17.7 s merged, wake deck 169.3 s and 36.1 s, with the same figures. CI: the whole .ci/run in a fresh clone (see the README).
+
+Magic reads the GDS port labels as plain labels, so a LEF written without `port makeall` carries no pins. This belongs to the drawing of the top, where a test reads the LEF's pins against the schematic's ports. ff cold was run with the package before the decoupling was settled: the trim bench there first gave dips of −90.1 mV on vdd and −126.9 mV on vdd_pa, which led to three decoupling units a supply (doc/design_failures.rst), and the drain peak with the package is held by rows vd_peak and wake_vd_peak at every corner.
 
 Planted faults
 --------------
@@ -138,7 +180,7 @@ Each planted fault is a patch in tests/faults/ that the faults check applies to 
      - slip
      - what catches it
    * - pair_width
-     - the pair's fingers drawn 1 µm wide instead of 10 µm in layout/core.py
+     - the pair's fingers 1 µm wide instead of 10 µm, in layout/core.py and spice/skitra_pair.spice alike, so that LVS and the merged extraction still match
      - row function_typ of signoff/skitra.toml: 2.9 dBm at tt
    * - bank_bit2_units
      - bit 2 drawn with two MIM units a half instead of four

@@ -1,19 +1,9 @@
 import collections
-import importlib.util
-import pathlib
 
 import gdstk
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-
-
-def load(name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / "layout" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
+from layout_modules import ROOT, load
 
 core = load("core")
 plot = load("plot")
