@@ -20,31 +20,34 @@ In trim mode the pair's gates are held low and a small current-steering pair (in
 
 ## Results
 
-`bash .ci/run` in a fresh clone on commit 3cf4f94 ran `signoff run` on both configurations in 975 s. Every row was met. The run ended with SIGNOFF FAIL on skitra only because the pending list still held the five rows of the wake and pd benches, and a pending row under which nothing fails must be removed; they were removed on the next commit. The table gives each row's worst value over its corners and samples, as that run's sign-off table gave it (signoff writes the table under build/, which is not kept); every figure of every run is in doc/runs/ci_skitra.txt (`make ci-record`). The pair and the bank come from their extracted layout, every other block from its schematic, the sequencer from its RTL in Icarus between hd buffer cells, and the flow's slacks and violations from the sequencer's routed layout.
+`bash .ci/run` in a fresh clone of commit 3d522f9, with an empty HOME, passed in 621 s (10 min 22 s): pytest 484 passed, and `signoff run` ended with SIGNOFF PASS on core and on skitra, with an empty pending list. The table gives each row's worst value over its corners and samples, as that run's sign-off table gave it (signoff writes the table under build/, which is not kept); every figure of every run is in doc/runs/ci_skitra.txt (`make ci-record`). Every whole-driver bench runs behind the package model (benches/package.spice) with the macro's own decoupling, and the 50 Ω load sits between rfout and rfout_ret. The pair and the bank come from their extracted layout (parallel fingers merged), every other block from its schematic, the sequencer from its RTL in Icarus between hd buffer cells, and the flow's slacks and violations from the sequencer's routed layout.
 
 | row | figure | worst | where | limit |
 |---|---|---|---|---|
-| pout | output power after trim | 11.03 dBm | ss hot | at least 10 dBm |
-| drain_eff | drain efficiency after trim | 48.6 % | ff cold | at least 30 % |
-| h3 | third harmonic at the load | −33.9 dBc | ss hot | at most −25 dBc |
-| vd_peak | peak drain voltage, whole run | 4.39 V | ff cold | at most 5.0 V |
+| pout | output power after trim | 11.05 dBm | ss hot | at least 10 dBm |
+| drain_eff | drain efficiency after trim | 49.2 % | ff cold | at least 30 % |
+| h3 | third harmonic at the load | −35.1 dBc | ss hot | at most −25 dBc |
+| vd_peak | peak drain voltage, whole run | 4.25 V | ff cold | at most 5.0 V |
 | fres_error | resonance error at the fused code | 0.69 % | ss cold | at most 3 % |
-| supply_power | all supplies after trim | 80.2 mW | tt | at most 90 mW |
-| model_agreement | model against transistors | 0.118 dB | ss cold | at most 0.5 dB |
-| pd_current | power-down current after the wake run | 0.19 µA | ss hot | at most 1 µA |
-| pd_current_hot | power-down current at 85 °C | 0.63 µA | ff cold corner at 85 °C | at most 10 µA |
-| wake_settle | vdet_ref at ready against standby | 0.042 mV | ff cold | at most 2 mV |
+| supply_power | all supplies after trim | 80.1 mW | tt | at most 90 mW |
+| model_agreement | model against transistors | 0.127 dB | ss cold | at most 0.5 dB |
+| pd_current | power-down current after the wake run | 0.20 µA | ss hot | at most 1 µA |
+| pd_current_hot | power-down current at 85 °C, the worse of a die in power-down and a die with bias_on and drive_on left open | 0.63 µA | ff cold corner at 85 °C | at most 10 µA |
+| wake_settle | vdet_ref at ready against standby | 0.082 mV | ff cold | at most 2 mV |
 | wake_function | output power in the burst after wake-up, code 7 | 10.76 dBm | ss hot | at least 10 dBm |
-| wake_vd_peak | peak drain voltage over the wake run | 4.60 V | ff cold | at most 5.0 V |
+| wake_vd_peak | peak drain voltage over the wake run | 4.45 V | ff cold | at most 5.0 V |
+| h2_load | second harmonic at the load after trim | −68.2 dBc | ss cold | at most −40 dBc |
+| vdd_excursion | vdd at the macro against its idle value, whole driver run after trim | 68.6 mV | ff cold | at most 90 mV |
+| vdd_pa_excursion | vdd_pa at the macro against its idle value, whole driver run after trim | 86.4 mV | ff cold | at most 120 mV |
 | logic_bench, logic_checks, logic_reset | seq bench: failures, checks, unknown outputs | 0, 40133, 0 | | 0, at least 10000, 0 |
 | wake_cycles_min, wake_cycles_max | ref_clk edges from wake to ready | 18, 18 | | 18 to 19 |
 | setup_slow, hold_slow | flow, ss_n40C_1v60, 5 % derate | 3.27 ns, 0.644 ns | | at least 0 |
 | setup_fast, hold_fast | flow, ff_n40C_1v95, 5 % derate | 3.81 ns, 0.157 ns | | at least 0 |
 | route_violations, antenna_violations | flow | 0, 0 | | 0 |
 
-The other rows (trim-mode gates and reading, gate crossing, reach of the bank, detector stress and rise, idle current, MSB node, trim crossing and template, the mismatch rows) were met as well; doc/datasheet.rst gives every figure at every corner, and doc/design_review.rst the findings that each row covers. The planted faults (pair width, injector ratio, synchronous clear of the sequencer, and bank bit 2 in the core configuration) were each caught.
+The other rows (trim-mode gates and reading, gate crossing, reach of the bank, detector stress and rise, idle current, MSB node, trim crossing and template, the mismatch rows) were met as well; doc/datasheet.rst gives every figure at every corner, and doc/design_review.rst the findings that each row covers. The planted faults were each caught: pair width (function_typ, 2.95 dBm at tt), injector ratio (trim_reading, 0.53 to 3.32 mV), synchronous clear of the sequencer (logic_reset, 18 unknown outputs), and bank bit 2 in the core configuration (LVS). Of the run's time, skitra's spec check took 260 s and its faults 102 s, core's spec check 224 s, pytest 25 s.
 
-The wake plot below is the wake bench at tt from that run: wake rises, bias_on follows after the synchroniser, vdet_ref settles, drive_on and ready rise on the 18th ref_clk edge, and a burst is cut by wake falling, after which ref_clk stops.
+The wake plot below is the wake bench at tt (`make wake-plot`, commit 3d522f9, package included): wake rises, bias_on follows after the synchroniser, vdet_ref settles, drive_on and ready rise on the 18th ref_clk edge, and a burst is cut by wake falling, after which ref_clk stops and the macro rests in power-down until the current is read at the end.
 
 ![Wake run at tt: ref_clk, wake, bias_on, drive_on, ready, vdet_ref and the drains](doc/wake_tt.png)
 
