@@ -58,7 +58,7 @@ In trim mode the injector steers its tail current between the drains, a square w
 Agreement with the transistors
 ------------------------------
 
-The trim bench prints model_err_db, the magnitude of the model's output power minus the transistors' at the picked code, and the locked row model_agreement holds it to 0.5 dB at every corner (design target 0.3 dB). The table is from ``make model-compare`` on commit c0ef679 (doc/runs/model_compare.txt), with the pair and bank extracted on both sides: the model from block runs, the transistors from the driver deck. The transistors' drain peak is taken over the whole run with the carrier's start and stop, and the model's is the steady peak.
+The trim bench prints model_err_db, the magnitude of the model's output power minus the transistors' at the picked code, and the locked row model_agreement holds it to 0.5 dB at every corner (design target 0.3 dB). The table is from ``make model-compare`` on commit c0ef679 (doc/runs/model_compare.txt), with the pair and bank extracted on both sides: the model from block runs, the transistors from the driver deck. That run predates the package model and the macro's decoupling. With them, in CI on commit 3d522f9 (doc/runs/ci_skitra.txt), model_err_db is 0.089 dB at tt, 0.119 dB at ss hot, 0.127 dB at ss cold and 0.076 dB at ff cold. The model keeps its load at the pads, between rfout and rfout_ret, as every deck does, and its reference run (benches/pairref.sp) keeps ideal supplies behind 0.2 Ω with the macro's decoupling. The transistors' drain peak is taken over the whole run with the carrier's start and stop, and the model's is the steady peak.
 
 .. list-table::
    :header-rows: 1
@@ -137,7 +137,7 @@ The model's two-frequency trim record at every code is set against the transisto
 Against code
 ------------
 
-The model's table at every code, in the same run, is set against the driver bench at every code (``make driver-sweep`` on commit 7a013f4, pair and bank extracted) by ``make model-gaps`` on commit df011e7 (doc/runs/model_gaps.txt). The output power stays within 0.5 dB of the transistors' at every code and corner (rms 0.14 dB), and its largest gap is −0.50 dB at ss hot and code 15. Far on the capacitive side the model is pessimistic on efficiency, by up to 9.4 points at code 15 of the slow corners, because it discharges each drain's whole capacitance at every closing, while the tank current discharges part of it during the switch's transition. The third harmonic follows the transistors' rise on both sides of the tuned code within 6.7 dB (rms 3.8 dB). The ff cold null of −50.6 dBc at code 12 is a cancellation that the model, which adds the two harmonic sources in phase, does not give.
+The model's table at every code, in the same run, is set against the driver bench at every code (``make driver-sweep`` on commit 7a013f4, pair and bank extracted) by ``make model-gaps`` on commit df011e7 (doc/runs/model_gaps.txt), both before the package and the decoupling. The output power stays within 0.5 dB of the transistors' at every code and corner (rms 0.14 dB), and its largest gap is −0.50 dB at ss hot and code 15. Far on the capacitive side the model is pessimistic on efficiency, by up to 9.4 points at code 15 of the slow corners, because it discharges each drain's whole capacitance at every closing, while the tank current discharges part of it during the switch's transition. The third harmonic follows the transistors' rise on both sides of the tuned code within 6.7 dB (rms 3.8 dB). The ff cold null of −50.6 dBc at code 12 is a cancellation that the model, which adds the two harmonic sources in phase, does not give.
 
 .. image:: driver_sweep.png
 

@@ -53,7 +53,7 @@ The wake plot below is the wake bench at tt (`make wake-plot`, commit 3d522f9, p
 
 ## Model
 
-The driver model (skitra/model.py, doc/model.rst) gives output power, drain efficiency, third harmonic, drain peak and detector output against code at a corner, and the trim-mode record that the tester trims. In normal mode each drain is a half-sine clamped at zero by its switch, whose mean the winding holds at Veff = Vpa − I·Ron, into the tank formed by the transformer calculator's network and the tank bench's AC run at each code. The pair's effective on-resistance, transition loss and transition time come from a transient of the pre-driver and the pair into a reference tank tuned to 1.8 GHz at the same corner (benches/pairref.sp). The trim bench builds the model at every corner and sample, and writes its table against code beside the record. Over every code and corner its output power lies within 0.5 dB of the driver bench's, pair and bank extracted (`make model-gaps` on commit df011e7, from `make model-compare` on c0ef679 and `make driver-sweep` on 7a013f4).
+The driver model (skitra/model.py, doc/model.rst) gives output power, drain efficiency, third harmonic, drain peak and detector output against code at a corner, and the trim-mode record that the tester trims. In normal mode each drain is a half-sine clamped at zero by its switch, whose mean the winding holds at Veff = Vpa − I·Ron, into the tank formed by the transformer calculator's network and the tank bench's AC run at each code. The pair's effective on-resistance, transition loss and transition time come from a transient of the pre-driver and the pair into a reference tank tuned to 1.8 GHz at the same corner (benches/pairref.sp). The trim bench builds the model at every corner and sample, and writes its table against code beside the record. Over every code and corner its output power lies within 0.5 dB of the driver bench's, pair and bank extracted (`make model-gaps` on commit df011e7, from `make model-compare` on c0ef679 and `make driver-sweep` on 7a013f4, all before the package and the decoupling). With them, at the fused codes, it lies within 0.127 dB (row model_agreement, CI on commit 3d522f9).
 
 ## Operation
 
