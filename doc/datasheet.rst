@@ -1,11 +1,13 @@
 skitra datasheet
 ================
 
-skitra is a hard-macro transmit driver on SKY130 for the cellular link of a wearable health monitor. It delivers at least 10 dBm into 50 Ω at 1.8 GHz from a transformer-coupled inverse class-D (class-D⁻¹) stage. Two thick-oxide switches (nfet_g5v0d10v5) drive the ends of a centre-tapped primary in antiphase, and the centre tap takes the drain supply. The primary, the capacitance at the drains and the reflected load form a parallel tank at 1.8 GHz, so each drain carries a half-sine and the secondary delivers a sinusoid into the load. Process spread detunes the tank by up to 7 %, so a 4-bit MIM bank at the drains is trimmed once at production test from the reading of an on-chip peak detector, and the code is fused. A wake-up sequencer clocked from the transceiver's reference clock holds the macro in a power-down mode below 1 µA while wake is low, and raises ready on the 18th or 19th reference-clock edge after wake, once the bias has settled.
+skitra is a hard-macro transmit driver on SKY130 for the cellular link of a wearable health monitor. It delivers at least 10 dBm into 50 Ω at 1.8 GHz from a transformer-coupled inverse class-D (class-D⁻¹) stage. Two thick-oxide switches (nfet_g5v0d10v5) drive the ends of a centre-tapped primary in antiphase, and the centre tap takes the drain supply. The primary, the capacitance at the drains and the reflected load form a parallel tank at 1.8 GHz, so each drain carries a half-sine and the secondary delivers a sinusoid into the load. Process spread detunes the tank by up to 7 %, so a 4-bit MIM bank at the drains is trimmed once at production test from the reading of an on-chip peak detector, and the code is fused. A wake-up sequencer clocked from the transceiver's reference clock holds the macro in a power-down mode below 1 µA while wake is low, and raises ready on the 18th or 19th reference-clock edge after wake, once the bias has settled. The hard macro, skitra_core, holds everything but the transformer and the sequencer, together with its own supply decoupling, and the secondary's cold end leaves on a pin of its own.
 
-Every figure in this datasheet comes from a recorded run in doc/runs/, named beside it with its make target and commit. The figures under mismatch are the one exception (see Electrical characteristics). "Extracted" means that the switching pair and the tuning bank were simulated from their extracted layout and every other block from its schematic, with the kit's models, junction areas and estimated wire loads. "Schematic" means that every block was simulated from its schematic. "Model" marks a figure of the driver model (doc/model.rst), whose parameters come from block runs at the same corner.
+Every figure in this datasheet comes from a recorded run in doc/runs/, named beside it with its make target and commit. The figures under mismatch are the one exception (see Electrical characteristics). "Extracted" means that the switching pair and the tuning bank were simulated from their extracted layout (with parallel fingers merged from commit aa2fe72 on, which gives the same figures as finger by finger, doc/layout.md) and every other block from its schematic, with the kit's models, junction areas and estimated wire loads. "Schematic" means that every block was simulated from its schematic. "Model" marks a figure of the driver model (doc/model.rst), whose parameters come from block runs at the same corner.
 
-The pre-driver gained the drive_on gate and drew its off-state pfets at l 0.18 at commit 3cf4f94, and the detector and injector gained their power-down switches (doc/design_failures.rst). Figures named "CI, commit 3cf4f94" come from the present circuit: every run of `signoff run signoff/skitra.toml` in a fresh clone on that commit, one line a run in doc/runs/ci_skitra.txt (`make ci-record`). Figures from recorded runs on earlier commits come from the circuit before that change. Between the two, the output power after trim rose by 0.03 to 0.07 dB at the four corners, the supply power by 1.0 to 4.0 mW, and the third harmonic fell by 3.3 to 3.9 dB at ss and tt and rose at ff cold from a narrow null of −50.6 dBc to −38.7 dBc.
+The present circuit is that of commit aa2fe72 and later: skitra_core with its decoupling and the pull-downs on bias_on and drive_on, the secondary returned on rfout_ret, and every whole-driver bench behind the package model (see Operating conditions). Figures named "CI, commit 3d522f9" come from the present circuit: every run of `signoff run signoff/skitra.toml` in a fresh clone on that commit, one line a run in doc/runs/ci_skitra.txt (`make ci-record`). The recorded runs on commits 37114f1 and d3c2828 (doc/decoupling.rst) also come from the present circuit. Recorded runs on commits before aa2fe72 come from the circuit before the package, with ideal supplies through 0.2 Ω, no decoupling on vdd and the secondary's cold end on vss, and each figure or table taken from them is marked "before the package" where it is cited.
+
+Between CI on commit 3cf4f94 (before the package) and CI on commit 3d522f9, at the same fused codes, the output power rose by 0.02 dB and the drain efficiency by 0.5 to 0.6 points at every corner, and the supply power fell by 0.1 to 0.2 mW. The third harmonic fell by 1.3 to 2.3 dB at ss and tt and rose by 2.3 dB at ff cold, to −36.4 dBc. The whole-run drain peak fell by 0.12 V at tt and 0.14 V at ff cold and moved by 0.03 V at ss. The second harmonic rose from −82.0 to −75.5 dBc at tt and from about −83 to −68.2 and −70.6 dBc at ss, and fell from −80.9 to −87.8 dBc at ff cold. The block benches (tank, predrv, detector) give the same figures to the printed digit, except that the common-mode resonance lies 0.004 GHz higher.
 
 Block diagram
 -------------
@@ -13,7 +15,7 @@ Block diagram
 ::
 
     rfin_p ──┐  ┌───────────┐ gp ┌──────┐ dp ──┬──────┬─────┬──────┐
-             ├──┤  predrv   ├────┤ pair │      │ bank │ inj │ xfmr ├── rfout ──┬── 50 Ω
+             ├──┤  predrv   ├────┤ pair │      │ bank │ inj │ xfmr ├── rfout ──┬── 50 Ω ── rfout_ret
     rfin_n ──┘  │ en, tmode ├────┤      │ dn ──┴──────┴─────┴──┬───┘           │
                 └─────┬─────┘ gn └──────┘    trim[3:0]          ct = vdd_pa     det ── vdet, vdet_ref
                       │   ▲ drive_on                                             ▲ bias_on
@@ -22,6 +24,8 @@ Block diagram
     ref_clk ──────┴──┤ seq                                                          ├── ready
                      └──────────────────────────────────────────────────────────────┘
 
+Every block but the transformer and the sequencer is placed in skitra_core. skitra_rf (skitra_core with the transformer) and skitra (skitra_rf with the sequencer) are simulation views, and are not delivered as layout.
+
 .. list-table::
    :header-rows: 1
 
@@ -29,6 +33,10 @@ Block diagram
      - cell
      - contents
      - view
+   * - hard macro
+     - skitra_core
+     - the pre-driver, pair, bank and its bias cell, injector and detector, a fixed tank MIM of 8.52 × 8.52 µm from each drain to vss, the decoupling and the pull-downs on bias_on and drive_on
+     - pair and bank drawn, the rest schematic
    * - pre-driver
      - skitra_predrv
      - two matched inverter chains on 1.8 V devices with an even inversion count, gating on en, tmode and drive_on, the injector's drive and its trim signal, pull-downs on en, tmode and both gates
@@ -49,21 +57,31 @@ Block diagram
      - skitra_det
      - capacitive divider from rfout, diode-connected MOS rectifier with hold MIM and bleed, source follower, and an identical replica without RF for vdet_ref; bias_on switches its bias reference and sense feeds, and holds vdet and vdet_ref at vss when low
      - schematic
+   * - decoupling
+     - skitra_decap, in skitra_core
+     - three units from vdd to vss and three from vdd_pa to vss, about 340 pF of thin-oxide MOS capacitance a supply, 145 pF of it behind a damping res_generic_po (doc/decoupling.rst); 20 pF of MIM on vdd_pa beside them
+     - schematic
+   * - pull-downs
+     - in skitra_core
+     - res_high_po of about 100 kΩ (w 0.35 µm, l 100 µm) from bias_on and from drive_on to vss, which hold both low while the sequencer's domain is off
+     - schematic
    * - sequencer
      - skitra_seq
      - synthesisable SystemVerilog (rtl/skitra_seq.sv) on sky130_fd_sc_hd: reset and wake synchronisers, a cycle counter, registered bias_on, drive_on and ready; 33 cells, 11 flip-flops after the stock flow
      - RTL in Icarus between hd buffer cells at transistor level (spice/skitra_seq.spice); routed apart from the core
    * - transformer
      - skitra_xfmr
-     - lumped centre-tapped step-down transformer, outside the drawn core (see Transformer)
+     - lumped centre-tapped step-down transformer, outside the macro, its secondary's cold end on rfout_ret (see Transformer)
      - lumped model
-   * - top level
-     - skitra
-     - fixed tank MIM of 8.52 × 8.52 µm from each drain to vss, 20 pF of vdd_pa decoupling MIM, the wake pull-down
+   * - simulation views
+     - skitra_rf, skitra
+     - skitra_core with the transformer (skitra_rf), and with the sequencer (skitra); no wake pull-down, since wake is driven by the SoC's logic
      - schematic
 
 Pins
 ----
+
+The pins of the driver (skitra) are given below. The macro's own ports follow under skitra_core.
 
 .. list-table::
    :header-rows: 1
@@ -87,7 +105,7 @@ Pins
    * - wake
      - input
      - static, vdd
-     - power-down when low, wake-up and standby when high, pulled down inside (about 100 kΩ)
+     - power-down when low, wake-up and standby when high; driven by the SoC's logic, with no pull-down inside
    * - ref_clk
      - input
      - 0 to vdd, 19.2 to 38.4 MHz
@@ -107,7 +125,11 @@ Pins
    * - rfout
      - output
      - RF
-     - hot end of the secondary, into the 50 Ω load
+     - hot end of the secondary, into the 50 Ω load between rfout and rfout_ret
+   * - rfout_ret
+     - return
+     - RF
+     - cold end of the secondary on a pad of its own, the load's return; not joined to vss inside
    * - vdet
      - output
      - DC
@@ -130,6 +152,47 @@ Pins
      - the only net that taps the substrate
 
 The sequencer is the only clocked logic. The code arrives as static levels from the fuse block, and the tester drives the same pins through the SoC's test access before the fuses are blown.
+
+skitra_core
+~~~~~~~~~~~
+
+The hard macro's ports, in the order of its schematic (spice/skitra_core.spice):
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - use
+   * - rfin_p, rfin_n
+     - input
+     - complementary carrier, as on skitra
+   * - en, tmode
+     - input
+     - enable and trim mode, pulled down inside (about 100 kΩ)
+   * - trim0 to trim3
+     - input
+     - tuning code, trim0 the least significant bit
+   * - bias_on
+     - input
+     - from the sequencer; biases the detector and its replica, and holds vdet and vdet_ref at vss when low; pulled down inside (about 100 kΩ)
+   * - drive_on
+     - input
+     - from the sequencer; both mode gates of the pre-driver need it high; pulled down inside (about 100 kΩ)
+   * - dp, dn
+     - inout
+     - the pair's drains, to the ends of the transformer's primary
+   * - rfout
+     - input
+     - from the secondary's hot end, back to the detector
+   * - vdet, vdet_ref
+     - output
+     - detector reading and replica
+   * - vdd, vdd_pa, vss
+     - supply
+     - as on skitra; vdd_pa also meets the primary's centre tap outside the macro
+
+The integration views carry exactly these ports in this order: views/skitra_core.v, a Verilog black box, and views/skitra_core.sym, an xschem symbol. tests/test_views.py checks the order and the directions of both against the schematic, compiles the Verilog view and netlists the symbol with xschem.
 
 Operating conditions
 --------------------
