@@ -24,13 +24,15 @@ crefp dp 0 {cref}
 crefn dn 0 {cref}
 rload rfout 0 50
 
-* decoupling as in the macro
+* decoupling as in the macro, three units a supply
 xcpa1 vdd_pa 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xcpa2 vdd_pa 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xdecap_pa1 vdd_pa 0 skitra_decap
 xdecap_pa2 vdd_pa 0 skitra_decap
+xdecap_pa3 vdd_pa 0 skitra_decap
 xdecap_dd1 vdd 0 skitra_decap
 xdecap_dd2 vdd 0 skitra_decap
+xdecap_dd3 vdd 0 skitra_decap
 
 * supplies through their source resistance
 vdd_src vdd_s 0 {vdd}

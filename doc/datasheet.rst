@@ -3,11 +3,11 @@ skitra datasheet
 
 skitra is a hard-macro transmit driver on SKY130 for the cellular link of a wearable health monitor. It delivers at least 10 dBm into 50 Ω at 1.8 GHz from a transformer-coupled inverse class-D (class-D⁻¹) stage. Two thick-oxide switches (nfet_g5v0d10v5) drive the ends of a centre-tapped primary in antiphase, and the centre tap takes the drain supply. The primary, the capacitance at the drains and the reflected load form a parallel tank at 1.8 GHz, so each drain carries a half-sine and the secondary delivers a sinusoid into the load. Process spread detunes the tank by up to 7 %, so a 4-bit MIM bank at the drains is trimmed once at production test from the reading of an on-chip peak detector, and the code is fused. A wake-up sequencer clocked from the transceiver's reference clock holds the macro in a power-down mode below 1 µA while wake is low, and raises ready on the 18th or 19th reference-clock edge after wake, once the bias has settled. The hard macro, skitra_core, holds everything but the transformer and the sequencer, together with its own supply decoupling, and the secondary's cold end leaves on a pin of its own.
 
-Every figure in this datasheet comes from a recorded run in doc/runs/, named beside it with its make target and commit. The figures under mismatch are the one exception (see Electrical characteristics). "Extracted" means that the switching pair and the tuning bank were simulated from their extracted layout (with parallel fingers merged from commit aa2fe72 on, which gives the same figures as finger by finger, doc/layout.md) and every other block from its schematic, with the kit's models, junction areas and estimated wire loads. "Schematic" means that every block was simulated from its schematic. "Model" marks a figure of the driver model (doc/model.rst), whose parameters come from block runs at the same corner.
+Every figure in this datasheet comes from a recorded run in doc/runs/, named beside it with its make target and commit. "Extracted" means that the switching pair and the tuning bank were simulated from their extracted layout (with parallel fingers merged from commit aa2fe72 on, which gives the same figures as finger by finger, doc/layout.md) and every other block from its schematic, with the kit's models, junction areas and estimated wire loads. "Schematic" means that every block was simulated from its schematic. "Model" marks a figure of the driver model (doc/model.rst), whose parameters come from block runs at the same corner.
 
 The present circuit is that of commit aa2fe72 and later: skitra_core with its decoupling and the pull-downs on bias_on and drive_on, the secondary returned on rfout_ret, and every whole-driver bench behind the package model (see Operating conditions). Figures named "CI, commit 3d522f9" come from the present circuit: every run of `signoff run signoff/skitra.toml` in a fresh clone on that commit, one line a run in doc/runs/ci_skitra.txt (`make ci-record`). The recorded runs on commits 37114f1 and d3c2828 (doc/decoupling.rst) also come from the present circuit. Recorded runs on commits before aa2fe72 come from the circuit before the package, with ideal supplies through 0.2 Ω, no decoupling on vdd and the secondary's cold end on vss, and each figure or table taken from them is marked "before the package" where it is cited.
 
-Between CI on commit 3cf4f94 (before the package) and CI on commit 3d522f9, at the same fused codes, the output power rose by 0.02 dB and the drain efficiency by 0.5 to 0.6 points at every corner, and the supply power fell by 0.1 to 0.2 mW. The third harmonic fell by 1.3 to 2.3 dB at ss and tt and rose by 2.3 dB at ff cold, to −36.4 dBc. The whole-run drain peak fell by 0.12 V at tt and 0.14 V at ff cold and moved by 0.03 V at ss. The second harmonic rose from −82.0 to −75.5 dBc at tt and from about −83 to −68.2 and −70.6 dBc at ss, and fell from −80.9 to −87.8 dBc at ff cold. The block benches (tank, predrv, detector) give the same figures to the printed digit, except that the common-mode resonance lies 0.004 GHz higher.
+Between CI on commit 3cf4f94 (before the package, the version of doc/runs/ci_skitra.txt before commit f6f908c) and CI on commit 3d522f9, at the same fused codes, the output power rose by 0.02 dB and the drain efficiency by 0.5 to 0.6 points at every corner, and the supply power fell by 0.1 to 0.2 mW. The third harmonic fell by 1.3 to 2.3 dB at ss and tt and rose by 2.3 dB at ff cold, to −36.4 dBc. The whole-run drain peak fell by 0.12 V at tt and 0.14 V at ff cold and moved by 0.03 V at ss. The second harmonic rose from −82.0 to −75.5 dBc at tt, from −83.0 to −70.6 dBc at ss hot and from −83.9 to −68.2 dBc at ss cold, and fell from −80.9 to −87.8 dBc at ff cold. The block benches (tank, predrv, detector) give the same figures to the printed digit, except that the common-mode resonance lies 0.004 GHz higher.
 
 Block diagram
 -------------
@@ -68,7 +68,7 @@ Every block but the transformer and the sequencer is placed in skitra_core. skit
    * - sequencer
      - skitra_seq
      - synthesisable SystemVerilog (rtl/skitra_seq.sv) on sky130_fd_sc_hd: reset and wake synchronisers, a cycle counter, registered bias_on, drive_on and ready; 33 cells, 11 flip-flops after the stock flow
-     - RTL in Icarus between hd buffer cells at transistor level (spice/skitra_seq.spice); routed apart from the core
+     - RTL in Icarus between hd buffer cells at transistor level (spice/skitra_seq.spice); routed apart from the macro
    * - transformer
      - skitra_xfmr
      - lumped centre-tapped step-down transformer, outside the macro, its secondary's cold end on rfout_ret (see Transformer)
@@ -192,7 +192,7 @@ The hard macro's ports, in the order of its schematic (spice/skitra_core.spice):
      - supply
      - as on skitra; vdd_pa also meets the primary's centre tap outside the macro
 
-The integration views carry exactly these ports in this order: views/skitra_core.v, a Verilog black box, and views/skitra_core.sym, an xschem symbol. tests/test_views.py checks the order and the directions of both against the schematic, compiles the Verilog view and netlists the symbol with xschem.
+The integration views carry exactly these ports in this order: views/skitra_core.v, a Verilog black box, and views/skitra_core.sym, an xschem symbol. tests/test_views.py checks that both follow the schematic's port order and agree with each other on every direction, compiles the Verilog view in Icarus and Yosys, and netlists the symbol with xschem.
 
 Operating conditions
 --------------------
@@ -235,11 +235,11 @@ Operating conditions
      - 0 to vdd, 40 ps edges, 50 Ω source
      -
      - as applied in every testbench
-   * - load at rfout
+   * - load between rfout and rfout_ret
      -
      - 50 Ω
      -
-     - only 50 Ω was simulated
+     - at the pads; only 50 Ω was simulated
    * - load at vdet and vdet_ref
      -
      - 10 pF
@@ -292,12 +292,44 @@ Process is characterised at the four corners of the specification. The slow corn
      - low
      - −5 %
 
-The crossings of these ranges (fast and hot at low supply, and passives against transistors) were run once outside the sign-off, with the results in doc/crossings.rst.
+The crossings of these ranges (fast and hot at low supply, and passives against transistors) were run once outside the sign-off, with the results in doc/crossings.rst (before the package).
+
+Package
+~~~~~~~
+
+Every figure of the whole driver (driver, trimmode, idle, wake and pd benches, and the decks of the trim bench) is taken with the macro behind one package model (benches/package.spice) and with the macro's own decoupling (see Electrical characteristics). The package belongs to the testbenches and is not part of the macro. Supply currents are taken at the macro's pins, inside the bonds. The block benches (predrv, detector, tank) keep their own stimulus without the package.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - model
+   * - each bond wire
+     - 1 nH and 0.1 Ω
+   * - bonds a net
+     - vdd 2, vdd_pa 2, vss 4
+   * - board decoupling, each supply
+     - 100 nF in series with 0.4 nH and 0.05 Ω
+   * - board supply, each
+     - the corner's voltage through 0.2 Ω
+   * - signals from elsewhere on the die (carrier, en, tmode, trim0 to trim3, bias_on, drive_on, wake, ref_clk, rst_n)
+     - referred to the macro's vss
+   * - rfout_ret, and the tester's 10 pF loads on vdet and vdet_ref
+     - returned to the board's ground
+
+The reference plane of the load is at the pads. The 50 Ω load sits between rfout and rfout_ret in the driver model, the tank bench and every deck alike, and the bond wires of the output belong to the integrator's matching network, outside that plane. Since the load current returns on rfout_ret, only the macro's own supply currents cross the vss bonds.
+
+Sequencer's supply domain
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sequencer must be placed on an always-on domain of the macro's vdd, or behind isolation cells that clamp bias_on and drive_on low while its domain is off. While the sequencer's domain is off or not yet reset, the macro's pull-downs hold bias_on and drive_on low, so the macro stays in power-down (the pd bench holds a second die with both enables open, see Power-down and wake-up).
+
+Each pulled-down input (en, tmode, bias_on, drive_on) draws its pull-down's current while it is held high, about 18 µA at 1.8 V by hand (1.8 V over about 100 kΩ), and 14 to 21 µA at 85 °C over the corners (en at vdd, `make supply-currents`, commit 17f95ac, before the package). bias_on and drive_on carry the same resistor as en. bias_on and drive_on are high in standby, normal and trim modes and low in power-down, so their pull-downs draw current only while the macro is awake. The standby current of vdd in the wake bench rose by 28 to 45 µA over the corners between CI on commit 3cf4f94 and CI on commit 3d522f9, the current of the two new pull-downs.
 
 Transformer
 -----------
 
-The transformer is not part of the drawn macro. Its lumped model (spice/skitra_xfmr.spice) sets the requirements that the integrated transformer must meet, and the macro is characterised with exactly these values.
+The transformer is not part of the macro. Its lumped model (spice/skitra_xfmr.spice) sets the requirements that the integrated transformer must meet, and the macro is characterised with exactly these values.
 
 .. list-table::
    :header-rows: 1
@@ -311,7 +343,7 @@ The transformer is not part of the drawn macro. Its lumped model (spice/skitra_x
    * - coupling between the primary halves, kh
      - 0.55 nominal
    * - secondary inductance
-     - 2.6 nH, cold end on vss
+     - 2.6 nH, cold end on rfout_ret
    * - coupling, whole primary to secondary
      - k 0.756 (1.83 nH of mutual inductance from each half)
    * - quality factor of both windings at 1.8 GHz
@@ -372,12 +404,12 @@ Inside the window the output power moves by less than 0.1 dB, the drain efficien
      - 40.9 to 41.7 %
      - 10.47 dBm at ss hot, 0.47 dB above its limit
 
-The −25 dBc limit is reached at kh 0.47 at ss hot and 0.45 at tt below the window, and at kh 0.62 to 0.64 above it (interpolated between the recorded points). The lower edge is the thinner one, and a trim that lands one code high moves the design toward it, since one code lowers the common-mode resonance by 0.04 to 0.07 GHz. Source: driver and tank benches at the tuned code of tt, ss hot and ff cold, extracted, `make kh-window`, commit efca497 (doc/runs/kh_window.txt, doc/transformer.rst).
+The −25 dBc limit is reached at kh 0.47 at ss hot and 0.45 at tt below the window, and at kh 0.62 to 0.64 above it (interpolated between the recorded points). The lower edge is the thinner one, and a trim that lands one code high moves the design toward it, since one code lowers the common-mode resonance by 0.04 to 0.07 GHz. Source: driver and tank benches at the tuned code of tt, ss hot and ff cold, extracted, `make kh-window`, commit efca497, before the package (doc/runs/kh_window.txt, doc/transformer.rst). At kh 0.55 and the same codes, CI on commit 3d522f9 gives a third harmonic 1.3 to 2.3 dB lower at ss hot and tt and 2.3 dB higher at ff cold than CI before the package, with the common-mode resonance 0.004 GHz higher; the window was not run again with the package.
 
 Electrical characteristics
 --------------------------
 
-The characteristics below hold after trim, at the code that the tester fuses at each corner, with the pair and the bank extracted (CI, commit 3cf4f94, doc/runs/ci_skitra.txt). The trim bench picks the code with the tester from the model's two-frequency record and runs the driver deck and the tank deck at that code, and the transistors' own trim-mode readings at the picked code and its neighbours cross within 0.19 codes of the model's (row trim_crossing). The second and fifth harmonics and the overall efficiency at the fused codes come from the same run's driver waveforms, read by `python3 -m skitra.post driver`; the trim bench prints them itself from commit 23989c9 on.
+The characteristics below hold after trim, at the code that the tester fuses at each corner, with the pair and the bank extracted, behind the package and with the macro's decoupling (CI, commit 3d522f9, doc/runs/ci_skitra.txt). The trim bench picks the code with the tester from the model's two-frequency record and runs the driver deck and the tank deck at that code, and the transistors' own trim-mode readings at the picked code and its neighbours cross within 0.20 codes of the model's (row trim_crossing, ss cold). Every figure of the table comes from that driver run, whose supply powers are the corner's supply voltages times the mean currents at the macro's pins. The supply excursions are taken between vdd (or vdd_pa) and vss at the macro, against their mean before the first burst, over the whole run with the carrier's and en's starts and stops.
 
 .. list-table::
    :header-rows: 1
@@ -407,99 +439,117 @@ The characteristics below hold after trim, at the code that the tester fuses at 
      - +0.69 %
      - within ±3 %
    * - output power into 50 Ω
-     - 11.03 dBm
-     - 11.31 dBm
-     - 11.90 dBm
-     - 12.69 dBm
-     - 11.03 dBm
-     - 12.69 dBm
+     - 11.05 dBm
+     - 11.33 dBm
+     - 11.92 dBm
+     - 12.71 dBm
+     - 11.05 dBm
+     - 12.71 dBm
      - at least 10 dBm
    * - drain efficiency
-     - 51.9 %
-     - 55.6 %
-     - 51.1 %
-     - 48.6 %
-     - 48.6 %
-     - 55.6 %
+     - 52.5 %
+     - 56.2 %
+     - 51.6 %
+     - 49.2 %
+     - 49.2 %
+     - 56.2 %
      - at least 30 %
    * - overall efficiency, output over all supplies
-     - 19.9 %
-     - 21.7 %
-     - 19.3 %
-     - 18.7 %
-     - 18.7 %
-     - 21.7 %
+     - 20.1 %
+     - 21.9 %
+     - 19.4 %
+     - 18.9 %
+     - 18.9 %
+     - 21.9 %
      -
    * - second harmonic at the load
-     - −83.0 dBc
-     - −83.9 dBc
-     - −82.0 dBc
-     - −80.9 dBc
-     - −83.9 dBc
-     - −80.9 dBc
-     -
+     - −70.6 dBc
+     - −68.2 dBc
+     - −75.5 dBc
+     - −87.8 dBc
+     - −87.8 dBc
+     - −68.2 dBc
+     - at most −40 dBc
    * - third harmonic at the load
-     - −33.9 dBc
-     - −34.7 dBc
-     - −35.9 dBc
-     - −38.7 dBc
-     - −38.7 dBc
-     - −33.9 dBc
+     - −35.1 dBc
+     - −36.0 dBc
+     - −38.2 dBc
+     - −36.4 dBc
+     - −38.2 dBc
+     - −35.1 dBc
      - at most −25 dBc
    * - fifth harmonic at the load
      - −34.5 dBc
      - −34.4 dBc
-     - −32.0 dBc
+     - −32.2 dBc
      - −32.2 dBc
      - −34.5 dBc
-     - −32.0 dBc
+     - −32.2 dBc
      -
    * - peak drain voltage, whole run with carrier and en start and stop
-     - 3.15 V
-     - 3.28 V
-     - 3.75 V
-     - 4.39 V
-     - 3.15 V
-     - 4.39 V
+     - 3.18 V
+     - 3.25 V
+     - 3.64 V
+     - 4.25 V
+     - 3.18 V
+     - 4.25 V
      - at most 5.0 V
    * - supply power, all supplies
-     - 63.6 mW
-     - 62.2 mW
-     - 80.2 mW
-     - 99.1 mW
-     - 62.2 mW
-     - 99.1 mW
+     - 63.5 mW
+     - 62.1 mW
+     - 80.1 mW
+     - 98.9 mW
+     - 62.1 mW
+     - 98.9 mW
      - at most 90 mW at tt
    * - vdd_pa power
-     - 24.4 mW
      - 24.3 mW
-     - 30.3 mW
-     - 38.3 mW
-     - 24.3 mW
-     - 38.3 mW
+     - 24.1 mW
+     - 30.2 mW
+     - 37.9 mW
+     - 24.1 mW
+     - 37.9 mW
      -
    * - vdd power
      - 39.2 mW
      - 37.9 mW
-     - 49.8 mW
-     - 60.8 mW
+     - 49.9 mW
+     - 61.0 mW
      - 37.9 mW
-     - 60.8 mW
+     - 61.0 mW
      -
+   * - vdd at the macro against its idle value, lowest and highest over a whole run
+     - −47.1, +32.2 mV
+     - −45.9, +31.0 mV
+     - −57.0, +37.6 mV
+     - −68.6, +43.2 mV
+     - −68.6 mV
+     - +43.2 mV
+     - within ±90 mV
+   * - vdd_pa at the macro against its idle value, lowest and highest over a whole run
+     - −55.6, +35.2 mV
+     - −56.7, +34.6 mV
+     - −68.6, +39.1 mV
+     - −86.4, +45.7 mV
+     - −86.4 mV
+     - +45.7 mV
+     - within ±120 mV
    * - vdet − vdet_ref while transmitting
-     - 0.498 V
-     - 0.536 V
-     - 0.600 V
-     - 0.715 V
-     - 0.498 V
-     - 0.715 V
+     - 0.500 V
+     - 0.538 V
+     - 0.603 V
+     - 0.717 V
+     - 0.500 V
+     - 0.717 V
      -
 
-The typical column is tt. The supply power is bounded at tt only, and the other corners are given for information. The common-mode resonance at the fused code is 3.36 GHz at tt and 3.35 to 3.39 GHz over the corners (trim bench, fcm_ghz).
+The typical column is tt. The supply power is bounded at tt only, and the other corners are given for information. The rows on the second harmonic and on the two supplies' excursions are judged at every corner (rows h2_load, vdd_excursion and vdd_pa_excursion, on the largest magnitude). The excursions come nearest their targets at ff cold, at 76 % of the vdd target and 72 % of the vdd_pa target. The common-mode resonance at the fused code is 3.37 GHz at tt and 3.36 to 3.40 GHz over the corners (trim bench, fcm_ghz).
 
-Most of the vdd power is the pre-driver's, which charges the pair's gates at 1.8 GHz (44.1 mW at tt with the pair's drains on resistors, predrv bench, schematic, CI, commit 3cf4f94).
+Most of the vdd power is the pre-driver's, which charges the pair's gates at 1.8 GHz (44.1 mW at tt with the pair's drains on resistors, predrv bench, schematic, CI, commit 3d522f9).
 
-Under mismatch at tt (10 fixed-seed samples of the trim bench, CI, commit 3cf4f94) every sample fuses code 7, with a resonance error of +0.010 to +0.026 %, 11.89 to 11.91 dBm, −34.9 to −36.5 dBc and a peak drain voltage of 3.74 to 3.77 V.
+The decoupling units enter every bench as ideal capacitors, because the kit's MOS models are quasi-static with no gate resistance. doc/decoupling.rst gives the unit's impedance with BSIM4's non-quasi-static AC model and the poly gate's resistance (0.165 Ω for the three units of vdd_pa at 3.6 GHz at ss hot, `make decap-ac`, commit 37114f1), the driver with that series resistance added, which moves the second harmonic by at most 1.4 dB and the output power by 0.01 dB at tt and ss hot (`make decap-esr`, commit 37114f1), and the driver with the decoupling removed, whose rails swing by 572 mV on vdd and 400 mV on vdd_pa at tt, code 7 (`make decap-removed`, commit d3c2828).
+
+Under mismatch at tt (10 fixed-seed samples of the trim bench, CI, commit 3d522f9) every sample fuses code 7, with a resonance error of +0.014 to +0.022 %, 11.91 to 11.93 dBm, a third harmonic of −37.0 to −39.1 dBc and a peak drain voltage of 3.62 to 3.65 V. Mismatch moves the second harmonic most, to −50.1 to −71.8 dBc against −75.5 dBc without it. The excursions stay within 56.8 to 57.1 mV on vdd and 67.7 to 69.2 mV on vdd_pa.
 
 Other characteristics at tt, code 7, extracted unless marked:
 
@@ -510,82 +560,84 @@ Other characteristics at tt, code 7, extracted unless marked:
      - value
      - source
      - run
-   * - vdd_pa current while idle, before and after the bursts
-     - 0.027 mA
+   * - vdd_pa current while idle, before the burst and in the last 5 ns of a 28 ns tail after it
+     - 0.013 mA
      - extracted
-     - CI, commit 3cf4f94
+     - CI, commit 3d522f9
    * - vdd_pa current in every legal idle state, both supply orders
      - 0.019 mA at most
-     - extracted, circuit before 3cf4f94
+     - extracted, before the package
      - `make idle-states`, commit 7808afa
    * - peak drain voltage around the en stop and start
-     - 3.59 V
+     - 3.47 V
      - extracted
-     - CI, commit 3cf4f94
+     - CI, commit 3d522f9
    * - lowest MSB switch node of the bank, codes 0 and 15
-     - 1.06 V (bit off), −0.14 V (bit on)
+     - 1.04 V (bit off), −0.14 V (bit on)
      - extracted
-     - CI, commit 3cf4f94
+     - CI, commit 3d522f9
    * - impedance at resonance, differential
      - 255 Ω
-     - extracted
+     - extracted, before the package
      - `make tank-reach`, commit 7808afa
    * - gate crossing voltage of the pair (ss hot, tt, ff cold)
      - 1.34 V, 1.44 V, 1.63 V
      - schematic
-     - CI, commit 3cf4f94
+     - CI, commit 3d522f9
    * - gate rise and fall, 20 to 80 % (slowest, at ss)
      - 46 ps and 39 ps (56 ps)
      - schematic
-     - CI, commit 3cf4f94
+     - CI, commit 3d522f9
+
+The tank bench has no package, and its figures at codes 2 and 13 in CI on commit 3d522f9 equal those before the package to the printed digit, except for the common-mode resonance.
 
 Model figures
 -------------
 
-The driver model (doc/model.rst) gives the same figures from the block runs of each corner: the tank bench at every code, a transient of the pre-driver and the pair into a tuned reference tank, the injector's tail and the detector's curve. The trim bench holds its output power to the transistors' within 0.5 dB at every corner (row model_agreement). The table gives the model's figures at the fused code from ``make model-compare`` on commit c0ef679 (doc/runs/model_compare.txt), which runs the same trim bench at the four corners, with the transistors' beside them.
+The driver model (doc/model.rst) gives the same figures from the block runs of each corner: the tank bench at every code, a transient of the pre-driver and the pair into a tuned reference tank, the injector's tail and the detector's curve. The trim bench holds its output power to the transistors' within 0.5 dB at every corner (row model_agreement). The table gives the model's figures at the fused code from the trim bench in CI, commit 3d522f9, with the transistors' beside them (pair and bank extracted, behind the package).
 
 .. list-table::
    :header-rows: 1
 
    * - corner, code
-     - output power, transistors (extracted)
+     - output power, transistors
      - output power, model
      - model minus transistors
      - drain efficiency, model
      - third harmonic, model
      - vdet − vdet_ref, model and transistors
    * - ss hot, 3
-     - 10.96 dBm
-     - 10.85 dBm
-     - −0.11 dB
-     - 50.8 %
-     - −28.6 dBc
-     - 0.494, 0.492 V
-   * - ss cold, 3
-     - 11.24 dBm
-     - 11.12 dBm
+     - 11.05 dBm
+     - 10.93 dBm
      - −0.12 dB
-     - 53.1 %
-     - −29.0 dBc
-     - 0.532, 0.531 V
+     - 49.9 %
+     - −30.3 dBc
+     - 0.499, 0.500 V
+   * - ss cold, 3
+     - 11.33 dBm
+     - 11.20 dBm
+     - −0.13 dB
+     - 53.0 %
+     - −30.7 dBc
+     - 0.537, 0.538 V
    * - tt, 7
-     - 11.87 dBm
-     - 11.79 dBm
-     - −0.08 dB
-     - 50.7 %
-     - −33.0 dBc
-     - 0.594, 0.597 V
+     - 11.92 dBm
+     - 11.83 dBm
+     - −0.09 dB
+     - 50.2 %
+     - −35.4 dBc
+     - 0.597, 0.603 V
    * - ff cold, 12
-     - 12.65 dBm
-     - 12.58 dBm
-     - −0.07 dB
-     - 49.2 %
-     - −44.2 dBc
-     - 0.697, 0.708 V
+     - 12.71 dBm
+     - 12.63 dBm
+     - −0.08 dB
+     - 47.8 %
+     - −34.1 dBc
+     - 0.701, 0.717 V
 
-Over every code the model's output power stays within 0.5 dB of the driver bench's at the four corners (rms 0.14 dB, pair and bank extracted, `make model-gaps` on commit df011e7, doc/runs/model_gaps.txt), and the dashed lines of the plot under Spread before trim are the model's. Far on the capacitive side (high codes at the slow corners) it gives up to 9.4 points less drain efficiency than the transistors.
+Before the package the model lay 0.07 to 0.12 dB below the transistors at the fused codes (`make model-compare`, commit c0ef679, doc/runs/model_compare.txt), and CI on commit 3d522f9 gives 0.08 to 0.13 dB. Over every code the model's output power stays within 0.5 dB of the driver bench's at the four corners (rms 0.14 dB, pair and bank extracted, `make model-gaps` on commit df011e7, before the package, doc/runs/model_gaps.txt), and the dashed lines of the plot under Spread before trim are the model's. Far on the capacitive side (high codes at the slow corners) it gives up to 9.4 points less drain efficiency than the transistors.
 
-The model's two-frequency trim record at every code lies within 3.0 mV of the transistors' records (`make trim-records`, commit a48e04c) at every corner, and the two balance crossings lie within 0.035 codes, so both fuse the same code. The model's crossings are 7.48, 3.82, 3.90 and 12.63 against the records' 7.51, 3.84, 3.86 and 12.65 at tt, ss hot, ss cold and ff cold (`make model-compare`, commit c0ef679). Within the trim bench, where the transistors read only the fused code and its neighbours, the crossings differ by at most 0.036 codes (row trim_crossing, ss cold, same run).
+The model's two-frequency trim record at every code lies within 3.0 mV of the transistors' records (`make trim-records`, commit a48e04c, before the package) at every corner, and the two balance crossings lie within 0.035 codes, so both fuse the same code. The model's crossings are 7.48, 3.82, 3.90 and 12.63 against the records' 7.51, 3.84, 3.86 and 12.65 at tt, ss hot, ss cold and ff cold (`make model-compare`, commit c0ef679, before the package). Within the trim bench, where the transistors read only the fused code and its neighbours, the model's crossings are 7.47, 3.82, 3.89 and 12.63 against the transistors' 7.44, 3.72, 3.70 and 12.57, at most 0.20 codes apart (row trim_crossing, ss cold, CI, commit 3d522f9). The plot below is from `make model-compare` on commit c0ef679, before the package.
 
 .. image:: model_compare.png
 
@@ -594,7 +646,7 @@ Waveforms
 
 .. image:: waveforms_tt.png
 
-In steady operation at tt each drain carries a half-sine of 3.39 V peak while its switch is off and stays near 0.02 V while it is on, and rfout carries a sinusoid of 1.23 V peak. The whole run, with the carrier and en starting and stopping, peaks at 3.69 V. Source: driver bench at tt, code 7, extracted, `make waveforms`, commit 71c739c. The waveform itself is not kept.
+In steady operation at tt each drain carries a half-sine of 3.39 V peak while its switch is off and stays near 0.02 V while it is on, and rfout carries a sinusoid of 1.23 V peak. The whole run, with the carrier and en starting and stopping, peaks at 3.69 V. Source: driver bench at tt, code 7, extracted, `make waveforms`, commit 71c739c, before the package. The waveform itself is not kept. With the package the whole run peaks at 3.64 V at tt (CI, commit 3d522f9).
 
 Spread before trim
 ------------------
@@ -625,15 +677,46 @@ At the nominal code 7 the zero-phase resonance of the tank lies between −6.4 %
      - 2.074, 1.784 GHz
      - 2.142, 1.744 GHz
 
-Source: tank bench, extracted, `make tank-reach`, commit 7808afa (doc/runs/tank_reach.txt). At the crossings of the ranges the tuned code runs from 4 (fast transistors with high passives) to 12 (fast and hot at low supply), see doc/crossings.rst.
+Source: tank bench, extracted, `make tank-reach`, commit 7808afa, before the package (doc/runs/tank_reach.txt). CI on commit 3d522f9 gives the same resonances at codes 2, 7 and 13 to the printed digit (rows reach_high and reach_low, and the trim bench's resonance at code 7). At the crossings of the ranges the tuned code runs from 4 (fast transistors with high passives) to 12 (fast and hot at low supply), see doc/crossings.rst (before the package).
 
 In normal mode the output power barely depends on the code, which is why the trim reads the tank in trim mode and not from the output. The driver at every code shows what a die delivers untrimmed or mistrimmed.
 
 .. image:: driver_sweep.png
 
-Left at code 7, the third harmonic misses the −25 dBc limit at three of the four corners (−24.3 dBc at ss hot, −24.5 dBc at ss cold, −23.8 dBc at ff cold), and the drain efficiency falls to 43.1 % at ss hot. Over every code and corner the output power stays between 9.96 dBm (ss hot, code 15) and 13.01 dBm (ff cold, code 0), and moves by at most 1.1 dB over the codes at one corner. The peak drain voltage is highest at ff cold and code 0, at 4.85 V. A die trimmed one code away from its fused code still meets every limit at the four corners. Its resonance error is then at most 2.65 % (ss cold, code 2, `make trim-records`) and its third harmonic at worst −28.2 dBc (ss hot, code 4).
+The plot and the figures in this paragraph come from the driver bench at every code and corner, extracted, `make driver-sweep`, commit 7a013f4, before the package (doc/runs/driver_sweep.txt), and the stars mark the code fused at each corner. Left at code 7, the third harmonic missed the −25 dBc limit at three of the four corners (−24.3 dBc at ss hot, −24.5 dBc at ss cold, −23.8 dBc at ff cold), and the drain efficiency fell to 43.1 % at ss hot. Over every code and corner the output power stayed between 9.96 dBm (ss hot, code 15) and 13.01 dBm (ff cold, code 0), and moved by at most 1.1 dB over the codes at one corner. The peak drain voltage was highest at ff cold and code 0, at 4.85 V. A die trimmed one code away from its fused code still met every limit at the four corners. Its resonance error was then at most 2.65 % (ss cold, code 2, `make trim-records`, before the package) and its third harmonic was at worst −28.2 dBc (ss hot, code 4).
 
-Source: driver bench at every code and corner, extracted, `make driver-sweep`, commit 7a013f4 (doc/runs/driver_sweep.txt). The stars mark the code fused at each corner.
+CI on commit 3d522f9 runs the driver at codes 0, 7 and 15 at each corner with the package:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - output power at codes 0, 7, 15
+     - third harmonic at codes 0, 7, 15
+     - drain efficiency at code 7
+     - peak drain voltage at code 0
+   * - ss hot
+     - 11.15, 10.78, 10.00 dBm
+     - −29.5, −25.8, −22.3 dBc
+     - 42.3 %
+     - 3.35 V
+   * - ss cold
+     - 11.39, 11.10, 10.43 dBm
+     - −27.9, −25.8, −21.9 dBc
+     - 45.2 %
+     - 3.41 V
+   * - tt
+     - 12.10, 11.92, 11.55 dBm
+     - −18.7, −38.2, −23.0 dBc
+     - 51.6 %
+     - 3.96 V
+   * - ff cold
+     - 13.06, 12.84, 12.62 dBm
+     - −13.7, −23.4, −31.8 dBc
+     - 54.9 %
+     - 4.83 V
+
+With the package, code 7 misses the third-harmonic limit at ff cold only, and meets it by about 0.8 dB at both ss corners. The second harmonic at these codes lies between −67.9 dBc (ss cold, code 0) and −93.0 dBc (ff cold, code 7).
 
 Operating modes
 ---------------
@@ -684,7 +767,7 @@ Operating modes
      - complementary carrier
      - off, injector on
 
-The supply currents of each mode are given under Power-down and wake-up. Power-down is specified with wake, en and tmode low: each of them is pulled down inside, and a pin held high draws the pull-down's current (see there). In wake-up the pre-driver holds the gates low whatever en and tmode are, since both mode gates need drive_on.
+The supply currents of each mode are given under Power-down and wake-up. Power-down is specified with wake, en and tmode low. en and tmode are pulled down inside, and wake is held low by the SoC's logic. A pulled-down pin held high draws its pull-down's current (see Sequencer's supply domain under Operating conditions). In wake-up the pre-driver holds the gates low whatever en and tmode are, since both mode gates need drive_on.
 
 These rules hold at all times:
 
@@ -697,16 +780,16 @@ These rules hold at all times:
 - ref_clk may stop once ready is low. Stopped in wake-up or standby, the sequencer holds its state.
 - wake may fall at any time. bias_on, drive_on and ready then fall together on a ref_clk edge 2 to 3 cycles later, asynchronous to the carrier, and the pair stops mid-cycle; the wake bench covers this at every corner (row wake_vd_peak).
 
-A carrier parked with one input high while en is high holds one switch on. vdd_pa then drives 94 mA through half a winding at tt (187 mA with both inputs high, `make idle-states`), and the next edge releases the stored current as a drain spike that the design review puts at 7 to 9 V, above the 5.0 V limit (doc/design_review.rst, R1). With en low or with both inputs low, both gates are held low by the pre-driver, and the gates' own pull-downs hold them low while vdd is absent. The driver bench drops en and raises it again while the carrier runs, and the drain peaks at 3.58 V around those edges at tt.
+A carrier parked with one input high while en is high holds one switch on. vdd_pa then drives 94 mA through half a winding at tt (187 mA with both inputs high, `make idle-states`, commit 7808afa, before the package), and the next edge releases the stored current as a drain spike that the design review puts at 7 to 9 V, above the 5.0 V limit (doc/design_review.rst, R1). With en low or with both inputs low, both gates are held low by the pre-driver, and the gates' own pull-downs hold them low while vdd is absent. The driver bench drops en and raises it again while the carrier runs, and the drain peaks at 3.47 V around those edges at tt (CI, commit 3d522f9).
 
 Power-down and wake-up
 ----------------------
 
-The sequencer (rtl/skitra_seq.sv) passes wake through a two-flop synchroniser on ref_clk. rst_n clears every flop at once, with no clock running, and is released through its own two-flop synchroniser. When the synchronised wake is high, bias_on rises and a counter counts ref_clk cycles; drive_on and ready rise together on the 18th or 19th rising edge after wake rises, which is 17 to 19 clock periods after wake, depending on where wake falls in the period: 0.44 to 0.49 µs at 38.4 MHz, 0.65 to 0.73 µs at 26 MHz and 0.89 to 0.99 µs at 19.2 MHz. When the synchronised wake is low, bias_on, drive_on and ready fall together 2 to 3 cycles after wake falls. Every output is registered and reaches the core through an hd buffer cell.
+The sequencer (rtl/skitra_seq.sv) passes wake through a two-flop synchroniser on ref_clk. rst_n clears every flop at once, with no clock running, and is released through its own two-flop synchroniser. When the synchronised wake is high, bias_on rises and a counter counts ref_clk cycles; drive_on and ready rise together on the 18th or 19th rising edge after wake rises, which is 17 to 19 clock periods after wake, depending on where wake falls in the period: 0.44 to 0.49 µs at 38.4 MHz, 0.65 to 0.73 µs at 26 MHz and 0.89 to 0.99 µs at 19.2 MHz. When the synchronised wake is low, bias_on, drive_on and ready fall together 2 to 3 cycles after wake falls. Every output is registered and reaches the macro through an hd buffer cell.
 
 .. image:: wake_tt.png
 
-The wake bench runs the whole circuit on transistors with the sequencer's RTL in Icarus through d_cosim, and ref_clk at 38.4 MHz from a 50 Ω source: rst_n is pulsed, wake rises, standby runs with no carrier until vdet_ref has been read, a burst at code 7 is cut by wake falling 3 ns before a ref_clk edge, the carrier stops with both inputs low, and ref_clk stops on the first edge after ready falls. Figures from CI, commit 3cf4f94, pair and bank extracted; the plot is its run at tt.
+The wake bench runs the whole circuit on transistors behind the package, with the sequencer's RTL in Icarus through d_cosim, and ref_clk at 38.4 MHz from a 50 Ω source: rst_n is pulsed, wake rises, standby runs with no carrier until vdet_ref has been read, a burst at code 7 is cut by wake falling 3 ns before a ref_clk edge, the carrier stops with both inputs low, ref_clk stops on the first edge after ready falls, and the run continues for 1.5 µs in power-down. Figures from CI, commit 3d522f9, pair and bank extracted. The plot is the wake bench at tt from `make wake-plot` on commit 3d522f9, package included.
 
 .. list-table::
    :header-rows: 1
@@ -736,10 +819,10 @@ The wake bench runs the whole circuit on transistors with the sequencer's RTL in
      - 0.578 V
      -
    * - vdet_ref at ready against that mean
-     - 0.012 mV
-     - 0.013 mV
+     - 0.014 mV
      - 0.022 mV
-     - 0.042 mV
+     - 0.028 mV
+     - 0.082 mV
      - at most 2 mV
    * - output power in the burst after wake-up, code 7
      - 10.76 dBm
@@ -748,33 +831,33 @@ The wake bench runs the whole circuit on transistors with the sequencer's RTL in
      - 12.83 dBm
      - at least 10 dBm
    * - peak drain voltage over the wake run, drive_on falling mid-cycle
-     - 3.01 V
-     - 3.13 V
-     - 3.75 V
-     - 4.60 V
+     - 3.02 V
+     - 3.10 V
+     - 3.63 V
+     - 4.45 V
      - at most 5.0 V
    * - wake falling to drive_on falling, wake 3 ns before an edge
-     - 57.5 ns
+     - 57.6 ns
      - 57.6 ns
      - 57.4 ns
      - 57.3 ns
      -
    * - spread of the falls of bias_on, drive_on and ready
-     - 1.22 ns
-     - 1.07 ns
-     - 0.84 ns
-     - 0.62 ns
+     - 1.20 ns
+     - 1.06 ns
+     - 0.83 ns
+     - 0.61 ns
      -
    * - power-down current after the wake run, ref_clk stopped, at the corner's temperature
-     - 0.19 µA
-     - −0.009 µA
-     - −0.001 µA
-     - 0.0001 µA
+     - 0.198 µA
+     - 0.0011 µA
+     - 0.0039 µA
+     - 0.0028 µA
      - at most 1 µA
 
-The power-down current at the end of the wake run is the mean of the vdd and vdd_pa currents over its last 100 ns plus the sequencer's Liberty leakage. At tt and ss cold the simulated part is below the resolution of that mean, and comes out slightly negative while the nodes settle; the pd bench below holds the power-down state alone at 85 °C. The wake-up settling is fast against the 417 ns between bias_on and ready at 38.4 MHz: vdet_ref overshoots by about 0.2 V and settles within about 100 ns of bias_on at tt (the plotted run, read off its waveform).
+The power-down current at the end of the wake run is the mean of the vdd and vdd_pa currents at the macro's pins over the last 100 ns of the 1.5 µs tail, plus the sequencer's Liberty leakage at the corner's temperature, which is most of the figure at ss hot (0.164 µA). The pd bench below holds the power-down state alone at 85 °C. The wake-up settling is fast against the 417 ns between bias_on and ready at 38.4 MHz: in the plotted run vdet_ref overshoots by about 0.2 V and settles within about 100 ns of bias_on at tt (read off the plot).
 
-Supply current of each pin in each mode at each locked corner. Power-down has every input low and no clock (pd bench, at 85 °C, `make supply-currents` on commit 17f95ac, doc/runs/supply_currents.txt); standby is the wake bench's window after ready and before the burst; normal mode is the trim bench's supply power at the fused code over the supply voltage; trim mode is the trimmode bench at code 7 and 1.8 GHz. The pair and the bank are extracted in every run.
+Supply current of each pin in each mode at each locked corner, taken at the macro's pins behind the package. Power-down has every input low and no clock (pd bench, at 85 °C). The pd bench holds a second die, skitra_rf without the sequencer, whose bias_on and drive_on are left open and held only by the macro's pull-downs, and row pd_current_hot takes the larger of the two dies. Standby is the wake bench's window after ready and before the burst. Normal mode is the trim bench's supply power at the fused code over the supply voltage, and trim mode is the trimmode bench at code 7 and 1.8 GHz. The pair and the bank are extracted in every run.
 
 .. list-table::
    :header-rows: 1
@@ -790,71 +873,77 @@ Supply current of each pin in each mode at each locked corner. Power-down has ev
      - 0.022 µA
      - 0.073 µA
      - 0.317 µA
-     - make supply-currents
+     - CI, commit 3d522f9
    * - power-down at 85 °C, sequencer on vdd (Liberty estimate)
      - 0.164 µA
      - 0.164 µA
      - 0.030 µA
      - 0.254 µA
-     - make supply-currents
+     - CI, commit 3d522f9
    * - power-down at 85 °C, vdd_pa
      - 0.011 µA
      - 0.011 µA
      - 0.024 µA
      - 0.054 µA
-     - make supply-currents
-   * - power-down at 85 °C, total (row pd_current_hot, at most 10 µA)
+     - CI, commit 3d522f9
+   * - power-down at 85 °C, total
      - 0.197 µA
      - 0.197 µA
      - 0.127 µA
      - 0.625 µA
-     - make supply-currents
+     - CI, commit 3d522f9
+   * - power-down at 85 °C, die with bias_on and drive_on open, vdd and vdd_pa
+     - 0.033 µA
+     - 0.033 µA
+     - 0.097 µA
+     - 0.370 µA
+     - CI, commit 3d522f9
    * - standby, vdd
-     - 0.322 mA
-     - 0.274 mA
-     - 0.440 mA
-     - 0.605 mA
-     - CI, commit 3cf4f94
+     - 0.350 mA
+     - 0.303 mA
+     - 0.476 mA
+     - 0.650 mA
+     - CI, commit 3d522f9
    * - standby, vdd_pa
-     - 11 nA
-     - 0.2 nA
-     - 0.9 nA
-     - 0.3 nA
-     - CI, commit 3cf4f94
+     - 7.2 nA
+     - −1.0 nA
+     - −2.8 nA
+     - 1.7 nA
+     - CI, commit 3d522f9
    * - normal at the fused code, vdd
      - 24.2 mA
      - 23.4 mA
      - 27.7 mA
-     - 30.7 mA
-     - CI, commit 3cf4f94
+     - 30.8 mA
+     - CI, commit 3d522f9
    * - normal at the fused code, vdd_pa
-     - 21.4 mA
      - 21.3 mA
-     - 25.3 mA
-     - 30.4 mA
-     - CI, commit 3cf4f94
+     - 21.2 mA
+     - 25.1 mA
+     - 30.1 mA
+     - CI, commit 3d522f9
    * - trim mode at code 7, vdd
-     - 1.50 mA
-     - 1.41 mA
-     - 1.84 mA
-     - 2.22 mA
-     - make supply-currents
+     - 1.53 mA
+     - 1.43 mA
+     - 1.87 mA
+     - 2.27 mA
+     - CI, commit 3d522f9
    * - trim mode at code 7, vdd_pa
-     - 2.01 mA
+     - 2.00 mA
      - 2.02 mA
      - 2.82 mA
      - 3.89 mA
-     - make supply-currents
-   * - a pulled-down pin (en, tmode, wake) held at vdd, at 85 °C
+     - CI, commit 3d522f9
+   * - a pulled-down pin (en) held at vdd, at 85 °C
      - 14.0 µA
      - 14.0 µA
      - 17.2 µA
      - 21.4 µA
-     - make supply-currents
+     - `make supply-currents`, commit 17f95ac, before the package
 
-The sequencer's part of the power-down current is a Liberty estimate: the run synthesises the RTL in its own folder onto sky130_fd_sc_hd, takes the hd Liberty corner of the same process nearest in temperature and supply (at 85 °C: ss_100C_1v60, tt_100C_1v80 and ff_100C_1v95) and sums the cells' leakage. It is not a simulation of the cells, and the wake and pd benches print a note under their figures that says so and names the Liberty file. Each pulled-down pin is a res_high_po of about 100 kΩ to vss, so a pin held high draws 14 to 21 µA, two orders above the power-down current; the power-down rows hold wake, en and tmode low.
+The die with open enables draws the same current as the die in power-down to within 1 nA, less the sequencer, whose domain is taken to be off. The vdd_pa current in standby is below the resolution of the mean over the standby window and comes out at a few nA of either sign. The sequencer's part of the power-down current is a Liberty estimate: the run synthesises the RTL in its own folder onto sky130_fd_sc_hd, takes the hd Liberty corner of the same process nearest in temperature and supply (at 85 °C: ss_100C_1v60, tt_100C_1v80 and ff_100C_1v95) and sums the cells' leakage. It is not a simulation of the cells, and the wake and pd benches print a note under their figures that says so and names the Liberty file. Each pulled-down pin is a res_high_po of about 100 kΩ to vss, so a pin held high draws 14 to 21 µA at 85 °C, two orders above the power-down current. The power-down rows hold en, tmode, bias_on and drive_on low.
 
-The sequencer is hardened apart from the core by the stock OpenROAD flow on sky130hd (flow bench, CI, commit 3cf4f94). The slacks and violations come from its routed layout, timed with the hd Liberty corners, and the checks from the seq bench on the RTL in Icarus. Its routed block is 33 cells:
+The sequencer is hardened apart from the macro by the stock OpenROAD flow on sky130hd (flow bench, CI, commit 3d522f9). The slacks and violations come from its routed layout, timed with the hd Liberty corners, and the checks from the seq bench on the RTL in Icarus. Its routed block is 33 cells:
 
 .. list-table::
    :header-rows: 1
@@ -887,14 +976,14 @@ The tank is trimmed once at test, in trim mode. The pair's gates are held low, a
 
 .. image:: trim_balance.png
 
-The upper plot gives the difference against code at each corner, with its crossing dashed, and the lower plot the zero-phase resonance error of each code, with the ±3 % band shaded. The stars mark the code fused. Source: trim-mode bench at every code and both frequencies and tank bench at every code, extracted, `make trim-records`, commit a48e04c (doc/runs/trim_records_*.txt). The slope of the difference in the table below is fitted to the transistors' readings at the fused code and its neighbours in the trim bench (extracted, `make model-compare`, commit c0ef679).
+The upper plot gives the difference against code at each corner, with its crossing dashed, and the lower plot the zero-phase resonance error of each code, with the ±3 % band shaded. The stars mark the code fused. Source: trim-mode bench at every code and both frequencies and tank bench at every code, extracted, `make trim-records`, commit a48e04c, before the package (doc/runs/trim_records_*.txt). In the table below the crossing of the whole record comes from that run. The zero-phase code, the code fused, its resonance error and the slope of the difference come from the trim bench in CI, commit 3d522f9, where the slope is fitted to the transistors' readings at the fused code and its neighbours.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
      - zero-phase code
-     - crossing
+     - crossing of the whole record, before the package
      - code fused
      - its resonance error
      - code nearest 1.8 GHz
@@ -905,30 +994,30 @@ The upper plot gives the difference against code at each corner, with its crossi
      - 3
      - +0.49 %
      - 3
-     - 1.52 mV a code
+     - 1.50 mV a code
    * - ss cold
      - 3.35
      - 3.86
      - 3
      - +0.69 %
      - 3
-     - 1.79 mV a code
+     - 1.77 mV a code
    * - tt
      - 7.01
      - 7.51
      - 7
      - +0.02 %
      - 7
-     - 2.49 mV a code
+     - 2.47 mV a code
    * - ff cold
      - 12.22
      - 12.65
      - 12
      - +0.26 %
      - 12
-     - 3.27 mV a code
+     - 3.24 mV a code
 
-The crossing lies 0.42 to 0.58 codes above the zero-phase code at these corners. Over every code, both frequencies and the four corners the readings lie between 9.2 mV (ss hot, code 15, 1.89 GHz) and 90.5 mV (ff cold, code 7, 1.89 GHz), and the pair's gates stay below 6.1 mV (`make trim-records`, commit a48e04c). At tt and code 7 rfout carries 172 mV at 1.71 GHz and 177 mV at 1.89 GHz, and the readings are 45.5 and 46.9 mV. The difference is not monotonic far from its crossing at ff cold, where it dips by 0.20 mV from code 0 to code 1, which the tester accepts.
+The crossing lies 0.42 to 0.58 codes above the zero-phase code at these corners. Over every code, both frequencies and the four corners the readings lie between 9.2 mV (ss hot, code 15, 1.89 GHz) and 90.5 mV (ff cold, code 7, 1.89 GHz), and the pair's gates stay below 6.1 mV. At tt and code 7 rfout carries 172 mV at 1.71 GHz and 177 mV at 1.89 GHz, and the readings are 45.5 and 46.9 mV (`make trim-records`, commit a48e04c, before the package). With the package the trim bench reads 45.4 and 46.6 mV there, and the model's crossing lies 0.41 to 0.56 codes above the zero-phase code. The trimmode bench at 1.8 GHz and codes 0, 7 and 15 reads 11.4 mV (ss hot, code 15) to 84.1 mV (ff cold, code 7), with the pair's gates below 5.3 mV (rows trim_reading and trim_gates_low, CI, commit 3d522f9). The difference is not monotonic far from its crossing at ff cold, where it dips by 0.20 mV from code 0 to code 1, which the tester accepts.
 
 Record
 ~~~~~~
@@ -963,7 +1052,7 @@ A zero-phase code beyond the range but within 2 % fuses the end code.
 Test time
 ~~~~~~~~~
 
-A die takes 32 readings. The trim-mode bench starts each reading from rest with the carrier at its frequency, and averages vdet and vdet_ref over carrier cycles 45 to 54 (26 to 32 ns at 1.71 GHz). How much earlier the reading settles was not simulated. The detector's attack from −12 to 12 dBm is 3.1 ns at tt and 4.3 ns at ss hot into 10 pF (schematic, `make bench-corners`, commit 7808afa). The tester script takes 0.3 s on one record (`time python3 -m skitra.tester tests/cases/trim_tt.csv` on the project's build machine), most of it Python's start-up. The time that the tester needs to set each code and frequency and to measure two DC voltages depends on the tester and is not given here, and neither is the time to blow the fuses.
+A die takes 32 readings. The trim-mode bench starts each reading from rest with the carrier at its frequency, and averages vdet and vdet_ref over carrier cycles 45 to 54 (26 to 32 ns at 1.71 GHz). How much earlier the reading settles was not simulated. The detector's attack from −12 to 12 dBm is 3.16 ns at tt and 4.35 ns at ss hot into 10 pF (detector bench, schematic, CI, commit 3d522f9). The tester script takes 0.3 s on one record (`time python3 -m skitra.tester tests/cases/trim_tt.csv` on the project's build machine), most of it Python's start-up. The time that the tester needs to set each code and frequency and to measure two DC voltages depends on the tester and is not given here, and neither is the time to blow the fuses.
 
 Detector
 --------
@@ -972,7 +1061,7 @@ The detector reads the carrier's amplitude at rfout. vdet rises with the deliver
 
 .. image:: detector_curve.png
 
-The level on the horizontal axis is the power that the source delivers into the 50 Ω load with the detector connected, with the detector's loading of 0.04 to 0.06 dB not subtracted. vdet_ref is taken at the −12 dBm level and moves by at most 0.6 mV over the levels. ss hot and ss cold give the same curve at the same temperature, since they differ only in temperature, the drain supply and the transformer, and the detector bench holds neither of the last two. Source: detector bench at −20, 25 and 85 °C at each corner, schematic, `make bench-corners`, commit 7808afa (doc/runs/detector_corners.txt).
+The level on the horizontal axis is the power that the source delivers into the 50 Ω load with the detector connected, with the detector's loading of 0.04 to 0.06 dB not subtracted. vdet_ref is taken at the −12 dBm level and moves by at most 0.6 mV over the levels. ss hot and ss cold give the same curve at the same temperature, since they differ only in temperature, the drain supply and the transformer, and the detector bench holds neither of the last two. Source: detector bench at −20, 25 and 85 °C at each corner, schematic, `make bench-corners`, commit 7808afa, before the package (doc/runs/detector_corners.txt).
 
 .. list-table::
    :header-rows: 1
@@ -1048,7 +1137,7 @@ The level on the horizontal axis is the power that the source delivers into the 
      - 1.49 V (ss cold)
      - schematic
 
-Every figure in both tables comes from `make bench-corners`, commit 7808afa (doc/runs/detector_corners.txt). The detector gained its power-down switches after that commit; its bench at the four corners in CI on commit 3cf4f94, schematic, gives an attack of 3.16 ns at tt and 4.35 ns at ss hot, a rise of 0.404 V at tt and 0.385 V at ss hot, vdet_ref of 0.339, 0.388 and 0.452 V at tt from −20 to 85 °C, and the same conversion errors to 0.01 dB. The conversion error is the largest difference between the power that a reading converts to through the curve taken at tt and 25 °C (skitra/tables/detector_curve.csv) and the delivered power, from 4 to 12 dBm. The specification's stretch goal is 1.5 dB across temperature. The replica cancels most of the drift with temperature: from −20 to 85 °C at tt vdet_ref rises by 113 mV, while the reading at 12 dBm falls by 28 mV.
+Every figure in both tables comes from `make bench-corners`, commit 7808afa, before the package and before the detector gained its power-down switches (doc/runs/detector_corners.txt). The detector bench has no package. Its run at the four corners in CI on commit 3d522f9, schematic, gives an attack of 3.16 ns at tt and 4.35 ns at ss hot, a rise of 0.404 V at tt and 0.385 V at ss hot, vdet_ref of 0.339, 0.388 and 0.452 V at tt from −20 to 85 °C, and the same conversion errors to 0.01 dB. The conversion error is the largest difference between the power that a reading converts to through the curve taken at tt and 25 °C (skitra/tables/detector_curve.csv) and the delivered power, from 4 to 12 dBm. The specification's stretch goal is 1.5 dB across temperature. The replica cancels most of the drift with temperature: from −20 to 85 °C at tt vdet_ref rises by 113 mV, while the reading at 12 dBm falls by 28 mV.
 
 Layout
 ------
@@ -1075,18 +1164,21 @@ The switching pair (skitra_pair) and the tuning bank (skitra_bank) are drawn by 
 
 .. image:: layout_bank.png
 
-Both cells are clean in KLayout's deck and in Magic's full rules, and match their schematics in LVS (`signoff run signoff/core.toml --only drc,lvs`). The metal is sized by hand for 1 mA/µm of average current on met1 and met2. The wiring capacitance, the port metals and the current densities are given in doc/layout.md. The pre-driver, injector, detector, the bank's bias cell, the fixed tank MIMs, the decoupling and the transformer are not drawn.
+Both cells are clean in KLayout's deck and in Magic's full rules, and match their schematics in LVS (`signoff run signoff/core.toml --only drc,lvs`). The metal is sized by hand for 1 mA/µm of average current on met1 and met2. The wiring capacitance, the port metals and the current densities are given in doc/layout.md. signoff/skitra.toml simulates both cells from Magic's extraction with parallel fingers merged (layout/extract.py), which gives the same driver figures as the finger-by-finger extraction (`make deck-times`, doc/layout.md), and signoff/core.toml checks them finger by finger. The pre-driver, injector, detector, the bank's bias cell, the fixed tank MIMs, the decoupling, the pull-downs on bias_on and drive_on and the transformer are not drawn, so skitra_core has no outline, LEF or pin placement yet.
 
 Not verified
 ------------
 
 - The driver model was compared with the transistors at the four locked corners only, and not at the crossings of the ranges. Its drain peak is the steady one, and the transistors' whole-run peak, with the carrier's start and stop, was not modelled.
 - The transformer is a lumped model with an assumed coupling between its halves. No transformer was drawn or extracted, and Magic extracts no inductance.
-- Only the pair and the bank are drawn, and the sequencer is routed apart by the stock flow. The pre-driver, injector, detector, bank bias cell and top level are schematics with estimated wire loads, the sequencer's block is not joined to the core, and no layout of the whole macro has been checked by DRC or LVS.
+- Only the pair and the bank are drawn, and the sequencer is routed apart by the stock flow. The pre-driver, injector, detector, bank bias cell, decoupling and the rest of skitra_core are schematics with estimated wire loads, the sequencer's block is not joined to the macro, and no layout of the whole macro has been checked by DRC or LVS.
+- The kit's MOS models are quasi-static with no gate resistance, so every bench sees the decoupling as ideal capacitors. Its series resistance was added by hand in `make decap-esr` at tt and ss hot only (doc/decoupling.rst).
+- Every whole-driver figure holds for the one package model under Operating conditions. Other bond counts, bond lengths and board decoupling were not simulated.
+- Isolation cells between the sequencer and the macro were not simulated. The pd bench leaves bias_on and drive_on open instead, at 85 °C only.
 - Normal mode was simulated at 1.8 GHz into 50 Ω only. Bandwidth, load mismatch, harmonics above the fifth at the load, spectral purity and noise were not simulated.
-- Mismatch was run at tt only, over 10 fixed-seed samples. The crossings of the ranges were run once outside the sign-off.
+- Mismatch was run at tt only, over 10 fixed-seed samples. The crossings of the ranges were run once outside the sign-off, before the package.
 - The detector was simulated from its schematic alone, on a 50 Ω source at 1.8 GHz, and not at the trim frequencies of 1.71 and 1.89 GHz on its own. How fast vdet falls when a weaker reading follows a stronger one was not simulated, since each trim reading starts from rest.
-- The idle states and both supply orders were held at tt only, as static states, and no supply ramp was simulated.
+- The idle states and both supply orders were held at tt only, as static states, on the circuit before the package, and no supply ramp was simulated.
 - The sequencer runs as RTL in Icarus in every analog bench; its gate-level netlist was timed by the flow but not simulated. Its leakage is a Liberty estimate. The wake bench runs ref_clk at 38.4 MHz only, which leaves the analog the shortest settling time; the wake times at 19.2 and 26 MHz follow from the same count and were not simulated.
 - Power-down was held at 85 °C at the four process corners and at the end of the wake run at each corner's own temperature; no supply ramp into or out of power-down was simulated.
 - Device reliability (hot-carrier ageing, oxide stress at the drain peaks), electromigration beyond the hand sizing in doc/layout.md, and ESD were not checked.

@@ -3,7 +3,7 @@ Transformer
 
 The transformer is a lumped model (spice/skitra_xfmr.spice) outside the drawn core. The primary is two halves of Lh = 4.5 nH/(1 + kh) each, coupled to each other at kh, so the differential primary stays at 9.0 nH for any kh. Each half couples to the 2.6 nH secondary with 1.83 nH of mutual inductance (k 0.756 across the whole primary), and series resistances give a Q of 14 at 1.8 GHz. Every inductance and resistance is scaled by the corner's lscale. The nominal coupling is kh 0.55, and the top level and the driver and tank benches take kh as a parameter.
 
-The runs on this page predate the package model (benches/package.spice), the macro's decoupling and the secondary's own return; the supplies were ideal sources behind 0.2 Ω. With them the figures at the fused codes rise by 0.02 dB in output power after trim at every locked corner (CI on commit 3d522f9 against CI on commit 69f8efa), and the runs are recorded again once the whole macro is drawn.
+The runs on this page predate the package model (benches/package.spice), the macro's decoupling and the secondary's own return; the supplies were ideal sources behind 0.2 Ω. With them the figures at the fused codes rise by 0.02 dB in output power after trim at every locked corner (CI on commit 3d522f9 against the CI record of commit 3cf4f94), and the runs are recorded again once the whole macro is drawn.
 
 Common-mode window
 ------------------
@@ -23,7 +23,7 @@ In common mode each drain sees Lh·(1 − kh) to the centre tap. Together with t
      - 0.50 to 0.58
      - 0.55
 
-The fixed tank capacitance is an 8.52 × 8.52 µm MIM from each drain to vss (xcsep and xcsen in spice/skitra.spice), sized on the extracted pair and bank (10.1 µm on the schematic before the core was drawn). The first version of these notes recorded a 0.105 pF MIM across the primary instead. With it the common-mode resonance lay at 3.58 GHz at tt code 7, and ff_passive_high gave −24.9 dBc at code 4, one code below its tuned code, with the resonance at 3.70 GHz (schematic, `make kh-window` and `make crossings` as recorded in commit 774559b). From each drain to vss the fixed capacitance leaves the differential tank nearly as it was and adds about 0.2 pF to each drain in common mode, which moves the resonance down to 3.36 GHz at tt code 7, where the third harmonic is lowest (pair and bank extracted).
+The fixed tank capacitance is an 8.52 × 8.52 µm MIM from each drain to vss (xcsep and xcsen in spice/skitra_core.spice), sized on the extracted pair and bank (10.1 µm on the schematic before the core was drawn). The first version of these notes recorded a 0.105 pF MIM across the primary instead. With it the common-mode resonance lay at 3.58 GHz at tt code 7, and ff_passive_high gave −24.9 dBc at code 4, one code below its tuned code, with the resonance at 3.70 GHz (schematic, `make kh-window` and `make crossings` as recorded in commit 774559b). From each drain to vss the fixed capacitance leaves the differential tank nearly as it was and adds about 0.2 pF to each drain in common mode, which moves the resonance down to 3.36 GHz at tt code 7, where the third harmonic is lowest (pair and bank extracted).
 
 The common-mode resonance at kh 0.55 and the tuned code of each corner (the code whose zero-phase resonance lies nearest 1.8 GHz) is given below. The common-mode resonance is the magnitude peak of the impedance with both drains driven together. The differential tank does not depend on kh.
 

@@ -11,7 +11,8 @@ from pathlib import Path
 
 FIGURES = {
     "driver": ["pout_dbm", "drain_eff_pct", "total_eff_pct", "h2_dbc", "h3_dbc", "h5_dbc", "vd_peak_v", "vd_peak_en_v", "supply_mw", "drain_mw",
-               "predrv_mw", "idle_pa_ma", "vdet_v", "vdet_ref_v", "msb_min_v", "msb_max_v"],
+               "predrv_mw", "idle_pa_ma", "vdet_v", "vdet_ref_v", "msb_min_v", "msb_max_v", "vdd_exc_mv",
+               "vdd_pa_exc_mv"],
     "tank": ["fres_ghz", "fres_err_pct", "zmag_ohm", "fcm_ghz"],
     "predrv": ["vcross_v", "gp_rise_ps", "gp_fall_ps", "predrv_mw"],
     "detector": ["vdet_4dbm", "vdet_12dbm", "vref_v", "rise_v", "attack_ns", "rfout_loss_db", "vgs_max_v",
