@@ -5,9 +5,9 @@ skitra is a hard-macro transmit driver on SKY130 for the cellular link of a wear
 
 Every figure in this datasheet comes from a recorded run in doc/runs/, named beside it with its make target and commit. "Extracted" means that the switching pair and the tuning bank were simulated from their extracted layout (with parallel fingers merged from commit aa2fe72 on, which gives the same figures as finger by finger, doc/layout.md) and every other block from its schematic, with the kit's models, junction areas and estimated wire loads. "Schematic" means that every block was simulated from its schematic. "Model" marks a figure of the driver model (doc/model.rst), whose parameters come from block runs at the same corner.
 
-The present circuit is that of commit aa2fe72 and later: skitra_core with its decoupling and the pull-downs on bias_on and drive_on, the secondary returned on rfout_ret, and every whole-driver bench behind the package model (see Operating conditions). Figures named "CI, commit 3d522f9" come from the present circuit: every run of `signoff run signoff/skitra.toml` in a fresh clone on that commit, one line a run in doc/runs/ci_skitra.txt (`make ci-record`). The recorded runs on commits 37114f1 and d3c2828 (doc/decoupling.rst) also come from the present circuit. Recorded runs on commits before aa2fe72 come from the circuit before the package, with ideal supplies through 0.2 Ω, no decoupling on vdd and the secondary's cold end on vss, and each figure or table taken from them is marked "before the package" where it is cited.
+The present circuit is that of commit aa2fe72 and later: skitra_core with its decoupling and the pull-downs on bias_on and drive_on, the secondary returned on rfout_ret, and every whole-driver bench behind the package model (see Operating conditions). Figures named "CI, commit 6237e7e" come from the present circuit: every run of `signoff run signoff/skitra.toml` in a fresh clone on that commit, one line a run in doc/runs/ci_skitra.txt (`make ci-record`). The recorded runs on commits 37114f1 and d3c2828 (doc/decoupling.rst) also come from the present circuit. Recorded runs on commits before aa2fe72 come from the circuit before the package, with ideal supplies through 0.2 Ω, no decoupling on vdd and the secondary's cold end on vss, and each figure or table taken from them is marked "before the package" where it is cited.
 
-Between CI on commit 3cf4f94 (before the package, the version of doc/runs/ci_skitra.txt before commit f6f908c) and CI on commit 3d522f9, at the same fused codes, the output power rose by 0.02 dB and the drain efficiency by 0.5 to 0.6 points at every corner, and the supply power fell by 0.1 to 0.2 mW. The third harmonic fell by 1.3 to 2.3 dB at ss and tt and rose by 2.3 dB at ff cold, to −36.4 dBc. The whole-run drain peak fell by 0.12 V at tt and 0.14 V at ff cold and moved by 0.03 V at ss. The second harmonic rose from −82.0 to −75.5 dBc at tt, from −83.0 to −70.6 dBc at ss hot and from −83.9 to −68.2 dBc at ss cold, and fell from −80.9 to −87.8 dBc at ff cold. The block benches (tank, predrv, detector) give the same figures to the printed digit, except that the common-mode resonance lies 0.004 GHz higher.
+Between CI on commit 3cf4f94 (before the package, the version of doc/runs/ci_skitra.txt before commit f6f908c) and CI on commit 6237e7e, at the same fused codes, the output power rose by 0.02 dB and the drain efficiency by 0.5 to 0.6 points at every corner, and the supply power fell by 0.1 to 0.2 mW. The third harmonic fell by 1.3 to 2.3 dB at ss and tt and rose by 2.3 dB at ff cold, to −36.4 dBc. The whole-run drain peak fell by 0.12 V at tt and 0.14 V at ff cold and moved by 0.03 V at ss. The second harmonic rose from −82.0 to −75.5 dBc at tt, from −83.0 to −70.6 dBc at ss hot and from −83.9 to −68.2 dBc at ss cold, and fell from −80.9 to −87.8 dBc at ff cold. The block benches (tank, predrv, detector) give the same figures to the printed digit, except that the common-mode resonance lies 0.004 GHz higher.
 
 Block diagram
 -------------
@@ -324,7 +324,7 @@ Sequencer's supply domain
 
 The sequencer must be placed on an always-on domain of the macro's vdd, or behind isolation cells that clamp bias_on and drive_on low while its domain is off. While the sequencer's domain is off or not yet reset, the macro's pull-downs hold bias_on and drive_on low, so the macro stays in power-down (the pd bench holds a second die with both enables open, see Power-down and wake-up).
 
-Each pulled-down input (en, tmode, bias_on, drive_on) draws its pull-down's current while it is held high, about 18 µA at 1.8 V by hand (1.8 V over about 100 kΩ), and 14 to 21 µA at 85 °C over the corners (en at vdd, `make supply-currents`, commit 17f95ac, before the package). bias_on and drive_on carry the same resistor as en. bias_on and drive_on are high in standby, normal and trim modes and low in power-down, so their pull-downs draw current only while the macro is awake. The standby current of vdd in the wake bench rose by 28 to 45 µA over the corners between CI on commit 3cf4f94 and CI on commit 3d522f9, the current of the two new pull-downs.
+Each pulled-down input (en, tmode, bias_on, drive_on) draws its pull-down's current while it is held high, about 18 µA at 1.8 V by hand (1.8 V over about 100 kΩ), and 14 to 21 µA at 85 °C over the corners (en at vdd, `make supply-currents`, commit 17f95ac, before the package). bias_on and drive_on carry the same resistor as en. bias_on and drive_on are high in standby, normal and trim modes and low in power-down, so their pull-downs draw current only while the macro is awake. The standby current of vdd in the wake bench rose by 28 to 45 µA over the corners between CI on commit 3cf4f94 and CI on commit 6237e7e, the current of the two new pull-downs.
 
 Transformer
 -----------
@@ -404,12 +404,12 @@ Inside the window the output power moves by less than 0.1 dB, the drain efficien
      - 40.9 to 41.7 %
      - 10.47 dBm at ss hot, 0.47 dB above its limit
 
-The −25 dBc limit is reached at kh 0.47 at ss hot and 0.45 at tt below the window, and at kh 0.62 to 0.64 above it (interpolated between the recorded points). The lower edge is the thinner one, and a trim that lands one code high moves the design toward it, since one code lowers the common-mode resonance by 0.04 to 0.07 GHz. Source: driver and tank benches at the tuned code of tt, ss hot and ff cold, extracted, `make kh-window`, commit efca497, before the package (doc/runs/kh_window.txt, doc/transformer.rst). At kh 0.55 and the same codes, CI on commit 3d522f9 gives a third harmonic 1.3 to 2.3 dB lower at ss hot and tt and 2.3 dB higher at ff cold than CI before the package, with the common-mode resonance 0.004 GHz higher; the window was not run again with the package.
+The −25 dBc limit is reached at kh 0.47 at ss hot and 0.45 at tt below the window, and at kh 0.62 to 0.64 above it (interpolated between the recorded points). The lower edge is the thinner one, and a trim that lands one code high moves the design toward it, since one code lowers the common-mode resonance by 0.04 to 0.07 GHz. Source: driver and tank benches at the tuned code of tt, ss hot and ff cold, extracted, `make kh-window`, commit efca497, before the package (doc/runs/kh_window.txt, doc/transformer.rst). At kh 0.55 and the same codes, CI on commit 6237e7e gives a third harmonic 1.3 to 2.3 dB lower at ss hot and tt and 2.3 dB higher at ff cold than CI before the package, with the common-mode resonance 0.004 GHz higher; the window was not run again with the package.
 
 Electrical characteristics
 --------------------------
 
-The characteristics below hold after trim, at the code that the tester fuses at each corner, with the pair and the bank extracted, behind the package and with the macro's decoupling (CI, commit 3d522f9, doc/runs/ci_skitra.txt). The trim bench picks the code with the tester from the model's two-frequency record and runs the driver deck and the tank deck at that code, and the transistors' own trim-mode readings at the picked code and its neighbours cross within 0.20 codes of the model's (row trim_crossing, ss cold). Every figure of the table comes from that driver run, whose supply powers are the corner's supply voltages times the mean currents at the macro's pins. The supply excursions are taken between vdd (or vdd_pa) and vss at the macro, against their mean before the first burst, over the whole run with the carrier's and en's starts and stops.
+The characteristics below hold after trim, at the code that the tester fuses at each corner, with the pair and the bank extracted, behind the package and with the macro's decoupling (CI, commit 6237e7e, doc/runs/ci_skitra.txt). The trim bench picks the code with the tester from the model's two-frequency record and runs the driver deck and the tank deck at that code, and the transistors' own trim-mode readings at the picked code and its neighbours cross within 0.20 codes of the model's (row trim_crossing, ss cold). Every figure of the table comes from that driver run, whose supply powers are the corner's supply voltages times the mean currents at the macro's pins. The supply excursions are taken between vdd (or vdd_pa) and vss at the macro, against their mean before the first burst, over the whole run with the carrier's and en's starts and stops.
 
 .. list-table::
    :header-rows: 1
@@ -545,11 +545,11 @@ The characteristics below hold after trim, at the code that the tester fuses at 
 
 The typical column is tt. The supply power is bounded at tt only, and the other corners are given for information. The rows on the second harmonic and on the two supplies' excursions are judged at every corner (rows h2_load, vdd_excursion and vdd_pa_excursion, on the largest magnitude). The excursions come nearest their targets at ff cold, at 76 % of the vdd target and 72 % of the vdd_pa target. The common-mode resonance at the fused code is 3.37 GHz at tt and 3.36 to 3.40 GHz over the corners (trim bench, fcm_ghz).
 
-Most of the vdd power is the pre-driver's, which charges the pair's gates at 1.8 GHz (44.1 mW at tt with the pair's drains on resistors, predrv bench, schematic, CI, commit 3d522f9).
+Most of the vdd power is the pre-driver's, which charges the pair's gates at 1.8 GHz (44.1 mW at tt with the pair's drains on resistors, predrv bench, schematic, CI, commit 6237e7e).
 
 The decoupling units enter every bench as ideal capacitors, because the kit's MOS models are quasi-static with no gate resistance. doc/decoupling.rst gives the unit's impedance with BSIM4's non-quasi-static AC model and the poly gate's resistance (0.165 Ω for the three units of vdd_pa at 3.6 GHz at ss hot, `make decap-ac`, commit 37114f1), the driver with that series resistance added, which moves the second harmonic by at most 1.4 dB and the output power by 0.01 dB at tt and ss hot (`make decap-esr`, commit 37114f1), and the driver with the decoupling removed, whose rails swing by 572 mV on vdd and 400 mV on vdd_pa at tt, code 7 (`make decap-removed`, commit d3c2828).
 
-Under mismatch at tt (10 fixed-seed samples of the trim bench, CI, commit 3d522f9) every sample fuses code 7, with a resonance error of +0.014 to +0.022 %, 11.91 to 11.93 dBm, a third harmonic of −37.0 to −39.1 dBc and a peak drain voltage of 3.62 to 3.65 V. Mismatch moves the second harmonic most, to −50.1 to −71.8 dBc against −75.5 dBc without it. The excursions stay within 56.8 to 57.1 mV on vdd and 67.7 to 69.2 mV on vdd_pa.
+Under mismatch at tt (10 fixed-seed samples of the trim bench, CI, commit 6237e7e) every sample fuses code 7, with a resonance error of +0.014 to +0.022 %, 11.91 to 11.93 dBm, a third harmonic of −37.0 to −39.1 dBc and a peak drain voltage of 3.62 to 3.65 V. Mismatch moves the second harmonic most, to −50.1 to −71.8 dBc against −75.5 dBc without it. The excursions stay within 56.8 to 57.1 mV on vdd and 67.7 to 69.2 mV on vdd_pa.
 
 Other characteristics at tt, code 7, extracted unless marked:
 
@@ -563,7 +563,7 @@ Other characteristics at tt, code 7, extracted unless marked:
    * - vdd_pa current while idle, before the burst and in the last 5 ns of a 28 ns tail after it
      - 0.013 mA
      - extracted
-     - CI, commit 3d522f9
+     - CI, commit 6237e7e
    * - vdd_pa current in every legal idle state, both supply orders
      - 0.019 mA at most
      - extracted, before the package
@@ -571,11 +571,11 @@ Other characteristics at tt, code 7, extracted unless marked:
    * - peak drain voltage around the en stop and start
      - 3.47 V
      - extracted
-     - CI, commit 3d522f9
+     - CI, commit 6237e7e
    * - lowest MSB switch node of the bank, codes 0 and 15
      - 1.04 V (bit off), −0.14 V (bit on)
      - extracted
-     - CI, commit 3d522f9
+     - CI, commit 6237e7e
    * - impedance at resonance, differential
      - 255 Ω
      - extracted, before the package
@@ -583,18 +583,18 @@ Other characteristics at tt, code 7, extracted unless marked:
    * - gate crossing voltage of the pair (ss hot, tt, ff cold)
      - 1.34 V, 1.44 V, 1.63 V
      - schematic
-     - CI, commit 3d522f9
+     - CI, commit 6237e7e
    * - gate rise and fall, 20 to 80 % (slowest, at ss)
      - 46 ps and 39 ps (56 ps)
      - schematic
-     - CI, commit 3d522f9
+     - CI, commit 6237e7e
 
-The tank bench has no package, and its figures at codes 2 and 13 in CI on commit 3d522f9 equal those before the package to the printed digit, except for the common-mode resonance.
+The tank bench has no package, and its figures at codes 2 and 13 in CI on commit 6237e7e equal those before the package to the printed digit, except for the common-mode resonance.
 
 Model figures
 -------------
 
-The driver model (doc/model.rst) gives the same figures from the block runs of each corner: the tank bench at every code, a transient of the pre-driver and the pair into a tuned reference tank, the injector's tail and the detector's curve. The trim bench holds its output power to the transistors' within 0.5 dB at every corner (row model_agreement). The table gives the model's figures at the fused code from the trim bench in CI, commit 3d522f9, with the transistors' beside them (pair and bank extracted, behind the package).
+The driver model (doc/model.rst) gives the same figures from the block runs of each corner: the tank bench at every code, a transient of the pre-driver and the pair into a tuned reference tank, the injector's tail and the detector's curve. The trim bench holds its output power to the transistors' within 0.5 dB at every corner (row model_agreement). The table gives the model's figures at the fused code from the trim bench in CI, commit 6237e7e, with the transistors' beside them (pair and bank extracted, behind the package).
 
 .. list-table::
    :header-rows: 1
@@ -608,36 +608,36 @@ The driver model (doc/model.rst) gives the same figures from the block runs of e
      - vdet − vdet_ref, model and transistors
    * - ss hot, 3
      - 11.05 dBm
-     - 10.93 dBm
+     - 10.94 dBm
      - −0.12 dB
-     - 49.9 %
+     - 50.0 %
      - −30.3 dBc
      - 0.499, 0.500 V
    * - ss cold, 3
      - 11.33 dBm
      - 11.20 dBm
-     - −0.13 dB
-     - 53.0 %
+     - −0.12 dB
+     - 53.1 %
      - −30.7 dBc
-     - 0.537, 0.538 V
+     - 0.538, 0.538 V
    * - tt, 7
      - 11.92 dBm
-     - 11.83 dBm
+     - 11.84 dBm
      - −0.09 dB
      - 50.2 %
-     - −35.4 dBc
+     - −35.5 dBc
      - 0.597, 0.603 V
    * - ff cold, 12
      - 12.71 dBm
      - 12.63 dBm
-     - −0.08 dB
-     - 47.8 %
-     - −34.1 dBc
+     - −0.07 dB
+     - 47.9 %
+     - −33.9 dBc
      - 0.701, 0.717 V
 
-Before the package the model lay 0.07 to 0.12 dB below the transistors at the fused codes (`make model-compare`, commit c0ef679, doc/runs/model_compare.txt), and CI on commit 3d522f9 gives 0.08 to 0.13 dB. Over every code the model's output power stays within 0.5 dB of the driver bench's at the four corners (rms 0.14 dB, pair and bank extracted, `make model-gaps` on commit df011e7, before the package, doc/runs/model_gaps.txt), and the dashed lines of the plot under Spread before trim are the model's. Far on the capacitive side (high codes at the slow corners) it gives up to 9.4 points less drain efficiency than the transistors.
+Before the package the model lay 0.07 to 0.12 dB below the transistors at the fused codes (`make model-compare`, commit c0ef679, doc/runs/model_compare.txt), and CI on commit 6237e7e gives 0.07 to 0.12 dB. Over every code the model's output power stays within 0.5 dB of the driver bench's at the four corners (rms 0.14 dB, pair and bank extracted, `make model-gaps` on commit df011e7, before the package, doc/runs/model_gaps.txt), and the dashed lines of the plot under Spread before trim are the model's. Far on the capacitive side (high codes at the slow corners) it gives up to 9.4 points less drain efficiency than the transistors.
 
-The model's two-frequency trim record at every code lies within 3.0 mV of the transistors' records (`make trim-records`, commit a48e04c, before the package) at every corner, and the two balance crossings lie within 0.035 codes, so both fuse the same code. The model's crossings are 7.48, 3.82, 3.90 and 12.63 against the records' 7.51, 3.84, 3.86 and 12.65 at tt, ss hot, ss cold and ff cold (`make model-compare`, commit c0ef679, before the package). Within the trim bench, where the transistors read only the fused code and its neighbours, the model's crossings are 7.47, 3.82, 3.89 and 12.63 against the transistors' 7.44, 3.72, 3.70 and 12.57, at most 0.20 codes apart (row trim_crossing, ss cold, CI, commit 3d522f9). The plot below is from `make model-compare` on commit c0ef679, before the package.
+The model's two-frequency trim record at every code lies within 3.0 mV of the transistors' records (`make trim-records`, commit a48e04c, before the package) at every corner, and the two balance crossings lie within 0.035 codes, so both fuse the same code. The model's crossings are 7.48, 3.82, 3.90 and 12.63 against the records' 7.51, 3.84, 3.86 and 12.65 at tt, ss hot, ss cold and ff cold (`make model-compare`, commit c0ef679, before the package). Within the trim bench, where the transistors read only the fused code and its neighbours, the model's crossings are 7.47, 3.82, 3.89 and 12.63 against the transistors' 7.44, 3.72, 3.70 and 12.57, at most 0.20 codes apart (row trim_crossing, ss cold, CI, commit 6237e7e). The plot below is from `make model-compare` on commit c0ef679, before the package.
 
 .. image:: model_compare.png
 
@@ -646,7 +646,7 @@ Waveforms
 
 .. image:: waveforms_tt.png
 
-In steady operation at tt each drain carries a half-sine of 3.39 V peak while its switch is off and stays near 0.02 V while it is on, and rfout carries a sinusoid of 1.23 V peak. The whole run, with the carrier and en starting and stopping, peaks at 3.69 V. Source: driver bench at tt, code 7, extracted, `make waveforms`, commit 71c739c, before the package. The waveform itself is not kept. With the package the whole run peaks at 3.64 V at tt (CI, commit 3d522f9).
+In steady operation at tt each drain carries a half-sine of 3.39 V peak while its switch is off and stays near 0.02 V while it is on, and rfout carries a sinusoid of 1.23 V peak. The whole run, with the carrier and en starting and stopping, peaks at 3.69 V. Source: driver bench at tt, code 7, extracted, `make waveforms`, commit 71c739c, before the package. The waveform itself is not kept. With the package the whole run peaks at 3.64 V at tt (CI, commit 6237e7e).
 
 Spread before trim
 ------------------
@@ -677,7 +677,7 @@ At the nominal code 7 the zero-phase resonance of the tank lies between −6.4 %
      - 2.074, 1.784 GHz
      - 2.142, 1.744 GHz
 
-Source: tank bench, extracted, `make tank-reach`, commit 7808afa, before the package (doc/runs/tank_reach.txt). CI on commit 3d522f9 gives the same resonances at codes 2, 7 and 13 to the printed digit (rows reach_high and reach_low, and the trim bench's resonance at code 7). At the crossings of the ranges the tuned code runs from 4 (fast transistors with high passives) to 12 (fast and hot at low supply), see doc/crossings.rst (before the package).
+Source: tank bench, extracted, `make tank-reach`, commit 7808afa, before the package (doc/runs/tank_reach.txt). CI on commit 6237e7e gives the same resonances at codes 2, 7 and 13 to the printed digit (rows reach_high and reach_low, and the trim bench's resonance at code 7). At the crossings of the ranges the tuned code runs from 4 (fast transistors with high passives) to 12 (fast and hot at low supply), see doc/crossings.rst (before the package).
 
 In normal mode the output power barely depends on the code, which is why the trim reads the tank in trim mode and not from the output. The driver at every code shows what a die delivers untrimmed or mistrimmed.
 
@@ -685,7 +685,7 @@ In normal mode the output power barely depends on the code, which is why the tri
 
 The plot and the figures in this paragraph come from the driver bench at every code and corner, extracted, `make driver-sweep`, commit 7a013f4, before the package (doc/runs/driver_sweep.txt), and the stars mark the code fused at each corner. Left at code 7, the third harmonic missed the −25 dBc limit at three of the four corners (−24.3 dBc at ss hot, −24.5 dBc at ss cold, −23.8 dBc at ff cold), and the drain efficiency fell to 43.1 % at ss hot. Over every code and corner the output power stayed between 9.96 dBm (ss hot, code 15) and 13.01 dBm (ff cold, code 0), and moved by at most 1.1 dB over the codes at one corner. The peak drain voltage was highest at ff cold and code 0, at 4.85 V. A die trimmed one code away from its fused code still met every limit at the four corners. Its resonance error was then at most 2.65 % (ss cold, code 2, `make trim-records`, before the package) and its third harmonic was at worst −28.2 dBc (ss hot, code 4).
 
-CI on commit 3d522f9 runs the driver at codes 0, 7 and 15 at each corner with the package:
+CI on commit 6237e7e runs the driver at codes 0, 7 and 15 at each corner with the package:
 
 .. list-table::
    :header-rows: 1
@@ -780,7 +780,7 @@ These rules hold at all times:
 - ref_clk may stop once ready is low. Stopped in wake-up or standby, the sequencer holds its state.
 - wake may fall at any time. bias_on, drive_on and ready then fall together on a ref_clk edge 2 to 3 cycles later, asynchronous to the carrier, and the pair stops mid-cycle; the wake bench covers this at every corner (row wake_vd_peak).
 
-A carrier parked with one input high while en is high holds one switch on. vdd_pa then drives 94 mA through half a winding at tt (187 mA with both inputs high, `make idle-states`, commit 7808afa, before the package), and the next edge releases the stored current as a drain spike that the design review puts at 7 to 9 V, above the 5.0 V limit (doc/design_review.rst, R1). With en low or with both inputs low, both gates are held low by the pre-driver, and the gates' own pull-downs hold them low while vdd is absent. The driver bench drops en and raises it again while the carrier runs, and the drain peaks at 3.47 V around those edges at tt (CI, commit 3d522f9).
+A carrier parked with one input high while en is high holds one switch on. vdd_pa then drives 94 mA through half a winding at tt (187 mA with both inputs high, `make idle-states`, commit 7808afa, before the package), and the next edge releases the stored current as a drain spike that the design review puts at 7 to 9 V, above the 5.0 V limit (doc/design_review.rst, R1). With en low or with both inputs low, both gates are held low by the pre-driver, and the gates' own pull-downs hold them low while vdd is absent. The driver bench drops en and raises it again while the carrier runs, and the drain peaks at 3.47 V around those edges at tt (CI, commit 6237e7e).
 
 Power-down and wake-up
 ----------------------
@@ -789,7 +789,7 @@ The sequencer (rtl/skitra_seq.sv) passes wake through a two-flop synchroniser on
 
 .. image:: wake_tt.png
 
-The wake bench runs the whole circuit on transistors behind the package, with the sequencer's RTL in Icarus through d_cosim, and ref_clk at 38.4 MHz from a 50 Ω source: rst_n is pulsed, wake rises, standby runs with no carrier until vdet_ref has been read, a burst at code 7 is cut by wake falling 3 ns before a ref_clk edge, the carrier stops with both inputs low, ref_clk stops on the first edge after ready falls, and the run continues for 1.5 µs in power-down. Figures from CI, commit 3d522f9, pair and bank extracted. The plot is the wake bench at tt from `make wake-plot` on commit 3d522f9, package included.
+The wake bench runs the whole circuit on transistors behind the package, with the sequencer's RTL in Icarus through d_cosim, and ref_clk at 38.4 MHz from a 50 Ω source: rst_n is pulsed, wake rises, standby runs with no carrier until vdet_ref has been read, a burst at code 7 is cut by wake falling 3 ns before a ref_clk edge, the carrier stops with both inputs low, ref_clk stops on the first edge after ready falls, and the run continues for 1.5 µs in power-down. Figures from CI, commit 6237e7e, pair and bank extracted. The plot is the wake bench at tt from `make wake-plot` on commit 3d522f9, package included.
 
 .. list-table::
    :header-rows: 1
@@ -873,67 +873,67 @@ Supply current of each pin in each mode at each locked corner, taken at the macr
      - 0.022 µA
      - 0.073 µA
      - 0.317 µA
-     - CI, commit 3d522f9
+     - CI, commit 6237e7e
    * - power-down at 85 °C, sequencer on vdd (Liberty estimate)
      - 0.164 µA
      - 0.164 µA
      - 0.030 µA
      - 0.254 µA
-     - CI, commit 3d522f9
+     - CI, commit 6237e7e
    * - power-down at 85 °C, vdd_pa
      - 0.011 µA
      - 0.011 µA
      - 0.024 µA
      - 0.054 µA
-     - CI, commit 3d522f9
+     - CI, commit 6237e7e
    * - power-down at 85 °C, total
      - 0.197 µA
      - 0.197 µA
      - 0.127 µA
      - 0.625 µA
-     - CI, commit 3d522f9
+     - CI, commit 6237e7e
    * - power-down at 85 °C, die with bias_on and drive_on open, vdd and vdd_pa
      - 0.033 µA
      - 0.033 µA
      - 0.097 µA
      - 0.370 µA
-     - CI, commit 3d522f9
+     - CI, commit 6237e7e
    * - standby, vdd
      - 0.350 mA
      - 0.303 mA
      - 0.476 mA
      - 0.650 mA
-     - CI, commit 3d522f9
+     - CI, commit 6237e7e
    * - standby, vdd_pa
      - 7.2 nA
      - −1.0 nA
      - −2.8 nA
      - 1.7 nA
-     - CI, commit 3d522f9
+     - CI, commit 6237e7e
    * - normal at the fused code, vdd
      - 24.2 mA
      - 23.4 mA
      - 27.7 mA
      - 30.8 mA
-     - CI, commit 3d522f9
+     - CI, commit 6237e7e
    * - normal at the fused code, vdd_pa
      - 21.3 mA
      - 21.2 mA
      - 25.1 mA
      - 30.1 mA
-     - CI, commit 3d522f9
+     - CI, commit 6237e7e
    * - trim mode at code 7, vdd
      - 1.53 mA
      - 1.43 mA
      - 1.87 mA
      - 2.27 mA
-     - CI, commit 3d522f9
+     - CI, commit 6237e7e
    * - trim mode at code 7, vdd_pa
      - 2.00 mA
      - 2.02 mA
      - 2.82 mA
      - 3.89 mA
-     - CI, commit 3d522f9
+     - CI, commit 6237e7e
    * - a pulled-down pin (en) held at vdd, at 85 °C
      - 14.0 µA
      - 14.0 µA
@@ -943,7 +943,7 @@ Supply current of each pin in each mode at each locked corner, taken at the macr
 
 The die with open enables draws the same current as the die in power-down to within 1 nA, less the sequencer, whose domain is taken to be off. The vdd_pa current in standby is below the resolution of the mean over the standby window and comes out at a few nA of either sign. The sequencer's part of the power-down current is a Liberty estimate: the run synthesises the RTL in its own folder onto sky130_fd_sc_hd, takes the hd Liberty corner of the same process nearest in temperature and supply (at 85 °C: ss_100C_1v60, tt_100C_1v80 and ff_100C_1v95) and sums the cells' leakage. It is not a simulation of the cells, and the wake and pd benches print a note under their figures that says so and names the Liberty file. Each pulled-down pin is a res_high_po of about 100 kΩ to vss, so a pin held high draws 14 to 21 µA at 85 °C, two orders above the power-down current. The power-down rows hold en, tmode, bias_on and drive_on low.
 
-The sequencer is hardened apart from the macro by the stock OpenROAD flow on sky130hd (flow bench, CI, commit 3d522f9). The slacks and violations come from its routed layout, timed with the hd Liberty corners, and the checks from the seq bench on the RTL in Icarus. Its routed block is 33 cells:
+The sequencer is hardened apart from the macro by the stock OpenROAD flow on sky130hd (flow bench, CI, commit 6237e7e). The slacks and violations come from its routed layout, timed with the hd Liberty corners, and the checks from the seq bench on the RTL in Icarus. Its routed block is 33 cells:
 
 .. list-table::
    :header-rows: 1
@@ -976,7 +976,7 @@ The tank is trimmed once at test, in trim mode. The pair's gates are held low, a
 
 .. image:: trim_balance.png
 
-The upper plot gives the difference against code at each corner, with its crossing dashed, and the lower plot the zero-phase resonance error of each code, with the ±3 % band shaded. The stars mark the code fused. Source: trim-mode bench at every code and both frequencies and tank bench at every code, extracted, `make trim-records`, commit a48e04c, before the package (doc/runs/trim_records_*.txt). In the table below the crossing of the whole record comes from that run. The zero-phase code, the code fused, its resonance error and the slope of the difference come from the trim bench in CI, commit 3d522f9, where the slope is fitted to the transistors' readings at the fused code and its neighbours.
+The upper plot gives the difference against code at each corner, with its crossing dashed, and the lower plot the zero-phase resonance error of each code, with the ±3 % band shaded. The stars mark the code fused. Source: trim-mode bench at every code and both frequencies and tank bench at every code, extracted, `make trim-records`, commit a48e04c, before the package (doc/runs/trim_records_*.txt). In the table below the crossing of the whole record comes from that run. The zero-phase code, the code fused, its resonance error and the slope of the difference come from the trim bench in CI, commit 6237e7e, where the slope is fitted to the transistors' readings at the fused code and its neighbours.
 
 .. list-table::
    :header-rows: 1
@@ -1017,7 +1017,7 @@ The upper plot gives the difference against code at each corner, with its crossi
      - 12
      - 3.24 mV a code
 
-The crossing lies 0.42 to 0.58 codes above the zero-phase code at these corners. Over every code, both frequencies and the four corners the readings lie between 9.2 mV (ss hot, code 15, 1.89 GHz) and 90.5 mV (ff cold, code 7, 1.89 GHz), and the pair's gates stay below 6.1 mV. At tt and code 7 rfout carries 172 mV at 1.71 GHz and 177 mV at 1.89 GHz, and the readings are 45.5 and 46.9 mV (`make trim-records`, commit a48e04c, before the package). With the package the trim bench reads 45.4 and 46.6 mV there, and the model's crossing lies 0.41 to 0.56 codes above the zero-phase code. The trimmode bench at 1.8 GHz and codes 0, 7 and 15 reads 11.4 mV (ss hot, code 15) to 84.1 mV (ff cold, code 7), with the pair's gates below 5.3 mV (rows trim_reading and trim_gates_low, CI, commit 3d522f9). The difference is not monotonic far from its crossing at ff cold, where it dips by 0.20 mV from code 0 to code 1, which the tester accepts.
+The crossing lies 0.42 to 0.58 codes above the zero-phase code at these corners. Over every code, both frequencies and the four corners the readings lie between 9.2 mV (ss hot, code 15, 1.89 GHz) and 90.5 mV (ff cold, code 7, 1.89 GHz), and the pair's gates stay below 6.1 mV. At tt and code 7 rfout carries 172 mV at 1.71 GHz and 177 mV at 1.89 GHz, and the readings are 45.5 and 46.9 mV (`make trim-records`, commit a48e04c, before the package). With the package the trim bench reads 45.4 and 46.6 mV there, and the model's crossing lies 0.41 to 0.56 codes above the zero-phase code. The trimmode bench at 1.8 GHz and codes 0, 7 and 15 reads 11.4 mV (ss hot, code 15) to 84.1 mV (ff cold, code 7), with the pair's gates below 5.3 mV (rows trim_reading and trim_gates_low, CI, commit 6237e7e). The difference is not monotonic far from its crossing at ff cold, where it dips by 0.20 mV from code 0 to code 1, which the tester accepts.
 
 Record
 ~~~~~~
@@ -1052,7 +1052,7 @@ A zero-phase code beyond the range but within 2 % fuses the end code.
 Test time
 ~~~~~~~~~
 
-A die takes 32 readings. The trim-mode bench starts each reading from rest with the carrier at its frequency, and averages vdet and vdet_ref over carrier cycles 45 to 54 (26 to 32 ns at 1.71 GHz). How much earlier the reading settles was not simulated. The detector's attack from −12 to 12 dBm is 3.16 ns at tt and 4.35 ns at ss hot into 10 pF (detector bench, schematic, CI, commit 3d522f9). The tester script takes 0.3 s on one record (`time python3 -m skitra.tester tests/cases/trim_tt.csv` on the project's build machine), most of it Python's start-up. The time that the tester needs to set each code and frequency and to measure two DC voltages depends on the tester and is not given here, and neither is the time to blow the fuses.
+A die takes 32 readings. The trim-mode bench starts each reading from rest with the carrier at its frequency, and averages vdet and vdet_ref over carrier cycles 45 to 54 (26 to 32 ns at 1.71 GHz). How much earlier the reading settles was not simulated. The detector's attack from −12 to 12 dBm is 3.16 ns at tt and 4.35 ns at ss hot into 10 pF (detector bench, schematic, CI, commit 6237e7e). The tester script takes 0.3 s on one record (`time python3 -m skitra.tester tests/cases/trim_tt.csv` on the project's build machine), most of it Python's start-up. The time that the tester needs to set each code and frequency and to measure two DC voltages depends on the tester and is not given here, and neither is the time to blow the fuses.
 
 Detector
 --------
@@ -1137,7 +1137,7 @@ The level on the horizontal axis is the power that the source delivers into the 
      - 1.49 V (ss cold)
      - schematic
 
-Every figure in both tables comes from `make bench-corners`, commit 7808afa, before the package and before the detector gained its power-down switches (doc/runs/detector_corners.txt). The detector bench has no package. Its run at the four corners in CI on commit 3d522f9, schematic, gives an attack of 3.16 ns at tt and 4.35 ns at ss hot, a rise of 0.404 V at tt and 0.385 V at ss hot, vdet_ref of 0.339, 0.388 and 0.452 V at tt from −20 to 85 °C, and the same conversion errors to 0.01 dB. The conversion error is the largest difference between the power that a reading converts to through the curve taken at tt and 25 °C (skitra/tables/detector_curve.csv) and the delivered power, from 4 to 12 dBm. The specification's stretch goal is 1.5 dB across temperature. The replica cancels most of the drift with temperature: from −20 to 85 °C at tt vdet_ref rises by 113 mV, while the reading at 12 dBm falls by 28 mV.
+Every figure in both tables comes from `make bench-corners`, commit 7808afa, before the package and before the detector gained its power-down switches (doc/runs/detector_corners.txt). The detector bench has no package. Its run at the four corners in CI on commit 6237e7e, schematic, gives an attack of 3.16 ns at tt and 4.35 ns at ss hot, a rise of 0.404 V at tt and 0.385 V at ss hot, vdet_ref of 0.339, 0.388 and 0.452 V at tt from −20 to 85 °C, and the same conversion errors to 0.01 dB. The conversion error is the largest difference between the power that a reading converts to through the curve taken at tt and 25 °C (skitra/tables/detector_curve.csv) and the delivered power, from 4 to 12 dBm. The specification's stretch goal is 1.5 dB across temperature. The replica cancels most of the drift with temperature: from −20 to 85 °C at tt vdet_ref rises by 113 mV, while the reading at 12 dBm falls by 28 mV.
 
 Layout
 ------

@@ -20,7 +20,7 @@ In trim mode the pair's gates are held low and a small current-steering pair (in
 
 ## Results
 
-`bash .ci/run` in a fresh clone of commit 3d522f9, with an empty HOME, passed in 621 s (10 min 22 s): pytest 484 passed, and `signoff run` ended with SIGNOFF PASS on core and on skitra, with an empty pending list. The table gives each row's worst value over its corners and samples, as that run's sign-off table gave it (signoff writes the table under build/, which is not kept); every figure of every run is in doc/runs/ci_skitra.txt (`make ci-record`). Every whole-driver bench runs behind the package model (benches/package.spice) with the macro's own decoupling, and the 50 Ω load sits between rfout and rfout_ret. The pair and the bank come from their extracted layout (parallel fingers merged), every other block from its schematic, the sequencer from its RTL in Icarus between hd buffer cells, and the flow's slacks and violations from the sequencer's routed layout.
+`bash .ci/run` in a fresh clone of commit 6237e7e, with an empty HOME, passed in 705 s (11 min 46 s) and exited 0: pytest 484 passed, and `signoff run` ended with SIGNOFF PASS on core and on skitra, with an empty pending list. The table gives each row's worst value over its corners and samples, as that run's sign-off table gave it (signoff writes the table under build/, which is not kept); every figure of every run is in doc/runs/ci_skitra.txt (`make ci-record`). Every whole-driver bench runs behind the package model (benches/package.spice) with the macro's own decoupling, and the 50 Ω load sits between rfout and rfout_ret. The pair and the bank come from their extracted layout (parallel fingers merged), every other block from its schematic, the sequencer from its RTL in Icarus between hd buffer cells, and the flow's slacks and violations from the sequencer's routed layout.
 
 | row | figure | worst | where | limit |
 |---|---|---|---|---|
@@ -30,7 +30,7 @@ In trim mode the pair's gates are held low and a small current-steering pair (in
 | vd_peak | peak drain voltage, whole run | 4.25 V | ff cold | at most 5.0 V |
 | fres_error | resonance error at the fused code | 0.69 % | ss cold | at most 3 % |
 | supply_power | all supplies after trim | 80.1 mW | tt | at most 90 mW |
-| model_agreement | model against transistors | 0.127 dB | ss cold | at most 0.5 dB |
+| model_agreement | model against transistors | 0.124 dB | ss cold | at most 0.5 dB |
 | pd_current | power-down current after the wake run | 0.20 µA | ss hot | at most 1 µA |
 | pd_current_hot | power-down current at 85 °C, the worse of a die in power-down and a die with bias_on and drive_on left open | 0.63 µA | ff cold corner at 85 °C | at most 10 µA |
 | wake_settle | vdet_ref at ready against standby | 0.082 mV | ff cold | at most 2 mV |
@@ -45,7 +45,7 @@ In trim mode the pair's gates are held low and a small current-steering pair (in
 | setup_fast, hold_fast | flow, ff_n40C_1v95, 5 % derate | 3.81 ns, 0.157 ns | | at least 0 |
 | route_violations, antenna_violations | flow | 0, 0 | | 0 |
 
-The other rows (trim-mode gates and reading, gate crossing, reach of the bank, detector stress and rise, idle current, MSB node, trim crossing and template, the mismatch rows) were met as well; doc/datasheet.rst gives every figure at every corner, and doc/design_review.rst the findings that each row covers. The planted faults were each caught: pair width (function_typ, 2.95 dBm at tt), injector ratio (trim_reading, 0.53 to 3.32 mV), synchronous clear of the sequencer (logic_reset, 18 unknown outputs), and bank bit 2 in the core configuration (LVS). Of the run's time, skitra's spec check took 260 s and its faults 102 s, core's spec check 224 s, pytest 25 s.
+The other rows (trim-mode gates and reading, gate crossing, reach of the bank, detector stress and rise, idle current, MSB node, trim crossing and template, the mismatch rows) were met as well; doc/datasheet.rst gives every figure at every corner, and doc/design_review.rst the findings that each row covers. The planted faults were each caught: pair width (function_typ, 2.95 dBm at tt), injector ratio (trim_reading, 0.53 to 3.32 mV), synchronous clear of the sequencer (logic_reset, 18 unknown outputs), and bank bit 2 in the core configuration (LVS). Of the run's time, skitra's spec check took 254 s and its faults 113 s, core's spec check 290 s, pytest 36 s. A run on the commit before, which differed only in the model's reference bench, passed in 621 s with the same rows met; its figures differ only in the model's parameters and in the fourth digit of a few wake figures.
 
 The wake plot below is the wake bench at tt (`make wake-plot`, commit 3d522f9, package included): wake rises, bias_on follows after the synchroniser, vdet_ref settles, drive_on and ready rise on the 18th ref_clk edge, and a burst is cut by wake falling, after which ref_clk stops and the macro rests in power-down until the current is read at the end.
 
@@ -53,7 +53,7 @@ The wake plot below is the wake bench at tt (`make wake-plot`, commit 3d522f9, p
 
 ## Model
 
-The driver model (skitra/model.py, doc/model.rst) gives output power, drain efficiency, third harmonic, drain peak and detector output against code at a corner, and the trim-mode record that the tester trims. In normal mode each drain is a half-sine clamped at zero by its switch, whose mean the winding holds at Veff = Vpa − I·Ron, into the tank formed by the transformer calculator's network and the tank bench's AC run at each code. The pair's effective on-resistance, transition loss and transition time come from a transient of the pre-driver and the pair into a reference tank tuned to 1.8 GHz at the same corner (benches/pairref.sp). The trim bench builds the model at every corner and sample, and writes its table against code beside the record. Over every code and corner its output power lies within 0.5 dB of the driver bench's, pair and bank extracted (`make model-gaps` on commit df011e7, from `make model-compare` on c0ef679 and `make driver-sweep` on 7a013f4, all before the package and the decoupling). With them, at the fused codes, it lies within 0.127 dB (row model_agreement, CI on commit 3d522f9).
+The driver model (skitra/model.py, doc/model.rst) gives output power, drain efficiency, third harmonic, drain peak and detector output against code at a corner, and the trim-mode record that the tester trims. In normal mode each drain is a half-sine clamped at zero by its switch, whose mean the winding holds at Veff = Vpa − I·Ron, into the tank formed by the transformer calculator's network and the tank bench's AC run at each code. The pair's effective on-resistance, transition loss and transition time come from a transient of the pre-driver and the pair into a reference tank tuned to 1.8 GHz at the same corner (benches/pairref.sp). The trim bench builds the model at every corner and sample, and writes its table against code beside the record. Over every code and corner its output power lies within 0.5 dB of the driver bench's, pair and bank extracted (`make model-gaps` on commit df011e7, from `make model-compare` on c0ef679 and `make driver-sweep` on 7a013f4, all before the package and the decoupling). With them, at the fused codes, it lies within 0.124 dB (row model_agreement, CI on commit 6237e7e).
 
 ## Operation
 

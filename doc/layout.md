@@ -64,7 +64,7 @@ Most of the pair's drain capacitance is the sideways coupling between neighbouri
 
 ## Extracted against schematic
 
-The whole driver simulates the extracted netlists of both cells (their layout and extracted keys in signoff/skitra.toml, see Merged extraction), with the routes outside the core as estimated loads in spice/skitra_wires.spice. The schematic column is the same driver with the core's wiring as estimated loads instead (spice/skitra_wires.spice before the layout keys were set). Both are at tt, code 7, from `signoff sim signoff/skitra.toml driver --corner tt --samples 0 --at code=7` and `signoff sim signoff/skitra.toml tank --corner tt --at code=7` on commit 96fd590, before the unit MIM and the fixed MIM were resized (doc/design_failures.rst). With the cells as drawn today, and before the package and the macro's decoupling entered the benches, the extracted driver gave 11.87 dBm, 51.7 %, −32.6 dBc and 3.69 V at tt and code 7, with the zero-phase resonance at 1.8003 GHz and the common-mode resonance at 3.36 GHz (`make driver-codes`, `make tank-reach`, commit 7808afa). With the package it gives 11.92 dBm, 51.6 %, −38.2 dBc and 3.64 V there, with the resonances at 1.8003 and 3.37 GHz (CI on commit 3d522f9, doc/runs/ci_skitra.txt). No schematic column was rerun on the cells as drawn today.
+The whole driver simulates the extracted netlists of both cells (their layout and extracted keys in signoff/skitra.toml, see Merged extraction), with the routes outside the core as estimated loads in spice/skitra_wires.spice. The schematic column is the same driver with the core's wiring as estimated loads instead (spice/skitra_wires.spice before the layout keys were set). Both are at tt, code 7, from `signoff sim signoff/skitra.toml driver --corner tt --samples 0 --at code=7` and `signoff sim signoff/skitra.toml tank --corner tt --at code=7` on commit 96fd590, before the unit MIM and the fixed MIM were resized (doc/design_failures.rst). With the cells as drawn today, and before the package and the macro's decoupling entered the benches, the extracted driver gave 11.87 dBm, 51.7 %, −32.6 dBc and 3.69 V at tt and code 7, with the zero-phase resonance at 1.8003 GHz and the common-mode resonance at 3.36 GHz (`make driver-codes`, `make tank-reach`, commit 7808afa). With the package it gives 11.92 dBm, 51.6 %, −38.2 dBc and 3.64 V there, with the resonances at 1.8003 and 3.37 GHz (CI on commit 6237e7e, doc/runs/ci_skitra.txt). No schematic column was rerun on the cells as drawn today.
 
 | figure | schematic | extracted core |
 |---|---|---|
