@@ -137,7 +137,7 @@ The first wake deck gated an always-running 1.8 GHz carrier, as the driver deck 
 
 Two decoupling units a supply dipped past the targets at ff cold
 -----------------------------------------------------------------
-With two decoupling units on each supply (225 pF of MOS capacitance a supply, 96 pF of it behind 3 Ω) and the package in the decks, the trim bench at ff cold (code 12) gave excursions at the macro of −90.1 mV on vdd and −126.9 mV on vdd_pa, against design targets of ±90 mV and ±120 mV. The dips come at the burst's start and at en rising while the carrier runs, where the pre-driver's and the drains' currents step by about 30 mA each into the bonds' 0.75 nH and the board capacitor's 0.4 nH. Variants of the driver deck at ff cold and code 12 (scratch `signoff sim` runs, not kept) gave −96.9 and −128.1 mV with no damping resistor (and overshoots of +83.7 and +102.3 mV against +57.9 and +76.5 mV), and −89.5 and −124.6 mV with the damping resistor halved. The dip follows the capacitance, not the damping, so each supply now has three units (340 pF, 145 pF of it damped), which gives −68.6 and −86.4 mV there. The cost is area: six units hold about 84,000 µm² of gate, against the plan's 25,000 µm² for 200 pF, and MIM over the MOS capacitors is left to the drawing.
+With two decoupling units on each supply (225 pF of MOS capacitance a supply, 96 pF of it behind 3 Ω) and the package in the decks, the trim bench at ff cold (code 12, a scratch `signoff sim` of the tree before commit aa2fe72, schematic with the pair and bank extracted, not kept) gave excursions at the macro of −90.1 mV on vdd and −126.9 mV on vdd_pa, against design targets of ±90 mV and ±120 mV. The dips come at the burst's start and at en rising while the carrier runs, where the pre-driver's and the drains' currents step by about 30 mA each into the bonds' 0.75 nH and the board capacitor's 0.4 nH. Variants of the driver deck at ff cold and code 12 (scratch `signoff sim` runs, not kept) gave −96.9 and −128.1 mV with no damping resistor (and overshoots of +83.7 and +102.3 mV against +57.9 and +76.5 mV), and −89.5 and −124.6 mV with the damping resistor halved. The dip follows the capacitance, not the damping, so each supply now has three units (340 pF, 145 pF of it damped), which gives −68.6 and −86.4 mV there (trim bench at ff cold, CI on commit 6237e7e, doc/runs/ci_skitra.txt). The cost is area: six units hold about 84,000 µm² of gate, against the plan's 25,000 µm² for 200 pF, and MIM over the MOS capacitors is left to the drawing.
 
 Idle current read on the bonds' ring
 ------------------------------------

@@ -22,7 +22,7 @@ xdecap_dd3 vdd vss skitra_decap
 xdecap_pa1 vdd_pa vss skitra_decap
 xdecap_pa2 vdd_pa vss skitra_decap
 xdecap_pa3 vdd_pa vss skitra_decap
-* mim on vdd_pa against the 2f0 centre-tap current
+* 20 pF of mim on vdd_pa against the 2f0 centre-tap current, two 70 um plates
 xcpa1 vdd_pa vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xcpa2 vdd_pa vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 

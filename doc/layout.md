@@ -89,7 +89,7 @@ Fingers of equal width and length on the same nets become one device with m equa
 | skitra_pair | 202 | 3 (two switches, the dummies) | 577 fF |
 | skitra_bank | 334 | 39 (eight switches, the dummies, 30 MIM units) | 1048 fF |
 
-The wall time of the decks at ss hot, one run at a time, is given below from `make deck-times` (doc/runs/deck_times.txt, commit 69f8efa with uncommitted changes to the benches and the circuit). The finger-by-finger runs use signoff/skitra.toml without its `extracted` keys. The driver's figures agree to every printed digit at tt and at ss hot, code 7, and the wake bench's output power agrees within 0.001 dB.
+The wall time of the decks at ss hot, one run at a time, is given below from `make deck-times` (doc/runs/deck_times.txt, commit 69f8efa with uncommitted changes to the benches and the circuit, the package in place and two decoupling units a supply, schematic with the pair and bank extracted). The finger-by-finger runs use signoff/skitra.toml without its `extracted` keys. The driver's figures agree to every printed digit at ss hot, code 7 (and at tt in a scratch run of the same tree, not kept), and the wake bench's output power agrees within 0.001 dB.
 
 | deck at ss hot | finger by finger | merged |
 |---|---|---|
