@@ -20,7 +20,7 @@ In trim mode the pair's gates are held low and a small current-steering pair (in
 
 ## Results
 
-`bash .ci/run` in a fresh clone of commit 6237e7e, with an empty HOME, passed in 705 s (11 min 46 s) and exited 0: pytest 484 passed, and `signoff run` ended with SIGNOFF PASS on core and on skitra, with an empty pending list. The table gives each row's worst value over its corners and samples, as that run's sign-off table gave it (signoff writes the table under build/, which is not kept); every figure of every run is in doc/runs/ci_skitra.txt (`make ci-record`). Every whole-driver bench runs behind the package model (benches/package.spice) with the macro's own decoupling, and the 50 Ω load sits between rfout and rfout_ret. The pair and the bank come from their extracted layout (parallel fingers merged), every other block from its schematic, the sequencer from its RTL in Icarus between hd buffer cells, and the flow's slacks and violations from the sequencer's routed layout.
+`bash .ci/run` in a fresh clone of commit 6237e7e, with an empty HOME, passed in 705 s (11 min 46 s) and exited 0 (a run on e5625f5, which changed only comments and docs since, passed in 754 s with a clone that had nothing beside it): pytest 484 passed, and `signoff run` ended with SIGNOFF PASS on core and on skitra, with an empty pending list. The table gives each row's worst value over its corners and samples, as that run's sign-off table gave it (signoff writes the table under build/, which is not kept); every figure of every run is in doc/runs/ci_skitra.txt (`make ci-record`). Every whole-driver bench runs behind the package model (benches/package.spice) with the macro's own decoupling, and the 50 Ω load sits between rfout and rfout_ret. The pair and the bank come from their extracted layout (parallel fingers merged), every other block from its schematic, the sequencer from its RTL in Icarus between hd buffer cells, and the flow's slacks and violations from the sequencer's routed layout.
 
 | row | figure | worst | where | limit |
 |---|---|---|---|---|
