@@ -17,7 +17,7 @@ xpredrv rfin_p rfin_n en tmode drive_on gp gn ip in trim vdd 0 skitra_predrv
 xpair dp dn gp gn 0 skitra_pair
 xinj dp dn ip in trim vdd 0 skitra_inj
 xxfmr dp dn vdd_pa rfout 0 skitra_xfmr kh={kh} lscale={lscale}
-xwires gp gn dp dn vdd_pa rfout 0 skitra_wires
+xwires gp gn ip in dp dn vdd_pa rfout 0 skitra_wires
 
 * reference tank: ideal capacitance from each drain in place of the bank and fixed mim
 crefp dp 0 {cref}
@@ -25,8 +25,6 @@ crefn dn 0 {cref}
 rload rfout 0 50
 
 * decoupling as in the macro, three units a supply
-xcpa1 vdd_pa 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-xcpa2 vdd_pa 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xdecap_pa1 vdd_pa 0 skitra_decap
 xdecap_pa2 vdd_pa 0 skitra_decap
 xdecap_pa3 vdd_pa 0 skitra_decap

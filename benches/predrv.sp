@@ -4,6 +4,7 @@ skitra predrv: pre-driver into the switching pair, 1.8 GHz
 .param en_level=1
 .param en_source_ohm=1k
 .param drive_on_level=1
+.include spice/skitra_wires.spice
 
 * supplies
 vsupply vdd 0 {vdd}
@@ -29,7 +30,7 @@ xdut rfin_p rfin_n en tmode drive_on gp gn ip in trim vdd 0 skitra_predrv
 xpair dp dn gp gn 0 skitra_pair
 rdp vdd_pa dp 130
 rdn vdd_pa dn 130
-xwires gp gn dp dn vdd_pa 0 0 skitra_wires
+xwires gp gn ip in dp dn vdd_pa 0 0 skitra_wires
 
 * injector steering gates as the tap's load, and its trim inverter
 xinj_p dp ip inj_tail 0 sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 nf=12 ad=24 as=28 pd=69.6 ps=81.2
@@ -67,6 +68,10 @@ echo gp_rise_ps = $&gp_rise_ps
 echo gp_fall_ps = $&gp_fall_ps
 echo gn_rise_ps = $&gn_rise_ps
 echo gn_fall_ps = $&gn_fall_ps
+let edge_max_ps = max(max(gp_rise_ps, gp_fall_ps), max(gn_rise_ps, gn_fall_ps))
+let skew_ps = max(abs(gp_rise_ps - gn_rise_ps), abs(gp_fall_ps - gn_fall_ps))
+echo edge_max_ps = $&edge_max_ps
+echo skew_ps = $&skew_ps
 
 meas tran supply_current avg i(vsupply) from=$&window_start to=$&window_end
 let predrv_mw = -1e3*supply*supply_current

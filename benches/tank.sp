@@ -3,6 +3,8 @@ skitra tank: impedance at the drains with the pair and the injector off
 .param kh=0.55
 .include spice/skitra_core.spice
 .include spice/skitra_rf.spice
+.include spice/skitra_xfmr.spice
+.include spice/skitra_wires.spice
 
 xdut rfin_p rfin_n en tmode trim0 trim1 trim2 trim3 bias_on drive_on rfout rfout_ret vdet vdet_ref vdd vdd_pa 0 skitra_rf kh={kh} lscale={lscale}
 

@@ -142,3 +142,19 @@ With two decoupling units on each supply (225 pF of MOS capacitance a supply, 96
 Idle current read on the bonds' ring
 ------------------------------------
 The first driver deck with the package read idle current 6 to 12 ns after the carrier stopped and gave 0.17 mA at tt, seven times the figure with ideal supplies. The reading was the ring of the supply bonds with the decoupling (about 250 MHz, decaying with a time constant near 3 ns), averaged over less than two periods, not a current drawn at rest. The deck now runs 28 ns past the stop and reads the last 5 ns, and the figure fails when a run ends less than 25 ns after the stop. The figure is 0.013 mA at tt and 0.016 mA at ff cold, code 7 (`signoff sim` of the driver bench on the circuit of commit 37114f1, not kept).
+
+Pre-driver gate wiring slowed the edges
+---------------------------------------
+The first drawing of skitra_predrv put 215 fF of wiring on each gate output, against the 10 fF that spice/skitra_wires.spice estimated for the route to the pair, and its edges were 6.8 % (rise) and 10.4 % (fall) slower than the schematic's at tt (scratch runs of the predrv bench on Magic's extraction, not kept). gp's met3 exit crossed the full met2 of the top vdd rail, and drain bands covered the whole height of the last stage's pfet fingers. The rail under the exit is now met1 only, each drain band covers only the top 2.6 µm of its fingers, and the exit is 40 µm wide, which brought gp to 180 fF. The rest is the sideways coupling between the 112 pfet fingers' strips. The edges are now 4.5 to 10 % slower than the schematic's, 59.4 ps at worst (ss hot) against the 70 ps bound of row predrv_edges.
+
+Detector bias resistor high in pieces
+-------------------------------------
+The 40 µm bias resistor does not fit the detector's 36 µm height, so it is drawn as straight pieces in series. Four pieces of 10 µm gave 414 µA of detector current at tt against 440 µA (scratch extraction run, not kept), because each extra pair of heads adds about 0.9 kΩ in the kit's model. The schematic now holds four pieces of 9.25 µm (39.78 kΩ at tt against 39.82 kΩ for one 40 µm piece), drawn as they are typed.
+
+Magic's merged netlist named inner nets by position
+---------------------------------------------------
+The merged extraction of the models configuration came from Magic's own `ext2spice merge`, which names each unlabelled net after its position (a_12415_2040#). The pair and the bank have no inner nets, but the pre-driver has twenty, and the benches probe inner nets of the detector (xdet.sense, xdet.hold), so the merged pre-driver could not be named as its schematic and layout/extract.py stopped. The merge now works on signoff's own extraction of each cell, which is already matched to the schematic and named as it, and merges parallel devices in layout/extract.py.
+
+First time steps of the whole-driver runs
+-----------------------------------------
+With every block drawn, three of the whole-driver runs in signoff/skitra.toml stopped with "Timestep too small" at their first time steps (trimmode at ff cold and code 0, the trim bench's trimmode run at ff cold and code 12, the driver at ss hot and code 15, first `signoff run signoff/skitra.toml` of the uncommitted tree of this revision, not kept). No net of any merged cell lacks a DC path, and the same runs passed when any one cell was put back to its schematic, so the failure is a marginal Newton convergence rather than a broken net. signoff/skitra.toml now sets `rshunt=1e13`, 0.18 pA a node at 1.8 V (a few nA over the macro, against the 0.2 µA of the power-down rows), with which all three runs pass.

@@ -1,52 +1,25 @@
 #!/usr/bin/env python3
-"""Extracts skitra_pair and skitra_bank with Magic, parallel fingers merged, into build/extracted_merged/{cell}.spice."""
+"""Merges the parallel fingers of each drawn cell's extraction into build/extracted_merged/{cell}.spice."""
 
 import argparse
-import os
 import pathlib
 import re
 import subprocess
 import sys
 
-CELLS = ("skitra_pair", "skitra_bank")
-MERGE = "conservative"
-RCFILE = "sky130A/libs.tech/magic/sky130A.magicrc"
+CELLS = ("skitra_pair", "skitra_bank", "skitra_predrv", "skitra_inj", "skitra_det", "skitra_bank_bias", "skitra_decap",
+         "skitra_tank")
+RESISTOR_WIDTH = re.compile(r"res_\w+_\dp\d+$")
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CONFIG = "signoff/core.toml"
 TIMEOUT_S = 600
+JUNCTION = ("ad", "as", "pd", "ps")
 
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?", re.IGNORECASE)
 SCALE = {
     None: 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3,
     "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18,
 }
-
-# the magic script runs inside catch, so any tcl error ends it with a non-zero exit
-SCRIPT = """\
-if {{[catch {{
-    gds read {gds}
-    if {{[lsearch -exact [cellname list allcells] {cell}] < 0}} {{
-        error "no cell {cell} in {gds}"
-    }}
-    load {cell}
-    select top cell
-    extract do capacitance
-    extract do coupling
-    extract no resistance
-    extract all
-    ext2spice format ngspice
-    ext2spice scale off
-    ext2spice hierarchy off
-    ext2spice subcircuit top on
-    ext2spice global off
-    ext2spice cthresh 0
-    ext2spice rthresh infinite
-    ext2spice merge {merge}
-    ext2spice -o {netlist}
-}} message]}} {{
-    puts stderr "magic: $message"
-    exit 1
-}}
-exit 0
-"""
 
 
 class ExtractionError(Exception):
@@ -106,7 +79,7 @@ def schematic_nets(text, cell):
     raise ExtractionError(f"no complete .subckt {cell} in the schematic")
 
 
-def parse_magic(text, cell):
+def parse_extraction(text, cell):
     """Devices as (nodes, model, params) and capacitors as (net, net, farads)."""
     devices = []
     capacitors = []
@@ -134,8 +107,10 @@ def parse_magic(text, cell):
                 number(value)
                 params.append((key, value))
             keys = {key.lower() for key, _ in params}
-            if not {"w", "l"} <= keys:
-                raise ExtractionError(f"device without w and l: {line}")
+            # a res_high_po of one of the kit's widths carries the width in its model's name
+            needed = {"l"} if RESISTOR_WIDTH.search(positional[-1]) else {"w", "l"}
+            if not needed <= keys:
+                raise ExtractionError(f"device without {' and '.join(sorted(needed))}: {line}")
             devices.append((positional[:-1], positional[-1], params))
         elif keyword.startswith("c"):
             if len(tokens) != 4:
@@ -150,6 +125,41 @@ def parse_magic(text, cell):
     return devices, capacitors
 
 
+def merge(devices):
+    """Parallel devices as one instance with m, their junction areas and perimeters averaged."""
+    groups = {}
+    for nodes, model, params in devices:
+        values = {key.lower(): value for key, value in params}
+        count = number(values.pop("m", "1"))
+        values.pop("mult", None)
+        junction = {key: number(values.pop(key)) * count for key in JUNCTION if key in values}
+        if "fet" in model:
+            drain, gate, source, body = nodes
+            terminals = (tuple(sorted((drain, source))), gate, body)
+        else:
+            terminals = tuple(nodes)
+        key = (model, terminals, tuple(sorted(values.items())))
+        if key not in groups:
+            groups[key] = [nodes, model, values, 0.0, dict.fromkeys(junction, 0.0)]
+        group = groups[key]
+        group[3] += count
+        # a finger turned the other way has its drain where the first one has its source
+        flipped = "fet" in model and nodes[0] != group[0][0]
+        for name, value in junction.items():
+            if flipped:
+                name = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}[name]
+            group[4][name] += value
+
+    merged = []
+    for nodes, model, values, count, junction in groups.values():
+        params = list(values.items())
+        params += [(name, f"{total / count:.6g}") for name, total in junction.items()]
+        if count != 1:
+            params.append(("m", f"{count:g}"))
+        merged.append((nodes, model, params))
+    return merged
+
+
 def device_line(index, nodes, model, params):
     words = [f"X{index}", *nodes, model]
     for key, value in params:
@@ -157,8 +167,10 @@ def device_line(index, nodes, model, params):
             count = number(value)
             if count < 1 or count != int(count):
                 raise ExtractionError(f"multiplier {value} is not a whole number")
+            words.append(f"m={int(count)}")
             # an instance with m takes one mismatch draw, so mult sets the kit's sigma to the whole device's area
-            words += [f"m={int(count)}", f"mult={int(count)}"]
+            if "fet" in model:
+                words.append(f"mult={int(count)}")
         else:
             words.append(f"{key}={value}")
     return " ".join(words)
@@ -166,22 +178,31 @@ def device_line(index, nodes, model, params):
 
 def rewrite(text, cell, ports, nets):
     """Magic's netlist as the schematic's subcircuit: its port order, its net names."""
-    devices, capacitors = parse_magic(text, cell)
+    devices, capacitors = parse_extraction(text, cell)
+    devices = merge(devices)
 
     used = set()
     for nodes, _, _ in devices:
         used.update(nodes)
     for first, second, _ in capacitors:
         used.update((first, second))
-    strangers = sorted(used - set(nets))
-    if strangers:
-        raise ExtractionError(f"{cell}: nets not in the schematic: {' '.join(strangers)}")
+    # joints between the straight pieces of a resistor are the only nets the schematic may lack
+    joints = {}
+    for net in sorted(used - set(nets)):
+        touching = [model for nodes, model, _ in devices if net in nodes]
+        if not touching or not all("res_" in model for model in touching):
+            raise ExtractionError(f"{cell}: net not in the schematic: {net}")
+        joints[net] = f"joint{len(joints)}"
+    if joints:
+        devices = [([joints.get(node, node) for node in nodes], model, params) for nodes, model, params in devices]
+        capacitors = [(joints.get(first, first), joints.get(second, second), value)
+                      for first, second, value in capacitors]
     missing = [port for port in ports if port not in used]
     if missing:
         raise ExtractionError(f"{cell}: ports not in the extraction: {' '.join(missing)}")
 
     lines = [
-        f"* {cell}, extracted by Magic with parallel devices merged (ext2spice merge {MERGE})",
+        f"* {cell}, generated by layout/extract.py from signoff's extraction, parallel devices merged",
         f".subckt {cell} {' '.join(ports)}",
     ]
     lines += [device_line(index, *device) for index, device in enumerate(devices)]
@@ -200,62 +221,46 @@ def wiring_ff(text):
     return total * 1e15
 
 
-def run_magic(cell, gds, work, rcfile):
-    """Magic's merged netlist, and how many devices it merged away."""
-    if not gds.is_file() or gds.stat().st_size == 0:
-        raise ExtractionError(f"missing layout {gds}")
-    if not rcfile.is_file():
-        raise ExtractionError(f"missing magic rc file {rcfile}")
-    work.mkdir(parents=True, exist_ok=True)
-    netlist = work / f"{cell}.magic.spice"
-    netlist.unlink(missing_ok=True)
-    script = work / f"{cell}.tcl"
-    script.write_text(SCRIPT.format(gds=gds.resolve(), cell=cell, merge=MERGE, netlist=netlist.name))
-
-    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), script.name]
-    result = subprocess.run(command, cwd=work, stdin=subprocess.DEVNULL, capture_output=True,
-                            text=True, timeout=TIMEOUT_S)
-    log = result.stdout + result.stderr
-    (work / f"{cell}.log").write_text(log)
-    errors = [line for line in log.splitlines() if "error" in line.lower() or line.startswith("magic:")]
-    if result.returncode != 0 or errors:
-        detail = "\n".join(errors) or result.stderr.strip() or f"exit {result.returncode}"
-        raise ExtractionError(f"magic failed on {cell} (log in {work / (cell + '.log')}):\n{detail}")
-    if not netlist.is_file() or netlist.stat().st_size == 0:
-        raise ExtractionError(f"magic wrote no netlist for {cell}")
-
-    merged = sum(int(count) for count in re.findall(r"Devs merged:\s*(\d+)", log))
-    return netlist.read_text(), merged
+def run_signoff(cells, folder):
+    """signoff's extraction of each cell, matched to its schematic and named as it."""
+    command = ["signoff", "extract", CONFIG, *cells]
+    result = subprocess.run(command, cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True,
+                            timeout=TIMEOUT_S)
+    if result.returncode != 0:
+        raise ExtractionError(f"signoff extract failed:\n{result.stdout}{result.stderr}")
+    texts = {}
+    for cell in cells:
+        netlist = folder / f"{cell}.spice"
+        if not netlist.is_file() or netlist.stat().st_size == 0:
+            raise ExtractionError(f"signoff extract wrote no netlist for {cell}")
+        texts[cell] = netlist.read_text()
+    return texts
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("cells", nargs="*", default=CELLS)
-    parser.add_argument("--gds", type=pathlib.Path, default=pathlib.Path("build/gds"))
+    parser.add_argument("--extracted", type=pathlib.Path, default=pathlib.Path("build/extracted"))
     parser.add_argument("--out", type=pathlib.Path, default=pathlib.Path("build/extracted_merged"))
     parser.add_argument("--schematics", type=pathlib.Path, default=pathlib.Path("spice"))
     args = parser.parse_args()
 
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        sys.exit("extract: PDK_ROOT is not set")
-    rcfile = pathlib.Path(pdk_root) / RCFILE
-
     args.out.mkdir(parents=True, exist_ok=True)
     try:
+        # a failed run must not leave the last good netlists behind
         for cell in args.cells:
-            # a failed run must not leave the last good netlist behind
-            target = args.out / f"{cell}.spice"
-            target.unlink(missing_ok=True)
-
+            (args.out / f"{cell}.spice").unlink(missing_ok=True)
+            (args.extracted / f"{cell}.spice").unlink(missing_ok=True)
+        texts = run_signoff(args.cells, args.extracted)
+        for cell in args.cells:
             ports, nets = schematic_nets((args.schematics / f"{cell}.spice").read_text(), cell)
-            text, merged = run_magic(cell, args.gds / f"{cell}.gds", args.out / "magic", rcfile)
-            netlist = rewrite(text, cell, ports, nets)
-            target.write_text(netlist)
+            netlist = rewrite(texts[cell], cell, ports, nets)
+            (args.out / f"{cell}.spice").write_text(netlist)
 
+            found = sum(1 for line in statements(texts[cell]) if line[0] in "Xx")
             devices = sum(1 for line in statements(netlist) if line.startswith("X"))
-            print(f"{cell}: {devices + merged} devices merged to {devices}, "
-                  f"{wiring_ff(netlist):.0f} fF of wiring, {target}")
+            print(f"{cell}: {found} devices merged to {devices}, "
+                  f"{wiring_ff(netlist):.0f} fF of wiring, {args.out / (cell + '.spice')}")
     except (ExtractionError, OSError, subprocess.TimeoutExpired) as error:
         sys.exit(f"extract: {error}")
 

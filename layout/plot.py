@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draws the GDS of skitra_pair and skitra_bank as small PNG pictures for doc/."""
+"""Draws the GDS of each drawn cell as a small PNG picture for doc/."""
 
 import pathlib
 import sys
@@ -15,6 +15,7 @@ from matplotlib.patches import Patch  # noqa: E402
 # drawn from the bottom up; cuts and implants are left out
 STYLE = [
     ("hvi", (75, 20), "none", "#999999"),
+    ("nwell", (64, 20), "none", "#8d6e63"),
     ("diff", (65, 20), "#4caf50", None),
     ("tap", (65, 44), "#424242", None),
     ("poly", (66, 20), "#e53935", None),
@@ -88,10 +89,22 @@ def plot(gds, png, zoom_width=None, width_inches=8.0):
     plt.close(figure)
 
 
+# cell, picture, width of the zoomed left end
+PICTURES = [
+    ("skitra_pair", "layout_pair.png", 36.0),
+    ("skitra_bank", "layout_bank.png", None),
+    ("skitra_predrv", "layout_predrv.png", 60.0),
+    ("skitra_inj", "layout_inj.png", None),
+    ("skitra_det", "layout_det.png", None),
+    ("skitra_bank_bias", "layout_bank_bias.png", 30.0),
+    ("skitra_decap", "layout_decap.png", None),
+    ("skitra_tank", "layout_tank.png", None),
+]
+
+
 def main(gds_folder="build/gds", doc="doc"):
-    plot(pathlib.Path(gds_folder) / "skitra_pair.gds", pathlib.Path(doc) / "layout_pair.png",
-         zoom_width=36.0)
-    plot(pathlib.Path(gds_folder) / "skitra_bank.gds", pathlib.Path(doc) / "layout_bank.png")
+    for cell, png, zoom in PICTURES:
+        plot(pathlib.Path(gds_folder) / f"{cell}.gds", pathlib.Path(doc) / png, zoom_width=zoom)
 
 
 if __name__ == "__main__":

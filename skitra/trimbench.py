@@ -19,7 +19,7 @@ import numpy as np
 from skitra import detector, measure, model, post, tester
 
 ROOT = Path(__file__).resolve().parent.parent
-BLOCKS = ["skitra_predrv", "skitra_pair", "skitra_bank", "skitra_bank_bias", "skitra_inj", "skitra_det", "skitra_decap",
+BLOCKS = ["skitra_predrv", "skitra_pair", "skitra_bank", "skitra_bank_bias", "skitra_inj", "skitra_det", "skitra_decap", "skitra_tank",
           "skitra_xfmr", "skitra_wires"]
 # the levels above the blocks, and the package of the whole-driver decks
 LEVELS = [ROOT / "spice" / "skitra_core.spice", ROOT / "spice" / "skitra_rf.spice", ROOT / "benches" / "package.spice"]

@@ -7,14 +7,10 @@ xbank dp dn trim0 trim1 trim2 trim3 swp0 swp1 swp2 swp3 swn0 swn1 swn2 swn3 vss 
 xbias trim0 trim1 trim2 trim3 swp0 swp1 swp2 swp3 swn0 swn1 swn2 swn3 vdd vss skitra_bank_bias
 xinj dp dn ip in trim vdd vss skitra_inj
 xdet rfout vdet vdet_ref bias_on vdd vss skitra_det
-xwires gp gn dp dn vdd_pa rfout vss skitra_wires
+xtank dp dn vss skitra_tank
+xwires gp gn ip in dp dn vdd_pa rfout vss skitra_wires
 
-* fixed tank from each drain to vss, about 0.15 pF each, the rest of 0.89 pF after the bank halves
-* single-ended rather than across, so the common-mode resonance sits near 3.36 GHz, where h3 is lowest
-xcsep dp vss sky130_fd_pr__cap_mim_m3_1 w=8.52 l=8.52
-xcsen dn vss sky130_fd_pr__cap_mim_m3_1 w=8.52 l=8.52
-
-* decoupling, three units a supply: 340 pF, 145 pF of it damped
+* decoupling, three units a supply: 340 pF of mos, 145 pF of it damped, and 115 pF of mim over it
 * two units a supply let both rails dip past their targets at the burst's start at ff cold
 xdecap_dd1 vdd vss skitra_decap
 xdecap_dd2 vdd vss skitra_decap
@@ -22,9 +18,6 @@ xdecap_dd3 vdd vss skitra_decap
 xdecap_pa1 vdd_pa vss skitra_decap
 xdecap_pa2 vdd_pa vss skitra_decap
 xdecap_pa3 vdd_pa vss skitra_decap
-* 20 pF of mim on vdd_pa against the 2f0 centre-tap current, two 70 um plates
-xcpa1 vdd_pa vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-xcpa2 vdd_pa vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * sequencer outputs held low while its domain is off or unreset, about 100 kohm as on en and tmode
 xbias_on_pulldown bias_on vss vss sky130_fd_pr__res_high_po w=0.35 l=100

@@ -16,4 +16,7 @@ xdamped2 vss damp vss vss sky130_fd_pr__nfet_01v8 w=1005 l=2 nf=67 ad=255 as=255
 xdamped3 vss damp vss vss sky130_fd_pr__nfet_01v8 w=1005 l=2 nf=67 ad=255 as=255 pd=1054 ps=1054
 * 48 ohm/sq poly, 8 squares wide
 xdamp supply damp sky130_fd_pr__res_generic_po w=8 l=1
+
+* mim over the mos capacitors, 30 units under 30 um a side filling the tile, about 38 pF
+xmim supply vss sky130_fd_pr__cap_mim_m3_1 w=27.15 l=23.565 m=30
 .ends skitra_decap

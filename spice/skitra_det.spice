@@ -7,7 +7,8 @@ xoff_p bias_off bias_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as
 
 * input divider
 * 150 fF over 59 fF puts 0.67 of rfout on the diode and loads rfout with 50 fF
-xcin rfout sense sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+* top plate on sense, as in the replica, so that cin's bottom plate loads rfout and not sense
+xcin sense rfout sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 xcdiv sense vss sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
 * switches that sit off in power-down are at l 0.18, which leaks about 0.1 na/um at ff and 85 c
 * against 30 na/um at l 0.15; 40 um is about 0.1 kohm, which holds the attack under 5 ns at ss hot
@@ -48,8 +49,12 @@ xvdet_off_ref vdet_ref bias_off vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.
 
 * bias reference, switched at its top; w 12 at l 0.18 drops under 10 mv at 20 ua
 xbias_switch bias_top bias_off vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.18 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-* 41 kohm, about 20 uA at tt
-xrbias bias_top bias vss sky130_fd_pr__res_high_po w=0.35 l=40
+* 41 kohm, about 20 uA at tt, in four straight pieces: 9.25 um each has the
+* resistance of one 40 um piece once the three extra heads are counted
+xrbias_a bias_top bias_mid1 vss sky130_fd_pr__res_high_po w=0.35 l=9.25
+xrbias_b bias_mid1 bias_mid2 vss sky130_fd_pr__res_high_po w=0.35 l=9.25
+xrbias_c bias_mid2 bias_mid3 vss sky130_fd_pr__res_high_po w=0.35 l=9.25
+xrbias_d bias_mid3 bias vss sky130_fd_pr__res_high_po w=0.35 l=9.25
 * diode, w 20 at l 1: near threshold at 20 ua, mirrors into the bleeds and tails
 xmbias bias bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
 * 0.45 pf holds the bias against rf coupled through the tails

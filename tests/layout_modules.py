@@ -1,7 +1,9 @@
 import importlib.util
 import pathlib
+import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "layout"))
 
 
 def load(name):

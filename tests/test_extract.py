@@ -1,6 +1,3 @@
-import os
-import pathlib
-
 import pytest
 
 from layout_modules import ROOT, load
@@ -11,9 +8,8 @@ core = load("core")
 PORTS = ["dp", "dn", "gp", "gn", "vss"]
 
 MAGIC = """\
-* NGSPICE file created from skitra_pair.ext - technology: sky130A
-
-.subckt skitra_pair
+* skitra_pair, extracted by Magic
+.subckt skitra_pair dp dn gp gn vss
 X0 vss gn dn vss sky130_fd_pr__nfet_g5v0d10v5 ad=2 pd=10.4 as=2 ps=10.4 w=10 l=0.5 M=100
 X1 vss gp dp vss sky130_fd_pr__nfet_g5v0d10v5 ad=2 pd=10.4 as=2 ps=10.4
 + w=10 l=0.5 M=100
@@ -21,6 +17,17 @@ X2 vss vss vss vss sky130_fd_pr__nfet_g5v0d10v5 ad=4 pd=20.8 as=412 ps=2.1424k w
 C0 dp gp 45.2093f
 C1 gn gp 0
 C2 dp vss 0.13283p $ **FLOATING
+.ends
+"""
+
+# two fingers of one switch, the second turned round, and a finger of another width
+FINGERS = """\
+.subckt cell d g s
+X0 d g s s sky130_fd_pr__nfet_01v8 ad=1 as=3 pd=2 ps=6 w=5 l=0.15
+X1 s g d s sky130_fd_pr__nfet_01v8 ad=5 as=1 pd=10 ps=2 w=5 l=0.15
+X2 d g s s sky130_fd_pr__nfet_01v8 ad=1 as=1 pd=2 ps=2 w=4 l=0.15
+X3 d joint_a s sky130_fd_pr__res_high_po_0p35 l=10
+X4 joint_a s s sky130_fd_pr__res_high_po_0p35 l=10
 .ends
 """
 
@@ -80,8 +87,36 @@ def test_rewrite_multiplier_carries_mismatch_area():
     devices = [line.split() for line in lines(rewritten()) if line.startswith("X")]
     assert devices[0][-2:] == ["m=100", "mult=100"]
     assert devices[1][1:5] == ["vss", "gp", "dp", "vss"]
-    assert devices[1][-4:] == ["w=10", "l=0.5", "m=100", "mult=100"]
+    assert devices[1][-2:] == ["m=100", "mult=100"]
     assert not any(word.lower().startswith(("m=", "mult=")) for word in devices[2])
+
+
+def merged_fingers(text=FINGERS):
+    netlist = extract.rewrite(text, "cell", ["d", "g", "s"], {"d", "g", "s"})
+    return {words[0]: words[1:] for words in (line.split() for line in lines(netlist)) if words[0].startswith("X")}
+
+
+def test_fingers_merge_with_their_junctions():
+    devices = merged_fingers()
+    assert len(devices) == 4
+    first = devices["X0"]
+    assert first[:5] == ["d", "g", "s", "s", "sky130_fd_pr__nfet_01v8"]
+    params = dict(word.split("=") for word in first[5:])
+    # the turned finger's source area belongs to the first finger's drain
+    assert (params["ad"], params["as"], params["pd"], params["ps"]) == ("1", "4", "2", "8")
+    assert (params["m"], params["mult"]) == ("2", "2")
+    assert dict(word.split("=") for word in devices["X1"][5:])["w"] == "4"
+
+
+def test_resistor_joints_named_in_order():
+    devices = merged_fingers()
+    assert devices["X2"][:3] == ["d", "joint0", "s"]
+    assert devices["X3"][:3] == ["joint0", "s", "s"]
+
+
+def test_stray_net_on_a_transistor_fails():
+    with pytest.raises(extract.ExtractionError, match="joint_b"):
+        merged_fingers(FINGERS.replace("X2 d g s s", "X2 d g joint_b s"))
 
 
 def test_rewrite_capacitors_in_farads():
@@ -114,19 +149,9 @@ def test_netlist_without_devices_fails():
         rewritten(".subckt skitra_pair\nC0 dp gp 1f\n.ends\n")
 
 
-def test_missing_layout_fails(tmp_path):
-    with pytest.raises(extract.ExtractionError, match="missing layout"):
-        extract.run_magic("skitra_pair", tmp_path / "skitra_pair.gds", tmp_path / "magic", tmp_path / "rc")
-
-
-def test_magic_error_fails(tmp_path):
-    core.write([core.draw_pair()], tmp_path / "gds")
-    gds = tmp_path / "gds" / "skitra_pair.gds"
-    renamed = gds.with_name("skitra_bank.gds")
-    gds.rename(renamed)
-    rcfile = pathlib.Path(os.environ["PDK_ROOT"]) / extract.RCFILE
-    with pytest.raises(extract.ExtractionError, match="no cell skitra_bank"):
-        extract.run_magic("skitra_bank", renamed, tmp_path / "magic", rcfile)
+def test_unknown_cell_fails(tmp_path):
+    with pytest.raises(extract.ExtractionError, match="signoff extract failed"):
+        extract.run_signoff(["nokit_cell"], tmp_path)
 
 
 def schematic_devices(cell):
@@ -139,11 +164,11 @@ def schematic_devices(cell):
     return devices
 
 
-def test_merged_pair_from_magic(tmp_path):
-    core.write([core.draw_pair()], tmp_path / "gds")
-    rcfile = pathlib.Path(os.environ["PDK_ROOT"]) / extract.RCFILE
-    text, merged = extract.run_magic("skitra_pair", tmp_path / "gds" / "skitra_pair.gds", tmp_path / "magic", rcfile)
-    netlist = extract.rewrite(text, "skitra_pair", PORTS, set(PORTS))
+def test_merged_pair_from_signoff(tmp_path):
+    # the same drawing that make layout writes
+    core.write([core.draw_pair()], ROOT / "build" / "gds")
+    texts = extract.run_signoff(["skitra_pair"], ROOT / "build" / "extracted")
+    netlist = extract.rewrite(texts["skitra_pair"], "skitra_pair", PORTS, set(PORTS))
 
     switches = {}
     for line in lines(netlist):
@@ -153,7 +178,6 @@ def test_merged_pair_from_magic(tmp_path):
             drain = ({words[1], words[3]} - {"vss"}).pop()
             switches[(drain, words[2])] = params
     assert sum(1 for line in lines(netlist) if line.startswith("X")) == 3
-    assert merged == 199
 
     # each switch's whole width and drain area, as in the schematic
     for key, schematic in schematic_devices("skitra_pair").items():
@@ -162,3 +186,10 @@ def test_merged_pair_from_magic(tmp_path):
         assert params["mult"] == params["m"]
         assert float(params["w"]) * count == pytest.approx(float(schematic["w"]))
         assert float(params["ad"]) * count == pytest.approx(float(schematic["ad"]))
+
+
+def test_mim_units_merge_without_mult():
+    text = ".subckt cell a b\nX0 a b sky130_fd_pr__cap_mim_m3_1 w=6 l=6\nX1 a b sky130_fd_pr__cap_mim_m3_1 w=6 l=6\n.ends\n"
+    netlist = extract.rewrite(text, "cell", ["a", "b"], {"a", "b"})
+    (device,) = [line for line in lines(netlist) if line.startswith("X")]
+    assert device.split()[-1] == "m=2"
