@@ -158,3 +158,7 @@ The merged extraction of the models configuration came from Magic's own `ext2spi
 First time steps of the whole-driver runs
 -----------------------------------------
 With every block drawn, three of the whole-driver runs in signoff/skitra.toml stopped with "Timestep too small" at their first time steps (trimmode at ff cold and code 0, the trim bench's trimmode run at ff cold and code 12, the driver at ss hot and code 15, first `signoff run signoff/skitra.toml` of the uncommitted tree of this revision, not kept). No net of any merged cell lacks a DC path, and the same runs passed when any one cell was put back to its schematic, so the failure is a marginal Newton convergence rather than a broken net. signoff/skitra.toml now sets `rshunt=1e13`, 0.18 pA a node at 1.8 V (a few nA over the macro, against the 0.2 µA of the power-down rows), with which all three runs pass.
+
+Trim-mode taps slowed by the drawn pre-driver at ss cold
+--------------------------------------------------------
+With the pre-driver drawn, the trim bench at ss cold read 26.5 mV at 1.71 GHz and 24.3 mV at 1.89 GHz at the fused code 3, where the schematic had read 27.4 and 28.6 mV, so the transistors' balance crossed at code 1.56 against the model's 3.62 and row trim_crossing failed with 2.06 codes (CI on commit 1564005, not kept). Putting the pre-driver alone back to its schematic restored 28.4 mV at 1.89 GHz, and removing the 20 fF route estimates of ip and in moved the readings by only 0.5 mV (scratch trimmode runs at ss cold, code 3, not kept). The tap NANDs (4 µm, one finger) drove the tap inverters' 40 µm of gate with the drawn wiring too slowly at ss cold, so the injected current fell with frequency, which the model does not hold. The tap NANDs are now 8 µm in two fingers, which reads 29.5 and 31.1 mV there.

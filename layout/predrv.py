@@ -405,7 +405,7 @@ def draw_chain(d, side):
     d.side_rect(side, "met3", abs(x) - 0.3, box[1] - 0.2, inner + 0.1, box[3] + 0.2)
 
     # tap: nand of rfin and trim, then its inverter out to the edge
-    columns, spine = nand(d, side, [TAP_GATE["b"], TAP_GATE["a"]], (4.0, 0.15, 1), (4.0, 0.15, 1))
+    columns, spine = nand(d, side, [TAP_GATE["b"], TAP_GATE["a"]], (4.0, 0.15, 2), (4.0, 0.15, 2))
     column_pad(d, side, TAP_GATE["b"], *columns[0], TRACK_Y["trim"])
     column_pad(d, side, TAP_GATE["a"], *columns[1], TRACK_Y["rfin"])
     p, n, out = inverter(d, side, TAP_INV, (5.0, 0.18, 6), (5.0, 0.15, 2))

@@ -51,10 +51,12 @@ xstage3_p_p gp stage3_p vdd vdd sky130_fd_pr__pfet_01v8 w=560 l=0.18 nf=112 ad=1
 xgp_pulldown gp vss vss sky130_fd_pr__res_high_po w=0.35 l=54
 
 * ip tap, trim mode only, into about 0.12 pF of injector gate
-xtap_p_na tap_p rfin_p tap_p_stack vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=2 as=2 pd=9 ps=9
-xtap_p_nb tap_p_stack trim vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=2 as=2 pd=9 ps=9
-xtap_p_pa tap_p rfin_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=2 as=2 pd=9 ps=9
-xtap_p_pb tap_p trim vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=2 as=2 pd=9 ps=9
+* nand 8 um: at 4 um the drawn tap's edges at ss cold cut the injection at the upper trim
+* frequency and moved the trim balance by two codes
+xtap_p_na tap_p rfin_p tap_p_stack vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xtap_p_nb tap_p_stack trim vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xtap_p_pa tap_p rfin_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xtap_p_pb tap_p trim vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 * pfet 30 um at l 0.18 for the drive of 24 um at l 0.15
 xtap_inv_p_n ip tap_p vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.5 as=5 pd=11 ps=22
 xtap_inv_p_p ip tap_p vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.18 nf=6 ad=7.5 as=10 pd=33 ps=44
@@ -79,10 +81,12 @@ xstage3_n_p gn stage3_n vdd vdd sky130_fd_pr__pfet_01v8 w=560 l=0.18 nf=112 ad=1
 xgn_pulldown gn vss vss sky130_fd_pr__res_high_po w=0.35 l=54
 
 * in tap, trim mode only, into about 0.12 pF of injector gate
-xtap_n_na tap_n rfin_n tap_n_stack vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=2 as=2 pd=9 ps=9
-xtap_n_nb tap_n_stack trim vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=2 as=2 pd=9 ps=9
-xtap_n_pa tap_n rfin_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=2 as=2 pd=9 ps=9
-xtap_n_pb tap_n trim vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=2 as=2 pd=9 ps=9
+* nand 8 um: at 4 um the drawn tap's edges at ss cold cut the injection at the upper trim
+* frequency and moved the trim balance by two codes
+xtap_n_na tap_n rfin_n tap_n_stack vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xtap_n_nb tap_n_stack trim vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xtap_n_pa tap_n rfin_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xtap_n_pb tap_n trim vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 * pfet 30 um at l 0.18 for the drive of 24 um at l 0.15
 xtap_inv_n_n in tap_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.5 as=5 pd=11 ps=22
 xtap_inv_n_p in tap_n vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.18 nf=6 ad=7.5 as=10 pd=33 ps=44

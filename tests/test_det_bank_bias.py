@@ -3,9 +3,8 @@ import subprocess
 
 import pytest
 
-from layout_modules import ROOT, load
+from layout_modules import ROOT, boxes, load
 
-draw = load("draw")
 det = load("det")
 bank_bias = load("bank_bias")
 
@@ -26,18 +25,6 @@ rdp dp vss 1meg
 rdn dn vss 1meg
 .ends skitra_bank
 """
-
-
-def boxes(cell, layer, where=lambda box: True):
-    key = draw.LAYERS[layer]
-    found = set()
-    for polygon in cell.polygons:
-        if (polygon.layer, polygon.datatype) == key:
-            (x0, y0), (x1, y1) = polygon.bounding_box()
-            box = (round(x0, 3), round(y0, 3), round(x1, 3), round(y1, 3))
-            if where(box):
-                found.add(box)
-    return found
 
 
 def ports(cell):

@@ -1,5 +1,6 @@
 import pytest
 
+import layout_modules
 from layout_modules import load
 
 draw = load("draw")
@@ -7,13 +8,7 @@ devices = load("devices")
 
 
 def boxes(cell, layer):
-    key = draw.LAYERS[layer]
-    found = []
-    for polygon in cell.polygons:
-        if (polygon.layer, polygon.datatype) == key:
-            (x0, y0), (x1, y1) = polygon.bounding_box()
-            found.append((round(x0, 3), round(y0, 3), round(x1, 3), round(y1, 3)))
-    return sorted(found)
+    return sorted(layout_modules.boxes(cell, layer))
 
 
 def drawn(kind="nfet_01v8", bar="bottom", nf=3, w=2.0, l=0.15):

@@ -79,8 +79,8 @@ The project needs ngspice, the SKY130 kit under `$PDK_ROOT` (sky130A, with sky13
 | `python3 -m skitra.tester RECORD` | trims one die from its record (doc/datasheet.rst, Tester) |
 | `python3 -m skitra.trimbench template LOG` | writes the tester's template (skitra/tables/trim_template.csv) from the log of the trim bench at tt |
 | `make plots` | redraws doc/trim_balance.png, doc/detector_curve.png, doc/model_compare.png and doc/driver_sweep.png from the recorded runs |
-| `make layout` | draws skitra_pair and skitra_bank into build/gds/ and extracts them with parallel fingers merged into build/extracted_merged/ (doc/layout.md) |
-| `make layout-plots` | redraws doc/layout_pair.png and doc/layout_bank.png from the drawn cells |
+| `make layout` | draws every block of skitra_core into build/gds/ and extracts each with parallel devices merged into build/extracted_merged/ (doc/layout.md) |
+| `make layout-plots` | redraws the pictures of the drawn cells (doc/layout_*.png) |
 | `make rtl` | compiles the sequencer's RTL for d_cosim (build/rtl/skitra_seq.vvp) |
 | `make seq-layout` | runs the flow bench (the stock flow on skitra_seq at the slow and fast corners) and redraws doc/seq_layout.png |
 | `make wake-plot` | the wake bench at tt and doc/wake_tt.png |
@@ -96,9 +96,9 @@ The project needs ngspice, the SKY130 kit under `$PDK_ROOT` (sky130A, with sky13
 | spice/ | one subcircuit a file: skitra_predrv, skitra_pair, skitra_bank, skitra_bank_bias, skitra_inj, skitra_det, skitra_decap (a supply decoupling unit), skitra_core (the hard analog macro: those blocks, the fixed tank MIMs, the decoupling and the enables' pull-downs), skitra_xfmr (the lumped transformer, the only ideal elements), skitra_wires (estimated wire loads), skitra_rf (skitra_core with the transformer, the driver without its sequencer), skitra_seq (the sequencer's simulation view: its RTL through d_cosim between hd buffer cells) and the top level skitra |
 | rtl/ | skitra_seq.sv, the wake-up sequencer |
 | flow/ | the sequencer's flow configuration, constraints and report scripts |
-| benches/ | ngspice decks: driver, tank, predrv, detector, trimmode, idle, pairref (pre-driver and pair into the model's reference tank), wake, pd, decap_ac; the package model of every whole-driver deck (package.spice); configurations for recorded runs outside CI; the sequencer's testbench seq_tb.sv and its d_cosim wrapper |
+| benches/ | ngspice decks: driver, tank, predrv, detector, trimmode, idle, pairref (pre-driver and pair into the model's reference tank), wake, pd, decap_ac, and the block benches injector, bankbias and decap; the package model of every whole-driver deck (package.spice); configurations for recorded runs outside CI; the sequencer's testbench seq_tb.sv and its d_cosim wrapper |
 | skitra/ | Python: transformer calculator, measurements, bench figures, sequencer bench, flow bench, sequencer leakage from Liberty, detector curve, driver model, trim bench, trim tester and its records, recorded-run tables, sizing tables, plots |
-| layout/ | the gdstk script that draws skitra_pair and skitra_bank, the merged extraction for signoff/skitra.toml, and the script for their pictures |
+| layout/ | the gdstk scripts that draw each block (core.py writes them all), their shared drawing base (draw.py, devices.py), the merged extraction for signoff/skitra.toml, and the script for their pictures |
 | views/ | the integration views of skitra_core: a Verilog black box and an xschem symbol, each with the ports of its schematic in the same order |
 | signoff/ | the configurations (skitra for the driver, core for the drawn cells), the locked limits and the pending list |
 | tests/ | pytest; tests/cases/ holds the trim records, tests/faults/ the planted faults |
