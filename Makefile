@@ -222,28 +222,23 @@ driver-sweep: | $(RUNS)
 layout-plots: layout
 	$(PYTHON) layout/plot.py
 
-# driver and wake decks at ss_hot, pair and bank finger by finger (signoff/skitra.toml without its extracted keys)
-# against merged, one run at a time; the two runs of a deck follow each other so that both see the same circuit
+# driver and wake decks at ss_hot on every drawn cell merged, one run at a time; finger by finger the
+# driver deck alone ran past 15 minutes with every block drawn (doc/layout.md)
 DECK_TIMES := build/deck_times
 
 deck-times: layout rtl | $(RUNS)
 	mkdir -p $(DECK_TIMES)
-	sed '/^extracted = /d' signoff/skitra.toml > $(DECK_TIMES)/skitra.toml
 	out=$(RUNS)/deck_times.txt; \
 	echo "# recorded by make deck-times on commit $(COMMIT): signoff sim printouts at ss_hot, one run at a time," \
-	    "fingers from $(DECK_TIMES)/skitra.toml (signoff/skitra.toml without its extracted keys), merged from" \
-	    "signoff/skitra.toml, then the wall time of each run" > $$out; \
+	    "every drawn cell merged as signoff/skitra.toml gives it, then the wall time of each run" > $$out; \
 	: > $(DECK_TIMES)/times; \
 	for bench in driver wake; do \
 	    at=; if [ $$bench = driver ]; then at="--at code=7"; fi; \
-	    for extraction in fingers merged; do \
-	        config=signoff/skitra.toml; if [ $$extraction = fingers ]; then config=$(DECK_TIMES)/skitra.toml; fi; \
-	        echo "== $$bench, $$extraction" >> $$out; \
-	        start=$$(date +%s.%N); \
-	        signoff sim $$config $$bench --corner ss_hot --samples 0 $$at --out $(DECK_TIMES)/$$bench.$$extraction >> $$out; \
-	        end=$$(date +%s.%N); \
-	        echo "$$bench $$extraction $$start $$end" >> $(DECK_TIMES)/times; \
-	    done; \
+	    echo "== $$bench, merged" >> $$out; \
+	    start=$$(date +%s.%N); \
+	    signoff sim signoff/skitra.toml $$bench --corner ss_hot --samples 0 $$at --out $(DECK_TIMES)/$$bench.merged >> $$out; \
+	    end=$$(date +%s.%N); \
+	    echo "$$bench merged $$start $$end" >> $(DECK_TIMES)/times; \
 	done; \
 	awk 'BEGIN { print ""; print "deck    extraction  wall_s" } { printf "%-7s %-11s %.1f\n", $$1, $$2, $$4 - $$3 }' \
 	    $(DECK_TIMES)/times >> $$out; \

@@ -3,7 +3,7 @@ Crossing runs
 
 The locked corners pair slow transistors with high passives, low supplies and a long transformer, and fast transistors with the opposite. The specification's ranges also allow the crossings, so each block's shortest bench is run once at each of them before the corners count as closed. Slow and cold is the locked corner ss cold and runs in CI. The other crossings are defined in benches/crossings.toml, which includes signoff/skitra.toml and is kept outside signoff/ so that CI does not run it. `make crossings` runs them and writes the printout and its summary to doc/runs/crossings.txt.
 
-The runs on this page predate the package model (benches/package.spice), the macro's decoupling and the secondary's own return; the supplies were ideal sources behind 0.2 Ω. With them the figures at the fused codes rise by 0.02 dB in output power after trim at every locked corner (CI on commit 6237e7e against the CI record of commit 3cf4f94), and the runs are recorded again once the whole macro is drawn.
+The runs on this page predate the package model (benches/package.spice), the macro's decoupling and the secondary's own return; the supplies were ideal sources behind 0.2 Ω. With them the figures at the fused codes rise by 0.02 dB in output power after trim at every locked corner (CI on commit 6237e7e against the CI record of commit 3cf4f94), and the runs are recorded again once the whole macro is drawn. They also predate the drawing of the pre-driver, injector, detector, bank bias, decoupling and tank MIMs, which at the fused codes lowered the drain efficiency by 1.7 to 5.4 points and raised the third harmonic by 1.3 to 7.0 dB (CI on commit b149f21 against CI on commit 6237e7e, doc/datasheet.rst); these pages were not run again.
 
 .. list-table::
    :header-rows: 1

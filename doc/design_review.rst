@@ -163,7 +163,7 @@ The revision makes skitra_core the hard analog macro (pre-driver, pair, bank, ba
      - Extracting every block finger by finger would take the driver deck to 90 to 145 s and the wake deck to 18 to 29 minutes a corner, and CI past 30 minutes.
      - breaks the CI budget
      - signoff/skitra.toml simulates every drawn cell (pair, bank, pre-driver, injector, detector, bank bias, decoupling unit, tank MIMs) from an extraction with parallel devices merged (layout/extract.py, given as each cell's extracted netlist); signoff/core.toml keeps Magic's own, finger by finger, on benches of one block each.
-     - Recorded: `make deck-times` (doc/runs/deck_times.txt) with every block drawn, at ss hot: {DECK_TIMES}. CI: the whole .ci/run in a fresh clone, {CI_TIME} (see the README).
+     - Recorded: `make deck-times` (doc/runs/deck_times.txt) with every block drawn, at ss hot: driver deck 44.2 s and wake deck 55.2 s on every drawn cell merged, where the driver deck finger by finger ran past 15 minutes and was stopped (scratch run of the same target before it was cut to the merged runs, not kept). CI: the whole .ci/run in a fresh clone, 770 s on commit b149f21, of which the core configuration's benches took 303 s and the driver configuration's benches 268 s and its faults 132 s (see the README).
 
 Magic reads the GDS port labels as plain labels, so a LEF written without `port makeall` carries no pins. This belongs to the drawing of the top, where a test reads the LEF's pins against the schematic's ports. ff cold was run with the package before the decoupling was settled: the trim bench there first gave dips of −90.1 mV on vdd and −126.9 mV on vdd_pa, which led to three decoupling units a supply (doc/design_failures.rst), and the drain peak with the package is held by rows vd_peak and wake_vd_peak at every corner.
 

@@ -58,7 +58,7 @@ In trim mode the injector steers its tail current between the drains, a square w
 Agreement with the transistors
 ------------------------------
 
-The trim bench prints model_err_db, the magnitude of the model's output power minus the transistors' at the picked code, and the locked row model_agreement holds it to 0.5 dB at every corner (design target 0.3 dB). The table is from ``make model-compare`` on commit c0ef679 (doc/runs/model_compare.txt), with the pair and bank extracted on both sides: the model from block runs, the transistors from the driver deck. That run predates the package model and the macro's decoupling. With them, in CI on commit 6237e7e (doc/runs/ci_skitra.txt), model_err_db is 0.086 dB at tt, 0.116 dB at ss hot, 0.124 dB at ss cold and 0.073 dB at ff cold. The model keeps its load at the pads, between rfout and rfout_ret, as every deck does, and its reference run (benches/pairref.sp) keeps ideal supplies behind 0.2 Ω with the macro's decoupling. The transistors' drain peak is taken over the whole run with the carrier's start and stop, and the model's is the steady peak.
+The trim bench prints model_err_db, the magnitude of the model's output power minus the transistors' at the picked code, and the locked row model_agreement holds it to 0.5 dB at every corner (design target 0.3 dB). The table is from ``make model-compare`` on commit c0ef679 (doc/runs/model_compare.txt), with the pair and bank extracted on both sides: the model from block runs, the transistors from the driver deck. That run predates the package model and the macro's decoupling. With them and every block drawn, in CI on commit b149f21 (doc/runs/ci_skitra.txt), model_err_db is 0.082 dB at tt, 0.119 dB at ss hot, 0.129 dB at ss cold and 0.068 dB at ff cold. The model keeps its load at the pads, between rfout and rfout_ret, as every deck does, and its reference run (benches/pairref.sp) keeps ideal supplies behind 0.2 Ω with the macro's decoupling. The transistors' drain peak is taken over the whole run with the carrier's start and stop, and the model's is the steady peak.
 
 .. list-table::
    :header-rows: 1

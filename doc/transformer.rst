@@ -3,7 +3,7 @@ Transformer
 
 The transformer is a lumped model (spice/skitra_xfmr.spice) outside the drawn core. The primary is two halves of Lh = 4.5 nH/(1 + kh) each, coupled to each other at kh, so the differential primary stays at 9.0 nH for any kh. Each half couples to the 2.6 nH secondary with 1.83 nH of mutual inductance (k 0.756 across the whole primary), and series resistances give a Q of 14 at 1.8 GHz. Every inductance and resistance is scaled by the corner's lscale. The nominal coupling is kh 0.55, and the top level and the driver and tank benches take kh as a parameter.
 
-The runs on this page predate the package model (benches/package.spice), the macro's decoupling and the secondary's own return; the supplies were ideal sources behind 0.2 Ω. With them the figures at the fused codes rise by 0.02 dB in output power after trim at every locked corner (CI on commit 6237e7e against the CI record of commit 3cf4f94), and the runs are recorded again once the whole macro is drawn.
+The runs on this page predate the package model (benches/package.spice), the macro's decoupling and the secondary's own return; the supplies were ideal sources behind 0.2 Ω. With them the figures at the fused codes rise by 0.02 dB in output power after trim at every locked corner (CI on commit 6237e7e against the CI record of commit 3cf4f94), and the runs are recorded again once the whole macro is drawn. They also predate the drawing of the pre-driver, injector, detector, bank bias, decoupling and tank MIMs, which at the fused codes lowered the drain efficiency by 1.7 to 5.4 points and raised the third harmonic by 1.3 to 7.0 dB (CI on commit b149f21 against CI on commit 6237e7e, doc/datasheet.rst); these pages were not run again.
 
 Common-mode window
 ------------------

@@ -20,40 +20,40 @@ In trim mode the pair's gates are held low and a small current-steering pair (in
 
 ## Results
 
-`bash .ci/run` in a fresh clone of commit 6237e7e, with an empty HOME, passed in 705 s (11 min 46 s) and exited 0 (a run on e5625f5, which changed only comments and docs since, passed in 754 s with a clone that had nothing beside it): pytest 484 passed, and `signoff run` ended with SIGNOFF PASS on core and on skitra, with an empty pending list. The table gives each row's worst value over its corners and samples, as that run's sign-off table gave it (signoff writes the table under build/, which is not kept); every figure of every run is in doc/runs/ci_skitra.txt (`make ci-record`). Every whole-driver bench runs behind the package model (benches/package.spice) with the macro's own decoupling, and the 50 Ω load sits between rfout and rfout_ret. The pair and the bank come from their extracted layout (parallel fingers merged), every other block from its schematic, the sequencer from its RTL in Icarus between hd buffer cells, and the flow's slacks and violations from the sequencer's routed layout.
+`bash .ci/run` in a fresh clone of commit b149f21, with an empty HOME, passed in 770 s (12 min 50 s) and exited 0: pytest 516 passed, and `signoff run` ended with SIGNOFF PASS on core and on skitra, with an empty pending list. In the core configuration the 8 drawn cells passed DRC, LVS and extraction, 16 rows were met and 1 planted fault was caught, and in skitra 45 rows were met and 3 planted faults were caught. The table gives each skitra row's worst value over its corners and samples, as that run's sign-off table gave it (signoff writes the table under build/, which is not kept); every figure of every run is in doc/runs/ci_skitra.txt and doc/runs/ci_core.txt (`make ci-record`). Every block of the macro is drawn and simulated from its extracted layout, with parallel devices merged in skitra and finger by finger in core. The transformer is its lumped model, the wiring between the cells is still estimated, the sequencer comes from its RTL in Icarus between hd buffer cells, and the flow's slacks and violations from the sequencer's routed layout. Every whole-driver bench runs behind the package model (benches/package.spice) with the macro's own decoupling, and the 50 Ω load sits between rfout and rfout_ret.
 
 | row | figure | worst | where | limit |
 |---|---|---|---|---|
-| pout | output power after trim | 11.05 dBm | ss hot | at least 10 dBm |
-| drain_eff | drain efficiency after trim | 49.2 % | ff cold | at least 30 % |
-| h3 | third harmonic at the load | −35.1 dBc | ss hot | at most −25 dBc |
-| vd_peak | peak drain voltage, whole run | 4.25 V | ff cold | at most 5.0 V |
-| fres_error | resonance error at the fused code | 0.69 % | ss cold | at most 3 % |
-| supply_power | all supplies after trim | 80.1 mW | tt | at most 90 mW |
-| model_agreement | model against transistors | 0.124 dB | ss cold | at most 0.5 dB |
+| pout | output power after trim | 11.12 dBm | ss hot | at least 10 dBm |
+| drain_eff | drain efficiency after trim | 47.4 % | ff cold | at least 30 % |
+| h3 | third harmonic at the load | −29.0 dBc | ss cold | at most −25 dBc |
+| vd_peak | peak drain voltage, whole run | 4.31 V | ff cold | at most 5.0 V |
+| fres_error | resonance error at the fused code | 0.51 % | tt | at most 3 % |
+| supply_power | all supplies after trim | 85.4 mW | tt | at most 90 mW |
+| model_agreement | model against transistors | 0.129 dB | ss cold | at most 0.5 dB |
 | pd_current | power-down current after the wake run | 0.20 µA | ss hot | at most 1 µA |
 | pd_current_hot | power-down current at 85 °C, the worse of a die in power-down and a die with bias_on and drive_on left open | 0.63 µA | ff cold corner at 85 °C | at most 10 µA |
-| wake_settle | vdet_ref at ready against standby | 0.082 mV | ff cold | at most 2 mV |
-| wake_function | output power in the burst after wake-up, code 7 | 10.76 dBm | ss hot | at least 10 dBm |
-| wake_vd_peak | peak drain voltage over the wake run | 4.45 V | ff cold | at most 5.0 V |
-| h2_load | second harmonic at the load after trim | −68.2 dBc | ss cold | at most −40 dBc |
-| vdd_excursion | vdd at the macro against its idle value, whole driver run after trim | 68.6 mV | ff cold | at most 90 mV |
-| vdd_pa_excursion | vdd_pa at the macro against its idle value, whole driver run after trim | 86.4 mV | ff cold | at most 120 mV |
+| wake_settle | vdet_ref at ready against standby | 0.065 mV | ff cold | at most 2 mV |
+| wake_function | output power in the burst after wake-up, code 7 | 10.78 dBm | ss hot | at least 10 dBm |
+| wake_vd_peak | peak drain voltage over the wake run | 4.52 V | ff cold | at most 5.0 V |
+| h2_load | second harmonic at the load after trim | −71.2 dBc | ss cold | at most −40 dBc |
+| vdd_excursion | vdd at the macro against its idle value, whole driver run after trim | 60.8 mV | ff cold | at most 90 mV |
+| vdd_pa_excursion | vdd_pa at the macro against its idle value, whole driver run after trim | 67.9 mV | ff cold | at most 120 mV |
 | logic_bench, logic_checks, logic_reset | seq bench: failures, checks, unknown outputs | 0, 40133, 0 | | 0, at least 10000, 0 |
 | wake_cycles_min, wake_cycles_max | ref_clk edges from wake to ready | 18, 18 | | 18 to 19 |
 | setup_slow, hold_slow | flow, ss_n40C_1v60, 5 % derate | 3.27 ns, 0.644 ns | | at least 0 |
 | setup_fast, hold_fast | flow, ff_n40C_1v95, 5 % derate | 3.81 ns, 0.157 ns | | at least 0 |
 | route_violations, antenna_violations | flow | 0, 0 | | 0 |
 
-The other rows (trim-mode gates and reading, gate crossing, reach of the bank, detector stress and rise, idle current, MSB node, trim crossing and template, the mismatch rows) were met as well; doc/datasheet.rst gives every figure at every corner, and doc/design_review.rst the findings that each row covers. The planted faults were each caught: pair width (function_typ, 2.95 dBm at tt), injector ratio (trim_reading, 0.53 to 3.32 mV), synchronous clear of the sequencer (logic_reset, 18 unknown outputs), and bank bit 2 in the core configuration (LVS). Of the run's time, skitra's spec check took 254 s and its faults 113 s, core's spec check 290 s, pytest 36 s. A run on the commit before, which differed only in the model's reference bench, passed in 621 s with the same rows met; its figures differ only in the model's parameters and in the fourth digit of a few wake figures.
+The other rows were met as well: typical output power at code 7 (11.95 dBm at tt), trim-mode gates (6.5 mV at most) and reading (11.6 mV at least), gate crossing (1.38 V), reach of the bank (1.833 GHz at code 2, 1.774 GHz at code 13), detector stress (1.14, 1.29 and 1.50 V) and rise (0.373 V), idle current (0.015 mA), MSB node (−0.15 V), trim crossing (0.25 codes) and template (0.059 codes), and the mismatch rows (resonance error 0.50 to 0.52 %, 11.94 dBm, drain peak 3.71 to 3.74 V). The stretch rows give 49.9 % of drain efficiency at tt and a detector error of 0.77 dB (tt at 85 °C). doc/datasheet.rst gives every figure at every corner, doc/layout.md the rows of the core configuration, and doc/design_review.rst the findings that each row covers. The planted faults were each caught: pair width (function_typ), injector ratio (trim_reading), synchronous clear of the sequencer (logic_reset), and bank bit 2 in the core configuration (LVS). Of the run's time, core's spec check took 303 s and its DRC 50 s, skitra's spec check 268 s and its faults 132 s, and pytest 34 s.
 
-The wake plot below is the wake bench at tt (`make wake-plot`, commit 3d522f9, package included): wake rises, bias_on follows after the synchroniser, vdet_ref settles, drive_on and ready rise on the 18th ref_clk edge, and a burst is cut by wake falling, after which ref_clk stops and the macro rests in power-down until the current is read at the end.
+The wake plot below is the wake bench at tt (`make wake-plot`, commit 3d522f9, package included, before the drawing): wake rises, bias_on follows after the synchroniser, vdet_ref settles, drive_on and ready rise on the 18th ref_clk edge, and a burst is cut by wake falling, after which ref_clk stops and the macro rests in power-down until the current is read at the end.
 
 ![Wake run at tt: ref_clk, wake, bias_on, drive_on, ready, vdet_ref and the drains](doc/wake_tt.png)
 
 ## Model
 
-The driver model (skitra/model.py, doc/model.rst) gives output power, drain efficiency, third harmonic, drain peak and detector output against code at a corner, and the trim-mode record that the tester trims. In normal mode each drain is a half-sine clamped at zero by its switch, whose mean the winding holds at Veff = Vpa − I·Ron, into the tank formed by the transformer calculator's network and the tank bench's AC run at each code. The pair's effective on-resistance, transition loss and transition time come from a transient of the pre-driver and the pair into a reference tank tuned to 1.8 GHz at the same corner (benches/pairref.sp). The trim bench builds the model at every corner and sample, and writes its table against code beside the record. Over every code and corner its output power lies within 0.5 dB of the driver bench's, pair and bank extracted (`make model-gaps` on commit df011e7, from `make model-compare` on c0ef679 and `make driver-sweep` on 7a013f4, all before the package and the decoupling). With them, at the fused codes, it lies within 0.124 dB (row model_agreement, CI on commit 6237e7e).
+The driver model (skitra/model.py, doc/model.rst) gives output power, drain efficiency, third harmonic, drain peak and detector output against code at a corner, and the trim-mode record that the tester trims. In normal mode each drain is a half-sine clamped at zero by its switch, whose mean the winding holds at Veff = Vpa − I·Ron, into the tank formed by the transformer calculator's network and the tank bench's AC run at each code. The pair's effective on-resistance, transition loss and transition time come from a transient of the pre-driver and the pair into a reference tank tuned to 1.8 GHz at the same corner (benches/pairref.sp). The trim bench builds the model at every corner and sample, and writes its table against code beside the record. Over every code and corner its output power lies within 0.5 dB of the driver bench's, pair and bank extracted (`make model-gaps` on commit df011e7, from `make model-compare` on c0ef679 and `make driver-sweep` on 7a013f4, all before the package and the decoupling). With them, on the drawn macro at the fused codes, it lies within 0.129 dB (row model_agreement, CI on commit b149f21).
 
 ## Operation
 
@@ -85,9 +85,9 @@ The project needs ngspice, the SKY130 kit under `$PDK_ROOT` (sky130A, with sky13
 | `make seq-layout` | runs the flow bench (the stock flow on skitra_seq at the slow and fast corners) and redraws doc/seq_layout.png |
 | `make wake-plot` | the wake bench at tt and doc/wake_tt.png |
 | `make supply-currents` | power-down, held-high pin and trim-mode currents of each supply at each locked corner (doc/runs/supply_currents.txt) |
-| `make deck-times` | the driver and wake decks at ss hot with the pair and bank finger by finger and merged, with their wall times (doc/runs/deck_times.txt) |
+| `make deck-times` | the driver and wake decks at ss hot on every drawn cell merged, with their wall times (doc/runs/deck_times.txt) |
 | `make decap-ac`, `make decap-esr` | the decoupling unit's impedance with the non-quasi-static AC model and gate resistance, and the driver with that series resistance (doc/decoupling.rst) |
-| `make ci-record` | every figure of the last `signoff run signoff/skitra.toml`, one line a run (doc/runs/ci_skitra.txt) |
+| `make ci-record` | every figure of the last `signoff run` on skitra and on core, one line a run (doc/runs/ci_skitra.txt, doc/runs/ci_core.txt) |
 
 ## Repository
 

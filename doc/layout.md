@@ -1,6 +1,6 @@
 # Drawn core
 
-Every block of skitra_core is drawn as a cell of its own by a short gdstk script in layout/: the switching pair and the tuning bank in layout/core.py, the pre-driver in predrv.py, the injector in inj.py, the detector in det.py, the bank's bias in bank_bias.py, the decoupling unit in decap.py and the fixed tank MIMs in tank.py. `make layout` writes each to build/gds/{cell}.gds. The cells share layout/draw.py (layers, cut arrays, mirror-image drawing about a cell's vertical axis) and layout/devices.py (a row of fingers of one MOS device with its gate bar, taps, wells, the res_high_po and the MIM). The top that places the cells and draws the wiring between them is not drawn yet, so the wiring between cells is still the estimate of spice/skitra_wires.spice.
+Every block of skitra_core is drawn as a cell of its own by a short gdstk script in layout/ (the pull-downs on bias_on and drive_on stand in skitra_core itself and are drawn with the top): the switching pair and the tuning bank in layout/core.py, the pre-driver in predrv.py, the injector in inj.py, the detector in det.py, the bank's bias in bank_bias.py, the decoupling unit in decap.py and the fixed tank MIMs in tank.py. `make layout` writes each to build/gds/{cell}.gds. The cells share layout/draw.py (layers, cut arrays, mirror-image drawing about a cell's vertical axis) and layout/devices.py (a row of fingers of one MOS device with its gate bar, taps, wells, the res_high_po and the MIM). The top that places the cells and draws the wiring between them is not drawn yet, so the wiring between cells is still the estimate of spice/skitra_wires.spice.
 
 Each cell that carries dp and dn is a mirror image about its vertical axis, with the dp half on the left. The lower edge of the pair and the bank faces the pre-driver and the trim pins, and the upper edge faces the transformer ports. vss is the only net that taps the substrate in every cell.
 
@@ -140,25 +140,25 @@ The cell is 19.7 × 12.3 µm and holds the two fixed tank MIMs (8.52 µm capm ea
 
 ## Checks
 
-Each drawn cell passes DRC (the kit's KLayout deck on one thread and Magic's full rules) and LVS (Magic and netgen) in signoff/core.toml, which is of kind analog, and has at least one row of its own there at every corner. Its benches simulate Magic's extraction of every drawn cell, finger by finger. The rows below come from `signoff run signoff/core.toml` in CI on commit {COMMIT} (doc/runs/ci_core.txt), worst over tt, ss hot, ss cold and ff cold.
+Each drawn cell passes DRC (the kit's KLayout deck on one thread and Magic's full rules) and LVS (Magic and netgen) in signoff/core.toml, which is of kind analog, and has at least one row of its own there at every corner. Its benches simulate Magic's extraction of every drawn cell, finger by finger. The rows below come from `signoff run signoff/core.toml` in CI on commit b149f21 (doc/runs/ci_core.txt), worst over tt, ss hot, ss cold and ff cold.
 
 | cell | area (µm²) | row | bench | limit | worst | corner |
 |---|---|---|---|---|---|---|
-| skitra_pair | 4,324 | pair_vd_peak | trim | at most 5 V | {pair_vd_peak} | {pair_vd_peak_at} |
-| skitra_bank | 9,430 | bank_fres_error | trim | at most 3 % | {bank_fres_error} | {bank_fres_error_at} |
-| skitra_predrv | 9,978 | predrv_crossing | predrv | at least 1.1 V | {predrv_crossing} | {predrv_crossing_at} |
-| | | predrv_edges | predrv | at most 70 ps | {predrv_edges} | {predrv_edges_at} |
-| | | predrv_skew | predrv | at most 2 ps | {predrv_skew} | {predrv_skew_at} |
-| skitra_inj | 1,890 | inj_tail | injector | at least 1.5 mA | {inj_tail} | {inj_tail_at} |
-| skitra_det | 4,051 | det_rise | detector | at least 0.3 V | {det_rise} | {det_rise_at} |
-| | | det_gate_source, det_gate_drain, det_drain_source | detector | at most 1.8 V | {det_volts} | |
-| skitra_bank_bias | 722 | bias_off_node | bankbias | at least 1.45 V | {bias_off_node} | {bias_off_node_at} |
-| | | bias_on_node | bankbias | at most 0.05 V | {bias_on_node} | {bias_on_node_at} |
-| skitra_decap | 23,870 | decap_unit | decap | at least 140 pF | {decap_unit} | {decap_unit_at} |
-| skitra_tank | 241 | tank_reach_high | tank | at least 1.8 GHz at code 2 | {tank_reach_high} | {tank_reach_high_at} |
-| | | tank_reach_low | tank | at most 1.8 GHz at code 13 | {tank_reach_low} | {tank_reach_low_at} |
+| skitra_pair | 4,324 | pair_vd_peak | trim | at most 5 V | 4.29 V | ff cold |
+| skitra_bank | 9,430 | bank_fres_error | trim | at most 3 % | 0.69 % | ss cold |
+| skitra_predrv | 9,978 | predrv_crossing | predrv | at least 1.1 V | 1.385 V | ss hot |
+| | | predrv_edges | predrv | at most 70 ps | 59.4 ps | ss hot |
+| | | predrv_skew | predrv | at most 2 ps | 0.00001 ps | every corner |
+| skitra_inj | 1,890 | inj_tail | injector | at least 1.5 mA | 1.89 mA | ss hot |
+| skitra_det | 4,051 | det_rise | detector | at least 0.3 V | 0.373 V | ss hot |
+| | | det_gate_source, det_gate_drain, det_drain_source | detector | at most 1.8 V | 1.14, 1.29, 1.50 V | |
+| skitra_bank_bias | 722 | bias_off_node | bankbias | at least 1.45 V | 1.620 V | ss hot |
+| | | bias_on_node | bankbias | at most 0.05 V | 2 nV | ss hot |
+| skitra_decap | 23,870 | decap_unit | decap | at least 140 pF | 153.6 pF | ff cold |
+| skitra_tank | 241 | tank_reach_high | tank | at least 1.8 GHz at code 2 | 1.833 GHz | ss hot |
+| | | tank_reach_low | tank | at most 1.8 GHz at code 13 | 1.774 GHz | ff cold |
 
-A deck in an analog configuration holds every drawn cell from Magic's extraction, whatever the bench names, so the whole-driver decks (driver, trimmode, wake, pd) run only in signoff/skitra.toml, on the merged extraction. The injector's trim-mode reading is therefore judged there (row trim_reading) and not on the injector alone. The six decoupling units add about 84,000 µm² of MOS gate to the macro, and with 143,000 µm² of tiles they alone exceed the 0.12 mm² area target of the top.
+A deck in an analog configuration holds every drawn cell from Magic's extraction, whatever the bench names, so the whole-driver decks (driver, trimmode, wake, pd) run only in signoff/skitra.toml, on the merged extraction. The trim bench of signoff/core.toml is a command, which takes only the cells it names: the pair and the bank from Magic's extraction, every other block from its schematic. The injector's trim-mode reading is therefore judged there (row trim_reading) and not on the injector alone. The six decoupling units add about 84,000 µm² of MOS gate to the macro, and with 143,000 µm² of tiles they alone exceed the 0.12 mm² area target of the top.
 
 The planted fault tests/faults/bank_bit2_units.patch draws bit 2 with two units a half instead of four. LVS catches it as a size mismatch of the merged MIMs on swp2 and swn2 (79.4 µm² drawn against 158.8 µm²). tests/faults/injector_ratio.patch draws and types the injector's tail with 6 fingers instead of 60, so LVS matches and row trim_reading of signoff/skitra.toml must catch it.
 
@@ -193,7 +193,7 @@ Most of the pair's drain capacitance, and of the pre-driver's gp and gn, is the 
 
 ## Extracted against schematic
 
-The whole driver simulates the extracted netlists of both cells (their layout and extracted keys in signoff/skitra.toml, see Merged extraction), with the routes outside the core as estimated loads in spice/skitra_wires.spice. The schematic column is the same driver with the core's wiring as estimated loads instead (spice/skitra_wires.spice before the layout keys were set). Both are at tt, code 7, from `signoff sim signoff/skitra.toml driver --corner tt --samples 0 --at code=7` and `signoff sim signoff/skitra.toml tank --corner tt --at code=7` on commit 96fd590, before the unit MIM and the fixed MIM were resized (doc/design_failures.rst). With the cells as drawn today, and before the package and the macro's decoupling entered the benches, the extracted driver gave 11.87 dBm, 51.7 %, −32.6 dBc and 3.69 V at tt and code 7, with the zero-phase resonance at 1.8003 GHz and the common-mode resonance at 3.36 GHz (`make driver-codes`, `make tank-reach`, commit 7808afa). With the package it gives 11.92 dBm, 51.6 %, −38.2 dBc and 3.64 V there, with the resonances at 1.8003 and 3.37 GHz (CI on commit 6237e7e, doc/runs/ci_skitra.txt). No schematic column was rerun on the cells as drawn today.
+The whole driver simulates the extracted netlists of both cells (their layout and extracted keys in signoff/skitra.toml, see Merged extraction), with the routes outside the core as estimated loads in spice/skitra_wires.spice. The schematic column is the same driver with the core's wiring as estimated loads instead (spice/skitra_wires.spice before the layout keys were set). Both are at tt, code 7, from `signoff sim signoff/skitra.toml driver --corner tt --samples 0 --at code=7` and `signoff sim signoff/skitra.toml tank --corner tt --at code=7` on commit 96fd590, before the unit MIM and the fixed MIM were resized (doc/design_failures.rst). With the cells as drawn today, and before the package and the macro's decoupling entered the benches, the extracted driver gave 11.87 dBm, 51.7 %, −32.6 dBc and 3.69 V at tt and code 7, with the zero-phase resonance at 1.8003 GHz and the common-mode resonance at 3.36 GHz (`make driver-codes`, `make tank-reach`, commit 7808afa). With the package it gave 11.92 dBm, 51.6 %, −38.2 dBc and 3.64 V there, with the resonances at 1.8003 and 3.37 GHz (CI on commit 6237e7e, before the other blocks were drawn). With every block drawn it gives 11.95 dBm, 49.9 %, −37.0 dBc and 3.71 V, with the resonances at 1.7908 and 3.35 GHz (CI on commit b149f21, doc/runs/ci_skitra.txt). No schematic column was rerun on the cells as drawn today.
 
 | figure | schematic | extracted core |
 |---|---|---|
@@ -224,9 +224,4 @@ Devices of one model, width and length on the same nets become one device with m
 | skitra_decap | 500 | 4 (direct, damped, damper, MIM) | 5731 fF |
 | skitra_tank | 2 | 2 | 16 fF |
 
-The wall time of the decks at ss hot, one run at a time, is given below from `make deck-times` (doc/runs/deck_times.txt, commit 69f8efa with uncommitted changes to the benches and the circuit, the package in place and two decoupling units a supply, schematic with the pair and bank extracted). The finger-by-finger runs use signoff/skitra.toml without its `extracted` keys. The driver's figures agree to every printed digit at ss hot, code 7 (and at tt in a scratch run of the same tree, not kept), and the wake bench's output power agrees within 0.001 dB.
-
-| deck at ss hot | finger by finger | merged |
-|---|---|---|
-| driver, code 7 | 67.4 s | 17.7 s |
-| wake | 169.3 s | 36.1 s |
+The wall time of the whole-driver decks at ss hot, one run at a time on every drawn cell merged, is 44.2 s for the driver deck at code 7 and 55.2 s for the wake deck (`make deck-times`, commit b149f21, doc/runs/deck_times.txt). Finger by finger, with every block drawn, the driver deck alone ran past 15 minutes and was stopped (a run of the same target before it was cut to the merged runs, not kept). Before the other blocks were drawn, with the pair and the bank alone extracted and two decoupling units a supply, the driver deck took 67.4 s finger by finger and 17.7 s merged, and the wake deck 169.3 s and 36.1 s, with the same figures (commit 69f8efa with uncommitted changes, not kept in doc/runs/).
