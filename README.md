@@ -20,7 +20,7 @@ In trim mode the pair's gates are held low and a small current-steering pair (in
 
 ## Results
 
-`bash .ci/run` in a fresh clone of commit b149f21, with an empty HOME, passed in 770 s (12 min 50 s) and exited 0: pytest 516 passed, and `signoff run` ended with SIGNOFF PASS on core and on skitra, with an empty pending list. In the core configuration the 8 drawn cells passed DRC, LVS and extraction, 16 rows were met and 1 planted fault was caught, and in skitra 45 rows were met and 3 planted faults were caught. The table gives each skitra row's worst value over its corners and samples, as that run's sign-off table gave it (signoff writes the table under build/, which is not kept); every figure of every run is in doc/runs/ci_skitra.txt and doc/runs/ci_core.txt (`make ci-record`). Every block of the macro is drawn and simulated from its extracted layout, with parallel devices merged in skitra and finger by finger in core. The transformer is its lumped model, the wiring between the cells is still estimated, the sequencer comes from its RTL in Icarus between hd buffer cells, and the flow's slacks and violations from the sequencer's routed layout. Every whole-driver bench runs behind the package model (benches/package.spice) with the macro's own decoupling, and the 50 Ω load sits between rfout and rfout_ret.
+`bash .ci/run` in a fresh clone of commit b149f21, with an empty HOME, passed in 770 s (12 min 50 s) and exited 0 (a run on 0b16ae3, which changed only docs and the deck-times target since, passed in 758 s, and `make driver` in a fresh clone of 0b16ae3 with nothing built exited 0 in 169 s): pytest 516 passed, and `signoff run` ended with SIGNOFF PASS on core and on skitra, with an empty pending list. In the core configuration the 8 drawn cells passed DRC, LVS and extraction, 16 rows were met and 1 planted fault was caught, and in skitra 45 rows were met and 3 planted faults were caught. The table gives each skitra row's worst value over its corners and samples, as that run's sign-off table gave it (signoff writes the table under build/, which is not kept); every figure of every run is in doc/runs/ci_skitra.txt and doc/runs/ci_core.txt (`make ci-record`). Every block of the macro is drawn and simulated from its extracted layout, with parallel devices merged in skitra and finger by finger in core. The transformer is its lumped model, the wiring between the cells is still estimated, the sequencer comes from its RTL in Icarus between hd buffer cells, and the flow's slacks and violations from the sequencer's routed layout. Every whole-driver bench runs behind the package model (benches/package.spice) with the macro's own decoupling, and the 50 Ω load sits between rfout and rfout_ret.
 
 | row | figure | worst | where | limit |
 |---|---|---|---|---|
