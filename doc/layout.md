@@ -55,7 +55,7 @@ The cell is 184.8 × 54.0 µm, as wide as the pair, and sits directly below it. 
 | vdd | met1 | left and right | top rail (y 47 to 54) and lower rail (y 3.6 to 7.6) |
 | vss | met1 | left and right | middle rail (y 24.8 to 31.8) and bottom rail (y 0 to 3) |
 
-Each last stage draws about 9.2 mA on average at ff cold (8.2 mA at tt) and about 86 mA at its peak. The densities below are averages at ff cold, estimated from the schematic's stage currents scaled by the drawn load.
+Each last stage draws about 9.2 mA on average at ff cold (8.2 mA at tt) and about 86 mA at its peak. The densities below are averages at ff cold, estimated from the stage currents of scratch runs of the predrv bench on the schematic (not kept), scaled by the drawn load.
 
 | path | width | density |
 |---|---|---|
@@ -82,7 +82,7 @@ The cell is 56.6 × 33.4 µm and sits on the macro's axis on the drain buses. Th
 | vdd | met1 | left | n tap rail |
 | vss | met1 | across, and at both sides | tap rail, 1.5 µm columns at the sides and a 4.2 µm met2 band |
 
-The tail carries 2.74 mA at tt and 3.78 mA at ff cold: 0.82 mA/µm in its 4.6 µm met2 band, about 0.84 mA/µm in the three 1.5 µm straps up to the steering sources and 0.88 mA/µm on average in the steering drain strips (1.75 mA/µm while a side conducts).
+The tail carries 2.74 mA at tt and 3.78 mA at ff cold (injector bench on Magic's extraction, CI on commit b149f21, doc/runs/ci_core.txt): 0.82 mA/µm in its 4.6 µm met2 band, about 0.84 mA/µm in the three 1.5 µm straps up to the steering sources and 0.88 mA/µm on average in the steering drain strips (1.75 mA/µm while a side conducts).
 
 ## skitra_det
 
@@ -98,7 +98,7 @@ The cell is 111.3 × 36.4 µm and sits at the macro's upper right corner, near r
 | vdd | met1 | left | 1 µm column |
 | vss | met1 | bottom and left | 0.7 µm rail across the cell and a 1 µm column |
 
-The detector draws 0.44 mA at tt. vdd reaches the paths on 0.8 µm of met2 and met3 (0.53 mA/µm), and the vss rail carries at most 0.63 mA/µm.
+The detector draws 0.44 mA at tt (detector bench on Magic's extraction, CI on commit b149f21, doc/runs/ci_core.txt). vdd reaches the paths on 0.8 µm of met2 and met3 (0.53 mA/µm), and the vss rail carries at most 0.63 mA/µm.
 
 ## skitra_bank_bias
 
@@ -125,7 +125,7 @@ The cell is 185.5 × 128.7 µm, one decoupling unit, which the top places three 
 | supply | met1 to met4 | left and right | 5 µm columns, full height |
 | vss | met1, met2 | top and bottom | 3 µm rails over a p tap, and the met3 plate |
 
-A unit carries about 2 mA on average and about 40 mA at its peak at 3.6 GHz: under 0.1 mA/µm on average and about 1 mA/µm at the peak in the supply bands (37.1 µm of met2 for the direct rows, 27.5 µm for the damped rows, 50.4 µm for vss), and 0.5 to 1 mA/µm at the peak in each column over its four metals. The series resistance of the metal and contacts is about 0.1 to 0.15 Ω by hand; the extraction holds capacitance only.
+A unit carries about 2 mA on average and about 40 mA at its peak at 3.6 GHz, by hand: under 0.1 mA/µm on average and about 1 mA/µm at the peak in the supply bands (37.1 µm of met2 for the direct rows, 27.5 µm for the damped rows, 50.4 µm for vss), and 0.5 to 1 mA/µm at the peak in each column over its four metals. The series resistance of the metal and contacts is about 0.1 to 0.15 Ω by hand; the extraction holds capacitance only.
 
 ## skitra_tank
 
@@ -164,7 +164,7 @@ The planted fault tests/faults/bank_bit2_units.patch draws bit 2 with two units 
 
 ## Extracted wiring
 
-The wiring capacitance of the drawn cells, from `signoff extract signoff/core.toml`, is listed by net, summed over every capacitor on the net, and for the pair and the bank by net pair for one half. The other half is equal.
+The wiring capacitance of the drawn cells, extracted by `signoff extract signoff/core.toml` on commit b149f21, is listed by net, summed over every capacitor on the net, and for the pair and the bank by net pair for one half. The other half is equal.
 
 | cell | net | capacitance |
 |---|---|---|
